@@ -1,0 +1,39 @@
+# angcsa build and test
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PULSE_RUN := build/signoff/angcsa.sim.pulse/spec/pulse/tt
+
+.PHONY: all setup test pytest signoff pulse op crossings clean
+
+all: test
+
+# install the Python packages the project imports
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# unit tests, then every configuration, then the open rows
+test: setup pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "open rows (signoff/pending):"
+	@cat signoff/pending
+
+# one 10 fC hit through the channel at tt, and its plot
+pulse: setup
+	signoff sim signoff/angcsa.toml pulse --corner tt
+	$(PYTHON) doc/plot_pulse.py $(PULSE_RUN)/pulse_wave.txt doc/pulse.png
+
+# operating point at ss_cold and 1.71 V
+op:
+	signoff sim signoff/angcsa.toml op --corner ss_cold
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,1 @@
+"""Measurement, trim and noise procedures for the angcsa readout channel."""

@@ -1,0 +1,368 @@
+"""ngspice runner, raw reader and channel testbench"""
+
+import math
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+
+# Log lines that void a run even when ngspice exits with 0
+FAILURE_PATTERNS = (
+    re.compile(r"^\s*error", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"iteration limit reached", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+    re.compile(r"gmin stepping failed", re.IGNORECASE),
+    re.compile(r"source stepping failed", re.IGNORECASE),
+    re.compile(r"unknown (subckt|model|device)", re.IGNORECASE),
+    re.compile(r"could not find", re.IGNORECASE),
+    re.compile(r"can't find", re.IGNORECASE),
+)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+class RawFileError(ValueError):
+    pass
+
+
+def progress(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def run_ngspice(deck, log=None):
+    deck = Path(deck)
+    log = Path(log) if log else deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
+    for line in text.splitlines():
+        if any(pattern.search(line) for pattern in FAILURE_PATTERNS):
+            raise SpiceError(f"ngspice reported '{line.strip()}' on {deck}, see {log}")
+    return text
+
+
+@dataclass
+class Plot:
+    title: str
+    name: str
+    vectors: dict = field(default_factory=dict)
+
+    def __getitem__(self, key):
+        try:
+            return self.vectors[key]
+        except KeyError:
+            raise RawFileError(f"vector {key} missing from plot '{self.name}'") from None
+
+
+def _parse_number(token, complex_values):
+    if complex_values:
+        real, imag = token.split(",")
+        return complex(float(real), float(imag))
+    return float(token)
+
+
+def read_raw(path):
+    """Read every plot of an ngspice ASCII raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise RawFileError(f"{path} does not exist")
+    text = path.read_text(errors="replace")
+    if not text.endswith("\n"):
+        raise RawFileError(f"{path} does not end with a newline, so it was cut short")
+    lines = text.splitlines()
+    plots = []
+    position = 0
+    while position < len(lines):
+        if not lines[position].strip():
+            position += 1
+            continue
+
+        # Read the header
+        header = {}
+        while position < len(lines) and lines[position] != "Variables:":
+            key, separator, value = lines[position].partition(":")
+            if not separator:
+                raise RawFileError(f"{path}:{position + 1}: unreadable header line")
+            header[key.strip()] = value.strip()
+            position += 1
+        try:
+            count = int(header["No. Variables"])
+            points = int(header["No. Points"])
+            flags = header["Flags"].lower()
+            plot_name = header["Plotname"]
+        except (KeyError, ValueError) as exc:
+            raise RawFileError(f"{path}: incomplete header ({exc})") from None
+        if "binary" in header or position >= len(lines):
+            raise RawFileError(f"{path}: not an ASCII raw file or no variable list")
+        position += 1
+
+        # Read the variable names
+        names = []
+        for index in range(count):
+            if position >= len(lines):
+                raise RawFileError(f"{path}: variable list truncated")
+            fields = lines[position].split()
+            if len(fields) < 2 or fields[0] != str(index):
+                raise RawFileError(f"{path}:{position + 1}: garbled variable line")
+            names.append(fields[1])
+            position += 1
+        if position >= len(lines) or lines[position].strip() != "Values:":
+            raise RawFileError(f"{path}: 'Values:' missing after the variable list")
+        position += 1
+
+        # Read one row a point: index and first value, then one value a line
+        complex_values = "complex" in flags
+        data = np.empty((points, count), dtype=complex if complex_values else float)
+        rows = iter(range(position, len(lines)))
+        try:
+            for point in range(points):
+                for index in range(count):
+                    position = next(rows)
+                    while not lines[position].strip():
+                        position = next(rows)
+                    fields = lines[position].split()
+                    if index == 0:
+                        if len(fields) != 2 or fields[0] != str(point):
+                            raise RawFileError(f"{path}:{position + 1}: garbled point {point}")
+                        fields = fields[1:]
+                    if len(fields) != 1:
+                        raise RawFileError(f"{path}:{position + 1}: garbled value line")
+                    data[point, index] = _parse_number(fields[0], complex_values)
+            position += 1
+        except StopIteration:
+            raise RawFileError(f"{path}: truncated in point {point} of {points}") from None
+        except ValueError as error:
+            if isinstance(error, RawFileError):
+                raise
+            raise RawFileError(f"{path}:{position + 1}: unreadable value") from None
+        plots.append(Plot(header.get("Title", ""), plot_name, dict(zip(names, data.T))))
+    if not plots:
+        raise RawFileError(f"{path} holds no plot")
+    return plots
+
+
+def find_plot(plots, name):
+    matches = [plot for plot in plots if plot.name == name]
+    if len(matches) != 1:
+        raise RawFileError(f"expected one plot '{name}', found {len(matches)}")
+    return matches[0]
+
+
+@dataclass
+class Corner:
+    name: str
+    header: Path
+    netlist: Path
+    workdir: Path
+    vdd: float
+    temp: float
+    set_temp: bool = False
+
+
+@dataclass
+class ChannelBench:
+    """Detector fixture around the angcsa top cell, one deck a run"""
+
+    corner: Corner
+    parents: list
+    charge: float = 10e-15
+    leakage: float = 1e-9
+    detector_cap: float = 5e-12
+    load_cap: float = 200e-15
+    reference_current: float = 10e-6
+    trim_resistance: float = 10e3
+    edge: float = 1e-9
+    flat: float = 1e-9
+    hit_time: float = 2e-6
+    record_after_hit: float = 0.6e-6
+    max_step: float = 1e-9
+    noise_points_per_decade: int = 20
+    noise_start: float = 1e3
+    noise_stop: float = 1e9
+
+    @property
+    def pulse_current(self):
+        return self.charge / (self.flat + self.edge)
+
+    @property
+    def charge_time(self):
+        """Centroid of the symmetric trapezoid, taken as the hit time."""
+        return self.hit_time + self.edge + self.flat / 2
+
+    @property
+    def shot_resistance(self):
+        kelvin = self.corner.temp + KELVIN
+        return 2 * BOLTZMANN * kelvin / (CHARGE * self.leakage)
+
+    def deck(self, code, title, control):
+        bits = [(code >> bit) & 1 for bit in range(3)]
+        corner = self.corner
+        lines = [
+            f"* {title}",
+            f".include {corner.header}",
+        ]
+        if corner.set_temp:
+            lines.append(f".temp {corner.temp:g}")
+        lines += [f".include {corner.netlist}"]
+        lines += [f".include {parent}" for parent in self.parents]
+        lines += [
+            ".option num_threads=1",
+            ".option sparse",
+            "",
+            "* supply, reference and trim code",
+            f"Vdd vdd 0 {corner.vdd:g}",
+            "Vss vss 0 0",
+            f"Iref vdd ibias {self.reference_current:g}",
+        ]
+        for bit, level in enumerate(bits):
+            lines.append(f"Vtrim{bit} trimsrc{bit} 0 {level * corner.vdd:g}")
+            lines.append(f"Rtrim{bit} trimsrc{bit} trim{bit} {self.trim_resistance:g}")
+        lines += [
+            "",
+            "* detector",
+            f"Cdet in vss {self.detector_cap:g}",
+            f"Ileak vss in {self.leakage:g}",
+            f"Ihit vss in dc 0 ac 1 pulse(0 {self.pulse_current:.6g} {self.hit_time:g} "
+            f"{self.edge:g} {self.edge:g} {self.flat:g} 1)",
+            "* The leakage's shot noise 2qI is the thermal noise 4kT/R of R = 2kT/(qI). The 1 uF",
+            "* holds the far end at DC, so Rshot carries no current and its corner (3 mHz) lies below the band.",
+            f"Rshot in shot {self.shot_resistance:.6g}",
+            "Cshot shot vss 1u",
+            "Vtp tpsrc 0 0",
+            "Rtp tpsrc tp 50",
+            "",
+            "* simulator temperature, checked against the corner",
+            "Btemp tempprobe 0 V = temper",
+            "Rtemp tempprobe 0 1meg",
+            "",
+            "* channel and loads",
+            "Xdut in tp ibias trim0 trim1 trim2 outp outn vdd vss angcsa",
+            f"Cloadp outp vss {self.load_cap:g}",
+            f"Cloadn outn vss {self.load_cap:g}",
+            "",
+            ".control",
+            "set filetype=ascii",
+            *control,
+            "quit",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def transient_control(self):
+        stop = self.hit_time + self.record_after_hit
+        return [f"tran 0.1n {stop:g} 0 {self.max_step:g}",
+                "write tran.raw v(outp) v(outn) v(tempprobe)"]
+
+    def noise_control(self):
+        return [f"noise v(outp,outn) Ihit dec {self.noise_points_per_decade} "
+                f"{self.noise_start:g} {self.noise_stop:g} 1",
+                "setplot noise1",
+                "write noise.raw all"]
+
+    def run(self, code, kind, noise=False):
+        if code not in range(8):
+            raise ValueError(f"trim code {code} outside 0..7")
+        folder = self.corner.workdir / f"{kind}_code{code}"
+        folder.mkdir(parents=True, exist_ok=True)
+        for stale in ("tran.raw", "noise.raw"):
+            (folder / stale).unlink(missing_ok=True)
+        control = self.transient_control() + (self.noise_control() if noise else [])
+        deck = folder / f"{kind}.sp"
+        deck.write_text(self.deck(code, f"angcsa {kind} bench, code {code}", control))
+        log = run_ngspice(deck)
+
+        # Refuse a noise run on KLU, which breaks .noise
+        if noise and "Using SPARSE" not in log:
+            raise SpiceError(f"{deck} did not run on the SPARSE solver, so its noise cannot be trusted")
+        return folder
+
+    def transient(self, folder):
+        plot = find_plot(read_raw(folder / "tran.raw"), "Transient Analysis")
+        time = plot["time"]
+        differential = plot["v(outp)"] - plot["v(outn)"]
+        if len(time) < 10 or not np.all(np.isfinite(differential)):
+            raise SpiceError(f"transient in {folder} is empty or not finite")
+        simulated = plot["v(tempprobe)"]
+        if np.any(np.abs(simulated - self.corner.temp) > 0.01):
+            raise SpiceError(f"{folder} ran at {simulated[0]:g} C, not the corner's {self.corner.temp:g} C")
+        return time, differential
+
+    def at_temperature(self, temp, workdir):
+        """Same process and supply at another temperature, set by a .temp after the header."""
+        corner = replace(self.corner, temp=float(temp), set_temp=True, workdir=Path(workdir))
+        corner.workdir.mkdir(parents=True, exist_ok=True)
+        return replace(self, corner=corner)
+
+
+def corner_from_environment(root, environ, local, stub=None, local_corner="tt", workdir=None):
+    """Read the signoff corner, or build the local one only when asked."""
+    keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    present = [key for key in keys if environ.get(key)]
+    if not local:
+        if len(present) != len(keys):
+            missing = sorted(set(keys) - set(present))
+            raise SpiceError(f"signoff variables missing: {', '.join(missing)} (use --local outside signoff)")
+        corner = Corner(environ.get("SIGNOFF_CORNER", "unnamed"), Path(environ["SIGNOFF_HEADER"]).resolve(),
+                        Path(environ["SIGNOFF_NETLIST"]).resolve(), Path(environ["SIGNOFF_DIR"]).resolve(),
+                        float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"]))
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise SpiceError(f"{path} does not exist")
+        corner.workdir.mkdir(parents=True, exist_ok=True)
+        return corner
+
+    # Local corners use the fast model headers
+    settings = {"tt": ("hdr_tt.spice", 1.8, 27.0),
+                "ss_cold": ("hdr_ss.spice", 1.71, -20.0),
+                "ff_hot": ("hdr_ff.spice", 1.89, 85.0)}
+    if local_corner not in settings:
+        raise SpiceError(f"unknown local corner {local_corner}")
+    header_name, vdd, temp = settings[local_corner]
+    header = root / "build" / "scratch" / header_name
+    workdir = Path(workdir).resolve() if workdir else root / "build" / "h3" / f"local_{local_corner}"
+    workdir.mkdir(parents=True, exist_ok=True)
+    if stub:
+        netlist = Path(stub).resolve()
+    else:
+        parents = {path.name for path in parent_netlists(root, stub=None, check=False)}
+        leaves = sorted(path for path in (root / "netlist").glob("*.sp") if path.name not in parents)
+        if not leaves:
+            raise SpiceError("no leaf netlists under netlist/")
+        netlist = workdir / "leaves.sp"
+        netlist.write_text("* Leaf cells\n" + "".join(f".include {leaf}\n" for leaf in leaves))
+    if not header.is_file() or not netlist.is_file():
+        raise SpiceError(f"local header {header} or netlist {netlist} missing")
+    return Corner(local_corner, header, netlist, workdir, vdd, temp, set_temp=True)
+
+
+def parent_netlists(root, stub, check=True):
+    """Parents included by path, or nothing when the stand-in holds the top cell."""
+    if stub:
+        return []
+    parents = [root / "netlist" / name for name in ("csa.sp", "shaper.sp", "angcsa.sp")]
+    if check:
+        missing = [str(path) for path in parents if not path.is_file()]
+        if missing:
+            raise SpiceError(f"parent netlists missing: {', '.join(missing)}")
+    return parents
+
+
+def finite(value, name):
+    if value is None or not math.isfinite(value):
+        raise SpiceError(f"{name} is missing or not finite")
+    return value

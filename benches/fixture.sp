@@ -1,0 +1,32 @@
+* Channel fixture
+* expects params code, qfc, thit, ramp and tref
+
+* channel
+Xdut in tp ibias trim0 trim1 trim2 outp outn vdd vss angcsa
+Vss vss 0 0
+Vdd vdd 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
+Iref vdd ibias pwl(0 {10u*(1-ramp)} {tref} {10u*(1-ramp)} {tref+10u} 10u)
+
+* detector: 5 pF strip and 1 nA leakage
+* The shot-noise resistor of the detector model is placed in the noise bench only, because it is silent in a transient.
+Cdet in vss 5p
+Ileak vss in 1n
+
+* hit of qfc femtocoulomb, 1 ns edges
+Ihit vss in pwl(0 0 {thit} 0 {thit+1n} {qfc*0.5u} {thit+2n} {qfc*0.5u} {thit+3n} 0)
+
+* test charge input held low through its driver
+Vtp tpx vss 0
+Rtp tpx tp 50
+
+* trim code through 10 kohm
+Vt0 t0x vss {vdd*floor(code-2*floor(code/2))}
+Vt1 t1x vss {vdd*floor(floor(code/2)-2*floor(code/4))}
+Vt2 t2x vss {vdd*floor(code/4)}
+Rt0 t0x trim0 10k
+Rt1 t1x trim1 10k
+Rt2 t2x trim2 10k
+
+* next-stage load
+Cloadp outp vss 200f
+Cloadn outn vss 200f

@@ -1,0 +1,48 @@
+angcsa pulse, 10 fC at mid code
+.include ../netlist/csa.sp
+.include ../netlist/shaper.sp
+.include ../netlist/angcsa.sp
+.param code=3
+.param qfc=10
+.param thit=1u
+.param ramp=0
+.param tref=0
+
+.include fixture.sp
+
+.control
+tran 0.2n 1.6u 0 1n
+
+* baseline, peak and peaking time
+let vout = v(outp) - v(outn)
+let vcsa = v(xdut.csa_p) - v(xdut.csa_n)
+meas tran base avg vout from=0.8u to=0.99u
+meas tran vmax max vout from=1u to=1.5u
+meas tran tmax when vout=vmax from=1u to=1.5u
+let peak_mv = (vmax - base)*1000
+let gain_mv_fc = peak_mv/10
+let tpeak_ns = (tmax - 1u - 1.5n)*1e9
+echo "peak_mv = $&peak_mv"
+echo "gain_mv_fc = $&gain_mv_fc"
+echo "tpeak_ns = $&tpeak_ns"
+
+* charge amplifier rise, 10 to 90 percent of its step
+meas tran csa_base avg vcsa from=0.8u to=0.99u
+meas tran csa_max max vcsa from=1u to=1.2u
+let lo = csa_base + 0.1*(csa_max - csa_base)
+let hi = csa_base + 0.9*(csa_max - csa_base)
+meas tran t10 when vcsa=lo rise=1 from=1u
+meas tran t90 when vcsa=hi rise=1 from=1u
+let csa_rise_ns = (t90 - t10)*1e9
+echo "csa_rise_ns = $&csa_rise_ns"
+
+* idle power from supply and reference
+meas tran idd avg i(vdd) from=0.5u to=0.99u
+meas tran vsup avg v(vdd) from=0.5u to=0.99u
+let power_mw = -idd*vsup*1000
+echo "power_mw = $&power_mw"
+
+* waveform for the datasheet plot
+wrdata pulse_wave.txt vout vcsa
+.endc
+.end

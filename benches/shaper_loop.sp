@@ -1,0 +1,143 @@
+shaper loop gain
+.include ../netlist/shaper.sp
+.option num_threads=1
+
+* supplies and references
+vdd vdd 0 {vdd}
+vcm vcm 0 0.6
+vgf vgf 0 1.4
+ib1 ib1 0 10u
+ib2 ib2 0 10u
+
+* mid code through pin resistance
+vt0 t0s 0 {vdd}
+vt1 t1s 0 {vdd}
+vt2 t2s 0 0
+rt0 t0s t0 10k
+rt1 t1s t1 10k
+rt2 t2s t2 10k
+
+* csa outputs at the common mode
+vinp inp 0 0.6
+vinn inn 0 0.6
+
+x1 inp inn outp outn t0 t1 t2 vcm vgf ib1 ib2 vdd 0 shaper
+cl1 outp 0 200f
+cl2 outn 0 200f
+
+* injection across each amplifier's output resistor, load side positive
+vi1p x1.o1p x1.xa1.dp dc 0 ac 0
+vi1n x1.o1n x1.xa1.dn dc 0 ac 0
+ii1p 0 x1.o1p dc 0 ac 0
+ii1n 0 x1.o1n dc 0 ac 0
+vi2p outp x1.xa2.dp dc 0 ac 0
+vi2n outn x1.xa2.dn dc 0 ac 0
+ii2p 0 outp dc 0 ac 0
+ii2n 0 outn dc 0 ac 0
+
+.control
+* Combine voltage and current injection, because the load on each output
+* is finite and voltage injection alone would overstate the loop gain.
+set units = degrees
+
+* amplifier 1, differential mode
+alter vi1p acmag = 0.5
+alter vi1n acmag = -0.5
+ac dec 40 1k 10g
+let tv = -(v(x1.xa1.dp) - v(x1.xa1.dn))/(v(x1.o1p) - v(x1.o1n))
+alter vi1p acmag = 0
+alter vi1n acmag = 0
+alter ii1p acmag = 0.5
+alter ii1n acmag = -0.5
+ac dec 40 1k 10g
+let ia = i(vi1p) - i(vi1n)
+let ti = ia/(1 - ia)
+let tl = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(tl)
+let tph = 180 + cph(tl)
+let pm_dm1 = -999
+meas ac fc_dm1 when tdb=0 fall=1
+meas ac pm_dm1 find tph at=fc_dm1
+meas ac g0_dm1 find tdb at=1k
+let keep_dm1 = pm_dm1
+alter ii1p acmag = 0
+alter ii1n acmag = 0
+
+* amplifier 1, common mode
+alter vi1p acmag = 0.5
+alter vi1n acmag = 0.5
+ac dec 40 1k 10g
+let tv = -(v(x1.xa1.dp) + v(x1.xa1.dn))/(v(x1.o1p) + v(x1.o1n))
+alter vi1p acmag = 0
+alter vi1n acmag = 0
+alter ii1p acmag = 0.5
+alter ii1n acmag = 0.5
+ac dec 40 1k 10g
+let ia = i(vi1p) + i(vi1n)
+let ti = ia/(1 - ia)
+let tl = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let tdb = db(tl)
+let tph = 180 + cph(tl)
+let pm_cm1 = -999
+meas ac fc_cm1 when tdb=0 fall=1
+meas ac pm_cm1 find tph at=fc_cm1
+meas ac g0_cm1 find tdb at=1k
+let keep_cm1 = pm_cm1
+alter ii1p acmag = 0
+alter ii1n acmag = 0
+
+* amplifier 2, differential mode
+alter vi2p acmag = 0.5
+alter vi2n acmag = -0.5
+ac dec 40 1k 10g
+let tv = -(v(x1.xa2.dp) - v(x1.xa2.dn))/(v(outp) - v(outn))
+alter vi2p acmag = 0
+alter vi2n acmag = 0
+alter ii2p acmag = 0.5
+alter ii2n acmag = -0.5
+ac dec 40 1k 10g
+let ia = i(vi2p) - i(vi2n)
+let ti = ia/(1 - ia)
+let tl = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let tdb = db(tl)
+let tph = 180 + cph(tl)
+let pm_dm2 = -999
+meas ac fc_dm2 when tdb=0 fall=1
+meas ac pm_dm2 find tph at=fc_dm2
+meas ac g0_dm2 find tdb at=1k
+let keep_dm2 = pm_dm2
+alter ii2p acmag = 0
+alter ii2n acmag = 0
+
+* amplifier 2, common mode
+alter vi2p acmag = 0.5
+alter vi2n acmag = 0.5
+ac dec 40 1k 10g
+let tv = -(v(x1.xa2.dp) + v(x1.xa2.dn))/(v(outp) + v(outn))
+alter vi2p acmag = 0
+alter vi2n acmag = 0
+alter ii2p acmag = 0.5
+alter ii2n acmag = 0.5
+ac dec 40 1k 10g
+let ia = i(vi2p) + i(vi2n)
+let ti = ia/(1 - ia)
+let tl = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let tdb = db(tl)
+let tph = 180 + cph(tl)
+let pm_cm2 = -999
+meas ac fc_cm2 when tdb=0 fall=1
+meas ac pm_cm2 find tph at=fc_cm2
+meas ac g0_cm2 find tdb at=1k
+let keep_cm2 = pm_cm2
+alter ii2p acmag = 0
+alter ii2n acmag = 0
+
+* lowest margins over both amplifiers
+let pmd = min(ac2.keep_dm1, ac6.keep_dm2)
+let pmc = min(ac4.keep_cm1, ac8.keep_cm2)
+echo pm_ota1 = $&ac2.keep_dm1 pm_ota2 = $&ac6.keep_dm2
+echo cm_pm_ota1 = $&ac4.keep_cm1 cm_pm_ota2 = $&ac8.keep_cm2
+echo pm_deg = $&pmd
+echo cm_pm_deg = $&pmc
+.endc
+.end
