@@ -1,6 +1,7 @@
 """ngspice runner, raw reader and channel testbench"""
 
 import math
+import os
 import re
 import subprocess
 import sys
@@ -242,6 +243,9 @@ class ChannelBench:
             "* holds the far end at DC, so Rshot carries no current and its corner (3 mHz) lies below the band.",
             f"Rshot in shot {self.shot_resistance:.6g}",
             "Cshot shot vss 1u",
+            "* input pad protection",
+            "Xpadp in vdd sky130_fd_pr__diode_pd2nw_05v5 area=25e-12 perim=20e-6",
+            "Xpadn vss in sky130_fd_pr__diode_pw2nd_05v5 area=25e-12 perim=20e-6",
             "Vtp tpsrc 0 0",
             "Rtp tpsrc tp 50",
             "",
@@ -326,16 +330,18 @@ def corner_from_environment(root, environ, local, stub=None, local_corner="tt", 
         corner.workdir.mkdir(parents=True, exist_ok=True)
         return corner
 
-    # Local corners use the fast model headers
-    settings = {"tt": ("hdr_tt.spice", 1.8, 27.0),
-                "ss_cold": ("hdr_ss.spice", 1.71, -20.0),
-                "ff_hot": ("hdr_ff.spice", 1.89, 85.0)}
+    # Local corners write their own model header from the PDK
+    settings = {"tt": ("tt", "nom", "typical", 1.8, 27.0),
+                "ss_cold": ("ss", "high", "high", 1.71, -20.0),
+                "ff_hot": ("ff", "low", "low", 1.89, 85.0)}
     if local_corner not in settings:
         raise SpiceError(f"unknown local corner {local_corner}")
-    header_name, vdd, temp = settings[local_corner]
-    header = root / "build" / "scratch" / header_name
-    workdir = Path(workdir).resolve() if workdir else root / "build" / "h3" / f"local_{local_corner}"
+    process, passives, rescap, vdd, temp = settings[local_corner]
+    run_name = f"{local_corner}_{os.getpid()}"
+    workdir = Path(workdir).resolve() if workdir else root / "build" / "local" / run_name
     workdir.mkdir(parents=True, exist_ok=True)
+    header = workdir / "models.spice"
+    header.write_text(model_header(environ, process, passives, rescap))
     if stub:
         netlist = Path(stub).resolve()
     else:
@@ -348,6 +354,34 @@ def corner_from_environment(root, environ, local, stub=None, local_corner="tt", 
     if not header.is_file() or not netlist.is_file():
         raise SpiceError(f"local header {header} or netlist {netlist} missing")
     return Corner(local_corner, header, netlist, workdir, vdd, temp, set_temp=True)
+
+
+def model_header(environ, process, passives, rescap):
+    """The kit's continuous models for one corner, without the slow .lib call."""
+    pdk_root = environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SpiceError("PDK_ROOT is not set")
+    models = Path(pdk_root) / "sky130A" / "libs.tech" / "combined"
+    if not models.is_dir():
+        raise SpiceError(f"{models} does not exist")
+    files = [f"continuous/parameters_fet_{process}.spice",
+             f"continuous/parameters_res_{passives}.spice",
+             f"continuous/parameters_cap_{passives}.spice",
+             "continuous/models_global.spice",
+             "continuous/models_fet.spice",
+             "continuous/models_diodes.spice",
+             "continuous/models_resistors.spice",
+             "continuous/models_capacitors.spice",
+             f"corners/{process}.spice",
+             f"rescap/res_{rescap}__cap_{rescap}.spice",
+             f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for name in files:
+        if not (models / name).is_file():
+            raise SpiceError(f"model file {models / name} does not exist")
+        lines.append(f".include {models / name}")
+    return "\n".join(lines) + "\n"
 
 
 def parent_netlists(root, stub, check=True):

@@ -12,6 +12,12 @@ Iref vdd ibias pwl(0 {10u*(1-ramp)} {tref} {10u*(1-ramp)} {tref+10u} 10u)
 Cdet in vss 5p
 Ileak vss in 1n
 
+* input pad protection
+* The pad's diodes clamp in while the supply is off. Without them the 1 nA source charges
+* the unpowered input to hundreds of volts, and start-up would measure that instead.
+Xpadp in vdd sky130_fd_pr__diode_pd2nw_05v5 area=25e-12 perim=20e-6
+Xpadn vss in sky130_fd_pr__diode_pw2nd_05v5 area=25e-12 perim=20e-6
+
 * hit of qfc femtocoulomb, 1 ns edges
 Ihit vss in pwl(0 0 {thit} 0 {thit+1n} {qfc*0.5u} {thit+2n} {qfc*0.5u} {thit+3n} 0)
 

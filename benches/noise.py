@@ -13,12 +13,14 @@ from angcsa.spice import SpiceError, progress  # noqa: E402
 # Device groups as fnmatch patterns on the flattened path, lower case. ngspice
 # names each device's noise vector in the noise1 plot onoise.m.<path> (MOS) or
 # onoise_r.<path> (resistor), for example onoise.m.xdut.xcsa.xa.xp1.msky130_fd_pr__pfet_01v8,
-# and the reader strips that prefix. Devices that no group matches go to rest.
+# and the reader strips that prefix. Devices that no group matches (the rest of the
+# CSA and the bias) go to rest.
 NOISE_GROUPS = {
     "pair": ["xdut.xcsa.xa.xp[12].*"],
-    "sinks": ["xdut.xcsa.xa.xns[12].*"],
+    "sinks": ["xdut.xcsa.xa.xns[12].*", "xdut.xcsa.xa.xrs[12].*"],
     "reset": ["xdut.xcsa.xf[np].xr.*", "rshot"],
     "r1": ["xdut.xshaper.xr1[pn].*"],
+    "shaper": ["xdut.xshaper.x[!r]*", "xdut.xshaper.xr[!1]*"],
 }
 
 # Stand-in names, used with --stub
@@ -68,7 +70,7 @@ def main(argv=None):
         return 1
 
     print(f"enc_e = {enc['total']:.2f}")
-    for group in ("pair", "sinks", "reset", "r1", "rest"):
+    for group in [*groups, "rest"]:
         print(f"enc_{group}_e = {enc[group]:.2f}")
     print(f"code = {result.code}")
     print(f"gain_mv_fc = {gain * 1e-12:.4f}")

@@ -18,7 +18,7 @@ let vout = v(outp) - v(outn)
 let vcsa = v(xdut.csa_p) - v(xdut.csa_n)
 meas tran base avg vout from=0.8u to=0.99u
 meas tran vmax max vout from=1u to=1.5u
-meas tran tmax when vout=vmax from=1u to=1.5u
+meas tran tmax max_at vout from=1u to=1.5u
 let peak_mv = (vmax - base)*1000
 let gain_mv_fc = peak_mv/10
 let tpeak_ns = (tmax - 1u - 1.5n)*1e9

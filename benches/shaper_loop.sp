@@ -21,7 +21,7 @@ rt2 t2s t2 10k
 vinp inp 0 0.6
 vinn inn 0 0.6
 
-x1 inp inn outp outn t0 t1 t2 vcm vgf ib1 ib2 vdd 0 shaper
+x1 inp inn outp outn t0 t1 t2 vcm vcm vgf ib1 ib2 vdd 0 shaper
 cl1 outp 0 200f
 cl2 outn 0 200f
 

@@ -21,10 +21,14 @@ foreach late 0 10u
   let tend = time[length(time)-1]
   let tready = 10u + $late
   let vcm_end = v(xdut.vcm)[length(time)-1]
+  let ref_end = v(xdut.csa_ref)[length(time)-1]
   let case_worst = 0
 
   * last time each output leaves 10 mV of its final value
-  foreach node xdut.csa_p xdut.csa_n xdut.xshaper.o1p xdut.xshaper.o1n outp outn
+  * A latched output ends at a rail, far from its reference: vcm, or for OTA1 the CSA's
+  * dummy input, which its common mode follows.
+  let xref = vcm_end
+  foreach node xdut.csa_p xdut.csa_n outp outn
     let x = v($node)
     let xend = x[length(x)-1]
     let dev = abs(x - xend)
@@ -35,8 +39,29 @@ foreach late 0 10u
       echo "startup_note: no settling edge found on $node"
       let settle = tend*1e6
     end
-    if abs(xend - vcm_end) > 0.05
-      echo "startup_note: $node ends at $&xend V, vcm $&vcm_end V, so the output latched"
+    if abs(xend - xref) > 0.1
+      echo "startup_note: $node ends at $&xend V against $&xref V, so the output latched"
+      let settle = tend*1e6
+      let latched = 1
+    end
+    if settle > case_worst
+      let case_worst = settle
+    end
+  end
+  let xref = ref_end
+  foreach node xdut.xshaper.o1p xdut.xshaper.o1n
+    let x = v($node)
+    let xend = x[length(x)-1]
+    let dev = abs(x - xend)
+    let tlast = -1
+    meas tran tlast when dev=0.01 fall=last
+    let settle = (tlast - tready)*1e6
+    if tlast < 0
+      echo "startup_note: no settling edge found on $node"
+      let settle = tend*1e6
+    end
+    if abs(xend - xref) > 0.1
+      echo "startup_note: $node ends at $&xend V against $&xref V, so the output latched"
       let settle = tend*1e6
       let latched = 1
     end

@@ -40,7 +40,7 @@ def parse_arguments(argv=None):
                         help="run outside signoff on the fast model headers")
     parser.add_argument("--corner", default="tt", choices=["tt", "ss_cold", "ff_hot"],
                         help="local corner")
-    parser.add_argument("--stub", type=Path, help="netlist holding a stand-in angcsa (with --local)")
+    parser.add_argument("--stub", type=Path, help="netlist holding a stand-in angcsa, such as tests/cases/stub_angcsa.sp (with --local)")
     parser.add_argument("--workdir", type=Path, help="local run folder")
     arguments = parser.parse_args(argv)
     if (arguments.stub or arguments.workdir) and not arguments.local:

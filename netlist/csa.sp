@@ -1,14 +1,16 @@
 * Charge-sensitive amplifier
-.subckt csa in tp outp outn vcm vgf ib_ota ib_cmfb vdd vss
-XA in inn outp outn cmfb ib_ota vdd vss csa_ota
+.subckt csa in tp outp outn cmref vcm vgf ib_ota ib_cmfb vdd vss
+XA in cmref outp outn cmfb ib_ota vdd vss csa_ota
 XCM outp outn vcm cmfb ib_cmfb vdd vss csa_cmfb
 
 * feedback, detector side on outn
 XFN in outn vgf vss csa_feedback
-XFP inn outp vgf vss csa_feedback
+XFP cmref outp vgf vss csa_feedback
 
 * dummy strip
-XCD inn vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF, matches strip
+* The dummy input is brought out as cmref, because its DC level is the CSA's output common
+* mode without the leakage drop. The first shaper stage takes it as its common-mode reference.
+XCD cmref vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF, matches strip
 
 * test charge
 XCI tp in sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cinj 50 fF

@@ -5,14 +5,14 @@
 * capacitance barely moves with the code.
 
 * positive side
-XRAP outp inp trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XRAP outp inp trim0 trim1 trim2 vdd vss trim_res rnom=20k
 * driven end on b
-XCAP vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=92 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* about 2 pF, l=0.35 keeps vt low
+XCAP vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=160 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* about 3.5 pF, l=0.35 keeps vt low
 
 * negative side
-XRAN outn inn trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XRAN outn inn trim0 trim1 trim2 vdd vss trim_res rnom=20k
 * matches positive side
-XCAN vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=92 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCAN vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=160 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matches positive side
 .ends

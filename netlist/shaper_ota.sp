@@ -1,10 +1,10 @@
 * Shaper amplifier, Miller two-stage
-.subckt shaper_ota inp inn outp outn vcm ib vdd vss
+.subckt shaper_ota inp inn outp outn vcm ib vdd vss wcc=12.1
 * bias reference and mirrors
 XMB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 10 uA diode, w=10 for tail headroom
-XM0 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 60 uA tail
+XM0 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 90 uA tail
 XM7 dp ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 30 uA output source
 XM8 dn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -17,22 +17,25 @@ XM2 x2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=
 * matches xm1
 
 * first-stage loads
-* Split each load into a long device on a fixed bias, which carries most of the current with
-* low flicker noise, and a short device on the cmfb, so that the common-mode pole stays high.
-XM3 x1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2.4x bias diode, 24 uA
-XM4 x2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Split each load into five long devices on a filtered copy of cm and one on cm itself.
+* The long devices keep flicker noise low, and only the single device loads the fast
+* common-mode path, so that its pole stays high.
+XM3 x1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 39 uA, slow cmfb path
+XM4 x2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matches xm3
-XM3C x1 cm vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* cmfb share, 8 uA
-XM4C x2 cm vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM3C x1 cm vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 8 uA, fast cmfb path
+XM4C x2 cm vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matches xm3c
 
-* load bias
-XMN nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 10 uA copy of xmb
-XMNB nb nb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* diode, same length as xm3
+* slow path filter
+* The long loads follow cm within about 1 us. After a latch, cm falls and the loads let go
+* shortly after, so the anti-latch pull-ups still lift the first-stage outputs.
+XRB cm nb vss sky130_fd_pr__res_high_po w=0.35 l=502
+* 500 kohm
+XCB vdd nb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=30 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* about 0.65 pF, pole near 0.4 MHz
 
 * anti-latch pull-ups
 * Feed 2 uA into each first-stage output. With the outputs high, the feedback resistors
@@ -51,11 +54,11 @@ XM6 dn x2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=
 * miller compensation
 XRZ1 x1 z1 vss sky130_fd_pr__res_high_po w=0.35 l=2
 * about 1/gm2, cancels rhp zero
-XCC1 z1 dp sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-* 0.3 pF, sets gbw
+XCC1 z1 dp sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}
+* 0.3 pF at the default side, sets gbw
 XRZ2 x2 z2 vss sky130_fd_pr__res_high_po w=0.35 l=2
 * matches xrz1
-XCC2 z2 dn sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCC2 z2 dn sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}
 * matches xcc1
 
 * output isolation
@@ -79,9 +82,9 @@ XMC3 cm outn ct2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58
 * lvt headroom, l=1 low dibl
 XMC4 cmr vcm ct2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * reference side
-XMD cm cm vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMD cm cm vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 8 uA diode, same as xm3c
-XMDR cmr cmr vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMDR cmr cmr vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Load the reference side like the sense side. Both halves of each pair then see the same
 * drain voltage, and the output common mode carries no offset from drain-induced barrier lowering.
 
