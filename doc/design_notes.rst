@@ -60,3 +60,62 @@ Second shaper stage with too little phase margin
 OTA2 first reached 57° of phase margin with its resistive feedback. A 12 fF
 lead capacitor across R2 brought it to 76° at tt. It was later replaced when
 the stage became an integrator (see the noise entry below).
+
+Shaper noise four times the budget
+----------------------------------
+
+The first channel read 948 e at tt and 1167 e at ff_hot. Of that, 821 e at tt
+came from the shaper: the second ladder section doubled as OTA2's 80 kΩ input
+resistor and divided the signal by 0.4, and OTA2 then made it up with a gain
+of 5.4, so its input resistors and its short first-stage loads were amplified
+over the whole OTA2 bandwidth. OTA2 now forms τ3 itself with R2 = 87 kΩ and a
+415 fF MIM capacitor, the ladder keeps one section, and the first-stage loads
+are l = 3 µm with a slow common-mode copy. The shaper group now reads 189 e at
+tt and 216 e at ff_hot. The cost is that τ3 now follows the MIM corners, which
+narrows the trim range (see the design review, case 5).
+
+Folding sinks white-noise limited
+---------------------------------
+
+The sinks read 347 e at tt. A noise run split by mechanism showed 337 e of
+channel thermal noise and 65 e of flicker, and the kit's nfet gives about
+twice the textbook drain thermal noise at any length, so a longer sink would
+not help. Each sink now has 440 Ω of res_high_po in its source (about 0.22 V),
+and the cascode bias is made on a replica with the same degeneration, so the
+folding node holds 0.38 to 0.40 V. The sinks read 190 e at tt and 271 e at
+ff_hot.
+
+Pole-zero residual from common-mode offsets
+-------------------------------------------
+
+The tail read 1.21 % of peak at ff_hot, and one mismatch sample at tt read
+1.21 %. The CSA output sat 44 mV above VCM at ff_hot while OTA1 held its
+inputs near VCM, so every Mpz copy carried about 40 mV of DC and a different
+small-signal resistance from Mf. OTA1 now takes its common-mode reference from
+the CSA's dummy input (``cmref``), whose DC level is the CSA output common
+mode. The tail reads 0.33 % at tt, 0.62 % at ff_hot and 0.03 % at ss_cold, and
+at most 0.63 % over the 20 mismatch samples.
+
+Start-up measured an unclamped input
+------------------------------------
+
+The first startup runs settled in 407 to 439 µs over the three corners. The ideal
+1 nA leakage source had charged the unpowered input to hundreds of volts, and
+the time was spent draining it through Mf. A real strip sits on a pad whose
+protection diodes clamp it, so the testbenches now carry the two pad diodes
+(``sky130_fd_pr__diode_pd2nw_05v5`` to vdd and ``sky130_fd_pr__diode_pw2nd_05v5``
+to vss). Start-up then settles in 90 to 173 µs.
+
+Peak time measure found nothing
+-------------------------------
+
+The pulse bench first found the peak time with ``when vout=vmax``, which
+needs a sample exactly at the maximum and failed once the waveform changed.
+It now uses ``max_at``.
+
+Shortest trim legs shorter than their heads
+-------------------------------------------
+
+A 20 kΩ ``trim_res`` needs an lsb leg of about 1 kΩ, close to the 964 Ω of
+its two contact heads, which left 0.1 µm of body. Each 20 kΩ resistor is now
+four 80 kΩ units in parallel, whose lsb leg is 3.3 µm long.

@@ -18,3 +18,69 @@ project today.
      - Fix or reason for none
      - Test or run
      - Covered
+   * - 1
+     - Input pair without headroom at VCM = 0.65 V (ss_cold, 1.71 V): a pfet_01v8 at l ≥ 0.35 µm needs about 1.05 V of source-gate voltage, so the tail has nothing left
+     - blocks every row at ss_cold
+     - Pair at l = 0.15 µm, VCM = vdd/3 (0.577 V at ss_cold), pfet_01v8_lvt in every CMFB and shaper pair
+     - Operating-point run at ss_cold (``make op``, recorded in the operating-point record), every row at ss_cold
+     - yes
+   * - 2
+     - Folding sinks' white noise about twice the budget (tt and ff_hot)
+     - fails the stretch row, endangers enc
+     - Pair at 2 × 450 µA. The sinks turned out to be white-noise limited, so they were shortened to l = 1.5 µm and degenerated with 440 Ω of res_high_po, which cuts their drain noise about threefold
+     - Noise bench prints ENC by group (pair, sinks, reset, R1, shaper, rest) beside the total, enc row at every corner
+     - yes
+   * - 3
+     - R1, Mpz and the stacked Mf missing from the noise budget
+     - degrades stretch margin
+     - Budget lines added, N stays 5
+     - Same noise breakdown (reset and R1 groups)
+     - yes
+   * - 4
+     - Peaking time at mid code ignored the poles that no code scales (123 ns at tt with τ = 50 ns)
+     - blocks peaking_time
+     - τ ≈ 40 ns, CSA pole near 11 ns, the unscaled delay carried as a term of the trim prediction
+     - Trim bench at every corner prints the mid-code peaking time, the chosen code and codes 0 and 7, pulse bench prints the CSA's 10 to 90 % rise
+     - yes
+   * - 5
+     - Trim range tight, and the crossings of passives against temperature nearly exhaust it
+     - can block peaking_time at ff_hot and at the crossings
+     - Only partly kept. τ3 moved onto a MIM capacitor in OTA2's feedback to meet the enc row, so ss_cold now trims to code 0 and ff_hot to code 6. The crossings were estimated on the shaper alone and both miss
+     - Trim bench at ss_cold and ff_hot. The crossing runs are not recorded and stand in ``signoff/pending``
+     - partly
+   * - 6
+     - The reset device is an RC line that quasi-static models hide, so |ε| must stay under about 5 %
+     - tails could pass in simulation and fail on silicon
+     - Mf and every Mpz copy are the same 8-segment stack (``reset_stack``), about 40 µm² of gate
+     - tail and tail_mismatch rows on the stacked netlist
+     - yes
+   * - 7
+     - Ladder MOS capacitors leave strong inversion at ss_cold
+     - degrades linearity and peaking time at ss_cold
+     - pfet_01v8_lvt with the gate on the node and source, drain and well on vdd
+     - inl row, and the operating-point run printing each capacitor's overdrive at VCM ± 250 mV
+     - yes
+   * - 8
+     - Pile-up runs the CSA away above about 200 kHz of 20 fC hits, which a model with a linear τf does not show
+     - wrong model figure
+     - The model must carry Mf's saturating current
+     - The model's pile-up record against one transistor pulse train. The model is not built, so this stands in ``signoff/pending``
+     - no
+   * - 9
+     - Start-up set by VGF charging 4 pF of reset gates from the replica's nanoamperes
+     - margin on startup
+     - Start-up current into VGF that switches off once VGF is a threshold above VCM
+     - startup row at every corner
+     - yes
+   * - S1
+     - OTA1 latches with its outputs at vdd when vdd rises before ibias, and a settling time measured against the output's own final value passes it
+     - blocks the channel after power-up
+     - Anti-latch pull-ups and a start-up pull-down in ``shaper_ota``. The startup bench also runs with ibias 10 µs late and fails unless every output ends within 0.1 V of its reference. Without those devices the channel stays latched at ss_cold
+     - startup and startup_latch rows at every corner, and the planted fault ``shaper_start_up_removed``
+     - yes
+   * - S2
+     - The pile-up model and the rate limit leave out clipping at the CSA output, which a second 20 fC hit 300 ns after the first can reach
+     - wrong datasheet rate limit
+     - The model must take the CSA's output swing limit from a block sweep, one two-pulse transistor run checks it, and the rate limit comes from both effects
+     - Not built. The rule stands in the model row of ``signoff/pending``
+     - no

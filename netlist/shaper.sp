@@ -32,13 +32,21 @@ XL o1p o1n l2p l2n trim0 trim1 trim2 vdd vss ladder
 * noise and that of rin pass through the tau3 pole instead of a wide closed-loop band.
 * OTA2 has three times the Miller capacitance of OTA1 to narrow its wideband output noise.
 XA2 s2p s2n outp outn vcm ib2 vdd vss shaper_ota wcc=21
-XRIP l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=20k
+* Four 80k units in parallel make 20k, because a 20k trim_res would need an lsb leg
+* shorter than its contact heads.
+XRIP1 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k
+XRIP2 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k
+XRIP3 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k
+XRIP4 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k
 * ladder load, tau2 with ra
 XR2P s2n outp trim0 trim1 trim2 vdd vss trim_res rnom=87k
 * gain r2/(ra+rin) near 2.2
 XC2P s2n outp sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 * 415 fF, tau3 = 36 ns
-XRIN l2n s2p trim0 trim1 trim2 vdd vss trim_res rnom=20k
+XRIN1 l2n s2p trim0 trim1 trim2 vdd vss trim_res rnom=80k
+XRIN2 l2n s2p trim0 trim1 trim2 vdd vss trim_res rnom=80k
+XRIN3 l2n s2p trim0 trim1 trim2 vdd vss trim_res rnom=80k
+XRIN4 l2n s2p trim0 trim1 trim2 vdd vss trim_res rnom=80k
 * ladder load, tau2 with ra
 XR2N s2p outn trim0 trim1 trim2 vdd vss trim_res rnom=87k
 * gain r2/(ra+rin) near 2.2
