@@ -40,7 +40,7 @@ project today.
      - Peaking time at mid code ignored the poles that no code scales (123 ns at tt with τ = 50 ns)
      - blocks peaking_time
      - τ ≈ 40 ns, CSA pole near 11 ns, the unscaled delay carried as a term of the trim prediction
-     - Trim bench at every corner prints the mid-code peaking time, the chosen code and codes 0 and 7, pulse bench prints the CSA's 10 to 90 % rise
+     - Trim bench at every corner prints the mid-code peaking time, the chosen code and codes 0 and 7, pulse bench prints the CSA's 10 to 90 % rise (23.4 ns at tt, 27.6 ns at ff_hot, which is above the plan's 25 ns while the trim still lands at 98.9 ns)
      - yes
    * - 5
      - Trim range tight, and the crossings of passives against temperature nearly exhaust it
