@@ -27,8 +27,12 @@ foreach late 0 10u
   * last time each output leaves 10 mV of its final value
   * A latched output ends at a rail, far from its reference: vcm, or for OTA1 the CSA's
   * dummy input, which its common mode follows.
-  let xref = vcm_end
-  foreach node xdut.csa_p xdut.csa_n outp outn
+  let index = 0
+  foreach node xdut.csa_p xdut.csa_n outp outn xdut.xshaper.o1p xdut.xshaper.o1n
+    let xref = vcm_end
+    if index >= 4
+      let xref = ref_end
+    end
     let x = v($node)
     let xend = x[length(x)-1]
     let dev = abs(x - xend)
@@ -47,27 +51,7 @@ foreach late 0 10u
     if settle > case_worst
       let case_worst = settle
     end
-  end
-  let xref = ref_end
-  foreach node xdut.xshaper.o1p xdut.xshaper.o1n
-    let x = v($node)
-    let xend = x[length(x)-1]
-    let dev = abs(x - xend)
-    let tlast = -1
-    meas tran tlast when dev=0.01 fall=last
-    let settle = (tlast - tready)*1e6
-    if tlast < 0
-      echo "startup_note: no settling edge found on $node"
-      let settle = tend*1e6
-    end
-    if abs(xend - xref) > 0.1
-      echo "startup_note: $node ends at $&xend V against $&xref V, so the output latched"
-      let settle = tend*1e6
-      let latched = 1
-    end
-    if settle > case_worst
-      let case_worst = settle
-    end
+    let index = index + 1
   end
   echo "startup_case $late settle_us $&case_worst"
   if case_worst > worst
