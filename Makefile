@@ -35,5 +35,16 @@ pulse: setup
 op:
 	signoff sim signoff/angcsa.toml op --corner ss_cold
 
+# trim at the crossings of passives, supply and temperature, outside CI
+CROSSINGS := ff_hot_low_supply ff_hot_rc_high ss_cold_rc_low
+crossings: setup
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  echo "trim at $$corner"; \
+	  $(PYTHON) benches/trim.py --local --corner $$corner --workdir build/crossings/$$corner \
+	    > build/crossings/$$corner.txt || exit 1; \
+	  cat build/crossings/$$corner.txt; \
+	done
+
 clean:
 	rm -rf build spec

@@ -180,12 +180,10 @@ class ChannelBench:
 
     corner: Corner
     parents: list
+    fixture: Path
+    # Hit and leakage of benches/fixture.sp, which the tests compare with that file
     charge: float = 10e-15
     leakage: float = 1e-9
-    detector_cap: float = 5e-12
-    load_cap: float = 200e-15
-    reference_current: float = 10e-6
-    trim_resistance: float = 10e3
     edge: float = 1e-9
     flat: float = 1e-9
     hit_time: float = 2e-6
@@ -194,10 +192,6 @@ class ChannelBench:
     noise_points_per_decade: int = 20
     noise_start: float = 1e3
     noise_stop: float = 1e9
-
-    @property
-    def pulse_current(self):
-        return self.charge / (self.flat + self.edge)
 
     @property
     def charge_time(self):
@@ -210,7 +204,6 @@ class ChannelBench:
         return 2 * BOLTZMANN * kelvin / (CHARGE * self.leakage)
 
     def deck(self, code, title, control):
-        bits = [(code >> bit) & 1 for bit in range(3)]
         corner = self.corner
         lines = [
             f"* {title}",
@@ -224,39 +217,26 @@ class ChannelBench:
             ".option num_threads=1",
             ".option sparse",
             "",
-            "* supply, reference and trim code",
-            f"Vdd vdd 0 {corner.vdd:g}",
-            "Vss vss 0 0",
-            f"Iref vdd ibias {self.reference_current:g}",
-        ]
-        for bit, level in enumerate(bits):
-            lines.append(f"Vtrim{bit} trimsrc{bit} 0 {level * corner.vdd:g}")
-            lines.append(f"Rtrim{bit} trimsrc{bit} trim{bit} {self.trim_resistance:g}")
-        lines += [
+            "* channel, detector, trim code and loads as in every deck bench",
+            f".param vdd={corner.vdd:g}",
+            f".param code={code}",
+            f".param qfc={self.charge * 1e15:g}",
+            f".param thit={self.hit_time:g}",
+            ".param ramp=0",
+            ".param tref=0",
+            ".param vtp=0",
+            ".param ttp=1",
+            f".include {self.fixture}",
             "",
-            "* detector",
-            f"Cdet in vss {self.detector_cap:g}",
-            f"Ileak vss in {self.leakage:g}",
-            f"Ihit vss in dc 0 ac 1 pulse(0 {self.pulse_current:.6g} {self.hit_time:g} "
-            f"{self.edge:g} {self.edge:g} {self.flat:g} 1)",
+            "* leakage shot noise",
             "* The leakage's shot noise 2qI is the thermal noise 4kT/R of R = 2kT/(qI). The 1 uF",
             "* holds the far end at DC, so Rshot carries no current and its corner (3 mHz) lies below the band.",
             f"Rshot in shot {self.shot_resistance:.6g}",
             "Cshot shot vss 1u",
-            "* input pad protection",
-            "Xpadp in vdd sky130_fd_pr__diode_pd2nw_05v5 area=25e-12 perim=20e-6",
-            "Xpadn vss in sky130_fd_pr__diode_pw2nd_05v5 area=25e-12 perim=20e-6",
-            "Vtp tpsrc 0 0",
-            "Rtp tpsrc tp 50",
             "",
             "* simulator temperature, checked against the corner",
             "Btemp tempprobe 0 V = temper",
             "Rtemp tempprobe 0 1meg",
-            "",
-            "* channel and loads",
-            "Xdut in tp ibias trim0 trim1 trim2 outp outn vdd vss angcsa",
-            f"Cloadp outp vss {self.load_cap:g}",
-            f"Cloadn outn vss {self.load_cap:g}",
             "",
             ".control",
             "set filetype=ascii",
@@ -313,6 +293,17 @@ class ChannelBench:
         return replace(self, corner=corner)
 
 
+# Local corners: the specification's three, then the crossings that are run outside CI
+LOCAL_CORNERS = {
+    "tt": ("tt", "nom", "typical", 1.8, 27.0),
+    "ss_cold": ("ss", "high", "high", 1.71, -20.0),
+    "ff_hot": ("ff", "low", "low", 1.89, 85.0),
+    "ff_hot_low_supply": ("ff", "low", "low", 1.71, 85.0),
+    "ff_hot_rc_high": ("ff", "high", "high", 1.89, 85.0),
+    "ss_cold_rc_low": ("ss", "low", "low", 1.71, -20.0),
+}
+
+
 def corner_from_environment(root, environ, local, stub=None, local_corner="tt", workdir=None):
     """Read the signoff corner, or build the local one only when asked."""
     keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
@@ -331,12 +322,9 @@ def corner_from_environment(root, environ, local, stub=None, local_corner="tt", 
         return corner
 
     # Local corners write their own model header from the PDK
-    settings = {"tt": ("tt", "nom", "typical", 1.8, 27.0),
-                "ss_cold": ("ss", "high", "high", 1.71, -20.0),
-                "ff_hot": ("ff", "low", "low", 1.89, 85.0)}
-    if local_corner not in settings:
+    if local_corner not in LOCAL_CORNERS:
         raise SpiceError(f"unknown local corner {local_corner}")
-    process, passives, rescap, vdd, temp = settings[local_corner]
+    process, passives, rescap, vdd, temp = LOCAL_CORNERS[local_corner]
     run_name = f"{local_corner}_{os.getpid()}"
     workdir = Path(workdir).resolve() if workdir else root / "build" / "local" / run_name
     workdir.mkdir(parents=True, exist_ok=True)
@@ -357,7 +345,7 @@ def corner_from_environment(root, environ, local, stub=None, local_corner="tt", 
 
 
 def model_header(environ, process, passives, rescap):
-    """The kit's continuous models for one corner, without the slow .lib call."""
+    """The kit's continuous models for one corner, as the sign-off header lists them, without the slow .lib call."""
     pdk_root = environ.get("PDK_ROOT")
     if not pdk_root:
         raise SpiceError("PDK_ROOT is not set")
@@ -369,10 +357,12 @@ def model_header(environ, process, passives, rescap):
              f"continuous/parameters_cap_{passives}.spice",
              "continuous/models_global.spice",
              "continuous/models_fet.spice",
+             "continuous/models_bjt.spice",
              "continuous/models_diodes.spice",
              "continuous/models_resistors.spice",
              "continuous/models_capacitors.spice",
              f"corners/{process}.spice",
+             f"corners/{process}/specialized_cells.spice",
              f"rescap/res_{rescap}__cap_{rescap}.spice",
              f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
     lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",

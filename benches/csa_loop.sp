@@ -3,11 +3,11 @@ CSA loop gain
 .option num_threads=1
 
 
-* supplies and references
+* supplies and references, vcm at vdd/3 as the bias block divides it
 Vvdd vdd 0 {vdd}
-Vvcm vcm 0 0.6
+Vvcm vcm 0 {vdd/3}
 Vvgf vgf 0 1.4
-Vvz vz 0 0.6
+Vvz vz 0 {vdd/3}
 Vtp tp 0 0
 Iota ibo 0 10u
 Icmfb ibc 0 10u

@@ -1,5 +1,5 @@
 * Channel fixture
-* expects params code, qfc, thit, ramp and tref
+* expects params code, qfc, thit, ramp, tref, vtp and ttp
 
 * channel
 Xdut in tp ibias trim0 trim1 trim2 outp outn vdd vss angcsa
@@ -18,11 +18,11 @@ Ileak vss in 1n
 Xpadp in vdd sky130_fd_pr__diode_pd2nw_05v5 area=25e-12 perim=20e-6
 Xpadn vss in sky130_fd_pr__diode_pw2nd_05v5 area=25e-12 perim=20e-6
 
-* hit of qfc femtocoulomb, 1 ns edges
-Ihit vss in pwl(0 0 {thit} 0 {thit+1n} {qfc*0.5u} {thit+2n} {qfc*0.5u} {thit+3n} 0)
+* hit of qfc femtocoulomb, 1 ns edges, also the input of .noise
+Ihit vss in dc 0 ac 1 pwl(0 0 {thit} 0 {thit+1n} {qfc*0.5u} {thit+2n} {qfc*0.5u} {thit+3n} 0)
 
-* test charge input held low through its driver
-Vtp tpx vss 0
+* test-charge step of vtp at ttp through its driver, 1 ns edge
+Vtp tpx vss pwl(0 0 {ttp} 0 {ttp+1n} {vtp})
 Rtp tpx tp 50
 
 * trim code through 10 kohm

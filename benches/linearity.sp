@@ -7,6 +7,8 @@ angcsa linearity, 0.5 to 20 fC
 .param thit=1u
 .param ramp=0
 .param tref=0
+.param vtp=0
+.param ttp=1
 .include fixture.sp
 
 .control

@@ -7,6 +7,8 @@ angcsa operating point, headroom of tails and ladder capacitors
 .param thit=1m
 .param ramp=0
 .param tref=0
+.param vtp=0
+.param ttp=1
 .include fixture.sp
 
 .control

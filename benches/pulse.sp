@@ -1,4 +1,4 @@
-angcsa pulse, 10 fC at mid code
+angcsa pulse, 10 fC at mid code from the detector and from the test-charge input
 .include ../netlist/csa.sp
 .include ../netlist/shaper.sp
 .include ../netlist/angcsa.sp
@@ -7,11 +7,13 @@ angcsa pulse, 10 fC at mid code
 .param thit=1u
 .param ramp=0
 .param tref=0
+.param vtp=0.2
+.param ttp=2.2u
 
 .include fixture.sp
 
 .control
-tran 0.2n 1.6u 0 1n
+tran 0.2n 2.8u 0 1n
 
 * baseline, peak and peaking time
 let vout = v(outp) - v(outn)
@@ -35,6 +37,12 @@ meas tran t10 when vcsa=lo rise=1 from=1u
 meas tran t90 when vcsa=hi rise=1 from=1u
 let csa_rise_ns = (t90 - t10)*1e9
 echo "csa_rise_ns = $&csa_rise_ns"
+
+* test charge, 0.2 V on the 50 fF Cinj
+meas tran tp_base avg vout from=2.0u to=2.19u
+meas tran tp_max max vout from=2.2u to=2.7u
+let tp_peak_mv = (tp_max - tp_base)*1000
+echo "tp_peak_mv = $&tp_peak_mv"
 
 * idle power from supply and reference
 meas tran idd avg i(vdd) from=0.5u to=0.99u

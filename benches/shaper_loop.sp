@@ -2,9 +2,9 @@ shaper loop gain
 .include ../netlist/shaper.sp
 .option num_threads=1
 
-* supplies and references
+* supplies and references, vcm at vdd/3 as the bias block divides it
 vdd vdd 0 {vdd}
-vcm vcm 0 0.6
+vcm vcm 0 {vdd/3}
 vgf vgf 0 1.4
 ib1 ib1 0 10u
 ib2 ib2 0 10u
@@ -18,8 +18,8 @@ rt1 t1s t1 10k
 rt2 t2s t2 10k
 
 * csa outputs at the common mode
-vinp inp 0 0.6
-vinn inn 0 0.6
+vinp inp 0 {vdd/3}
+vinn inn 0 {vdd/3}
 
 x1 inp inn outp outn t0 t1 t2 vcm vcm vgf ib1 ib2 vdd 0 shaper
 cl1 outp 0 200f

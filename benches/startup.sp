@@ -7,6 +7,8 @@ angcsa start-up, 10 us supply and reference ramp
 .param thit=1m
 .param ramp=1
 .param tref=0
+.param vtp=0
+.param ttp=1
 .include fixture.sp
 
 .control

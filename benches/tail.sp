@@ -7,6 +7,8 @@ angcsa tail, 20 fC with 1 nA leakage
 .param thit=1u
 .param ramp=0
 .param tref=0
+.param vtp=0
+.param ttp=1
 .include fixture.sp
 
 .control

@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from angcsa.measure import WaveformError, find_peak  # noqa: E402
 from angcsa.noise import NoiseError  # noqa: E402
-from angcsa.spice import (ChannelBench, RawFileError, SpiceError, corner_from_environment,  # noqa: E402
-                          parent_netlists, progress)
+from angcsa.spice import (LOCAL_CORNERS, ChannelBench, RawFileError, SpiceError,  # noqa: E402
+                          corner_from_environment, parent_netlists, progress)
 from angcsa.trim import TrimError, choose_code, trim_procedure  # noqa: E402
 
 TARGET_NS = 100.0
@@ -38,7 +38,7 @@ def parse_arguments(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--local", action="store_true",
                         help="run outside signoff on the fast model headers")
-    parser.add_argument("--corner", default="tt", choices=["tt", "ss_cold", "ff_hot"],
+    parser.add_argument("--corner", default="tt", choices=sorted(LOCAL_CORNERS),
                         help="local corner")
     parser.add_argument("--stub", type=Path, help="netlist holding a stand-in angcsa, such as tests/cases/stub_angcsa.sp (with --local)")
     parser.add_argument("--workdir", type=Path, help="local run folder")
@@ -52,7 +52,7 @@ def make_bench(arguments):
     corner = corner_from_environment(ROOT, os.environ, arguments.local, arguments.stub,
                                      arguments.corner, arguments.workdir)
     progress(f"corner {corner.name}: vdd {corner.vdd:g} V, {corner.temp:g} C, work in {corner.workdir}")
-    return ChannelBench(corner, parent_netlists(ROOT, arguments.stub))
+    return ChannelBench(corner, parent_netlists(ROOT, arguments.stub), ROOT / "benches" / "fixture.sp")
 
 
 def measure_pulse(bench, code, kind="trim", noise=False):

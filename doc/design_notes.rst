@@ -2,8 +2,11 @@ Design notes
 ============
 
 Each entry is a design failure met while the first-cut channel was built, with
-its cause and its fix. Figures come from schematic simulations at the corner
-named.
+its cause and its fix. Every figure is from the schematic. A figure before the
+fix comes from the bench that the entry names, run on the netlists as they stood
+then, and cannot be reproduced from the committed netlists. A figure after the
+fix comes from the sign-off run quoted in the README unless the entry names
+another run.
 
 Replica current mirror fails the slow model's parameter check
 -------------------------------------------------------------
@@ -31,9 +34,9 @@ Input pair conductance capped the charge amplifier's gain
 The pfet_01v8 pair at l = 0.15 µm has an output conductance of about 1 mS per
 side, about the transconductance of the folding cascode. A third of the signal
 current was lost at the folding node, the DC gain stopped near 57 dB and the
-10 to 90 % rise was about 39 ns. Each pair device now has a pfet cascode
-(``XQ1``, ``XQ2``) whose gate sits on the replica folding node, which gives
-about 70 dB and a 24.7 ns rise in the channel at tt.
+10 to 90 % rise in a CSA testbench was about 39 ns. Each pair device now has a
+pfet cascode (``XQ1``, ``XQ2``), and the pulse bench reads a 23.4 ns rise at
+tt.
 
 Shaper amplifier latched with its outputs at vdd
 ------------------------------------------------
@@ -51,20 +54,20 @@ Trim switches moved the gain with the code
 The first ``trim_res`` put its wider switches on the capacitor side of the
 ladder, so their junction capacitance added to the shaping capacitance by an
 amount that changed with the code, and the gain moved by 20 % from code 0 to
-code 7. Every switch end now faces a driven node or a large capacitor, and the
+code 7 in a shaper-only testbench. Every switch end now faces a driven node or a large capacitor, and the
 gain changes by less than 0.5 % over the codes.
 
 Second shaper stage with too little phase margin
 ------------------------------------------------
 
-OTA2 first reached 57° of phase margin with its resistive feedback. A 12 fF
-lead capacitor across R2 brought it to 76° at tt. It was later replaced when
+OTA2 first reached 57° of phase margin with its resistive feedback in the
+shaper_loop bench. A 12 fF lead capacitor across R2 brought it to 76° at tt. It was later replaced when
 the stage became an integrator (see the noise entry below).
 
 Shaper noise four times the budget
 ----------------------------------
 
-The first channel read 948 e at tt and 1167 e at ff_hot. Of that, 821 e at tt
+The noise bench first read 948 e at tt and 1167 e at ff_hot. Of that, 821 e at tt
 came from the shaper: the second ladder section doubled as OTA2's 80 kΩ input
 resistor and divided the signal by 0.4, and OTA2 then made it up with a gain
 of 5.4, so its input resistors and its short first-stage loads were amplified
@@ -77,7 +80,7 @@ narrows the trim range (see the design review, case 5).
 Folding sinks white-noise limited
 ---------------------------------
 
-The sinks read 347 e at tt. A noise run split by mechanism showed 337 e of
+The noise bench gave the sinks 347 e at tt. A noise run split by mechanism showed 337 e of
 channel thermal noise and 65 e of flicker, and the kit's nfet gives about
 twice the textbook drain thermal noise at any length, so a longer sink would
 not help. Each sink now has 440 Ω of res_high_po in its source (about 0.22 V),
@@ -88,8 +91,8 @@ ff_hot.
 Pole-zero residual from common-mode offsets
 -------------------------------------------
 
-The tail read 1.21 % of peak at ff_hot, and one mismatch sample at tt read
-1.21 %. The CSA output sat 44 mV above VCM at ff_hot while OTA1 held its
+The tail bench read 1.21 % of peak at ff_hot, and one mismatch sample at tt
+read 1.21 %. The CSA output sat 44 mV above VCM at ff_hot while OTA1 held its
 inputs near VCM, so every Mpz copy carried about 40 mV of DC and a different
 small-signal resistance from Mf. OTA1 now takes its common-mode reference from
 the CSA's dummy input (``cmref``), whose DC level is the CSA output common
@@ -99,12 +102,12 @@ at most 0.63 % over the 20 mismatch samples.
 Start-up measured an unclamped input
 ------------------------------------
 
-The first startup runs settled in 407 to 439 µs over the three corners. The ideal
+The startup bench first settled in 407 to 439 µs over the three corners. The ideal
 1 nA leakage source had charged the unpowered input to hundreds of volts, and
 the time was spent draining it through Mf. A real strip sits on a pad whose
 protection diodes clamp it, so the testbenches now carry the two pad diodes
 (``sky130_fd_pr__diode_pd2nw_05v5`` to vdd and ``sky130_fd_pr__diode_pw2nd_05v5``
-to vss). Start-up then settles in 90 to 173 µs.
+to vss). Start-up then settles in 90 to 170 µs.
 
 Peak time measure found nothing
 -------------------------------

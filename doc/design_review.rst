@@ -45,9 +45,9 @@ project today.
    * - 5
      - Trim range tight, and the crossings of passives against temperature nearly exhaust it
      - can block peaking_time at ff_hot and at the crossings
-     - Only partly kept. τ3 moved onto a MIM capacitor in OTA2's feedback to meet the enc row, so ss_cold now trims to code 0 and ff_hot to code 6. The crossings were estimated on the shaper alone and both miss
-     - Trim bench at ss_cold and ff_hot. The crossing runs are not recorded and stand in ``signoff/pending``
-     - partly
+     - Only partly kept. τ3 moved onto a MIM capacitor in OTA2's feedback to meet the enc row, so ss_cold now trims to code 0 and ff_hot to code 6. Both passive crossings miss the window (115.6 ns and 87.0 ns at the end codes)
+     - Trim bench at ss_cold and ff_hot, and ``make crossings`` recorded in the crossing record. The misses stand in ``signoff/pending``
+     - partly, still open
    * - 6
      - The reset device is an RC line that quasi-static models hide, so |ε| must stay under about 5 %
      - tails could pass in simulation and fail on silicon

@@ -55,7 +55,7 @@ XM6 dn x2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=
 XRZ1 x1 z1 vss sky130_fd_pr__res_high_po w=0.35 l=2
 * about 1/gm2, cancels rhp zero
 XCC1 z1 dp sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}
-* 0.3 pF at the default side, sets gbw
+* 0.3 pF at the default wcc, sets gbw
 XRZ2 x2 z2 vss sky130_fd_pr__res_high_po w=0.35 l=2
 * matches xrz1
 XCC2 z2 dn sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}

@@ -188,9 +188,20 @@ def test_reader_rejects_bad_files(tmp_path, case):
         read_noise(path)
 
 
-def fixture_deck(temp):
+ROOT = Path(__file__).resolve().parents[1]
+FIXTURE = ROOT / "benches" / "fixture.sp"
+
+
+def fixture_deck(temp, code=5):
     corner = Corner("tt", Path("/models.spice"), Path("/leaves.spice"), Path("/run"), 1.8, temp)
-    return ChannelBench(corner, parents=[]).deck(5, "fixture check", [])
+    return ChannelBench(corner, parents=[], fixture=FIXTURE).deck(code, "fixture check", [])
+
+
+def fixture_value(text, params):
+    """Evaluate a {...} expression of the fixture with the deck's parameters."""
+    units = {"u": "e-6", "n": "e-9", "p": "e-12", "f": "e-15"}
+    expression = re.sub(r"(\d)([unpf])\b", lambda match: match.group(1) + units[match.group(2)], text)
+    return eval(expression, {"floor": math.floor}, dict(params))
 
 
 @pytest.mark.parametrize("temp", [-20.0, 27.0, 85.0])
@@ -204,13 +215,41 @@ def test_shot_resistor_matches_leakage(temp):
         assert resistance == pytest.approx(51.7e6, rel=1e-3)
 
 
-def test_hit_carries_ten_femtocoulomb():
+def test_deck_includes_the_fixture_with_its_parameters():
     deck = fixture_deck(27.0)
-    fields = re.search(r"^Ihit vss in dc 0 ac 1 pulse\((.*)\)$", deck, re.MULTILINE).group(1).split()
-    _, amplitude, delay, rise, fall, width, _ = map(float, fields)
-    assert amplitude * (width + (rise + fall) / 2) == pytest.approx(10e-15, rel=1e-6)
-    assert rise == fall == 1e-9
-    assert "Vtrim0 trimsrc0 0 1.8" in deck and "Vtrim1 trimsrc1 0 0" in deck and "Vtrim2 trimsrc2 0 1.8" in deck
+    assert f".include {FIXTURE}" in deck
+    for line in (".param vdd=1.8", ".param code=5", ".param qfc=10", ".param ramp=0"):
+        assert line in deck.splitlines()
+
+
+def test_fixture_hit_carries_the_bench_charge():
+    bench = ChannelBench(Corner("tt", Path("/m"), Path("/l"), Path("/r"), 1.8, 27.0), [], FIXTURE)
+    text = FIXTURE.read_text()
+    points = re.search(r"^Ihit vss in dc 0 ac 1 pwl\((.*)\)$", text, re.MULTILINE).group(1)
+    params = {"qfc": bench.charge * 1e15, "thit": bench.hit_time}
+    values = [fixture_value(field.strip("{}"), params) for field in points.split()]
+    times, currents = values[0::2], values[1::2]
+    assert np.trapezoid(currents, times) == pytest.approx(bench.charge, rel=1e-9)
+    assert times[2] - times[1] == pytest.approx(bench.edge)
+    assert times[3] - times[2] == pytest.approx(bench.flat)
+    centroid = np.trapezoid(np.multiply(currents, times), times) / bench.charge
+    assert centroid == pytest.approx(bench.charge_time, rel=1e-9)
+
+
+def test_fixture_leakage_matches_the_shot_resistor():
+    text = FIXTURE.read_text()
+    leakage = re.search(r"^Ileak vss in (\S+)$", text, re.MULTILINE).group(1)
+    assert fixture_value(leakage, {}) == pytest.approx(ChannelBench.leakage)
+
+
+@pytest.mark.parametrize("code", range(8))
+def test_fixture_trim_levels_spell_the_code(code):
+    text = FIXTURE.read_text()
+    levels = []
+    for bit in range(3):
+        expression = re.search(rf"^Vt{bit} t{bit}x vss {{(.*)}}$", text, re.MULTILINE).group(1)
+        levels.append(fixture_value(expression, {"vdd": 1.8, "code": code}))
+    assert levels == [1.8 * ((code >> bit) & 1) for bit in range(3)]
 
 
 def test_no_silent_fallback_outside_signoff():

@@ -55,6 +55,7 @@ high) and ff_hot (ff, 1.89 V, 85 °C, res and cap low).
 | tail (% of peak, 1 µs after 20 fC) | ≤ 1 | 0.33 | 0.03 | 0.62 | met, schematic |
 | tail_mismatch (% of peak, 20 samples) | ≤ 1, tt | 0.63 worst | | | met, schematic |
 | power (mW, idle) | ≤ 3, tt | 2.66 | | | met, schematic |
+| 10 fC from tp, 0.2 V on Cinj (mV, pulse bench) | none | TPTT | TPSS | TPFF | printed, no row |
 | CSA 10 to 90 % rise (ns, pulse bench) | target 25, no row | 23.4 | 20.3 | 27.6 | printed, ff_hot above target |
 | model_agreement (%) | ≤ 3, tt | no bench | | | open, model not built |
 
@@ -137,7 +138,8 @@ what `.ci/run` calls):
     make test
 
 Both commands install the Python packages they import first. `make op` prints
-the operating point at ss_cold. The trim and noise benches can also run
+the operating point at ss_cold, and `make crossings` runs the trim at the
+crossings of passives, supply and temperature outside CI. The trim and noise benches can also run
 outside the sign-off on the kit's models, for example
 `python3 benches/trim.py --local --corner ff_hot`.
 
@@ -148,4 +150,5 @@ outside the sign-off on the kit's models, for example
 - `doc/design_review.rst`: faults found in the plan, their fixes and the run that covers each.
 - `doc/design_notes.rst`: design failures met while building the channel, with cause and fix.
 - `doc/operating_point.rst`: the recorded operating point at ss_cold.
+- `doc/crossings.rst`: the recorded trim at the crossings, two of which miss the window.
 - `signoff/pending`: every figure and part that is not met or not built yet.
