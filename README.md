@@ -46,16 +46,16 @@ high) and ff_hot (ff, 1.89 V, 85 °C, res and cap low).
 | charge_gain (mV/fC, mid code) | 12 to 18 | 14.44 | 14.06 | 14.44 | met, schematic |
 | channel_peak (mV, 10 fC, mid code) | 120 to 180, tt | 144.4 | | | met, schematic |
 | inl (% of full scale, 0.5 to 20 fC) | ≤ 1, tt | 0.013 | | | met, schematic |
-| csa_pm (deg), cdet 0 / 10 pF | ≥ 60 | 66.6 / 88.5 | 62.2 / 86.5 | 71.9 / 91.1 | met, schematic |
-| csa_cm_pm (deg) | ≥ 55 | 86.9 | 92.8 | 85.2 | met, schematic |
-| shaper_pm (deg) | ≥ 60 | 78.7 | 79.5 | 78.1 | met, schematic |
-| shaper_cm_pm (deg) | ≥ 55 | 64.7 | 64.4 | 62.1 | met, schematic |
+| csa_pm (deg), cdet 0 / 10 pF | ≥ 60 | 66.6 / 88.5 | 63.8 / 87.7 | 70.9 / 89.8 | met, schematic |
+| csa_cm_pm (deg) | ≥ 55 | 86.9 | 97.2 | 83.4 | met, schematic |
+| shaper_pm (deg) | ≥ 60 | 78.7 | 79.4 | 77.4 | met, schematic |
+| shaper_cm_pm (deg) | ≥ 55 | 64.7 | 64.8 | 62.2 | met, schematic |
 | startup (µs after the ramp) | ≤ 500 | 115 | 90 | 170 | met, schematic |
 | startup_latch (flag, own row) | 0 | 0 | 0 | 0 | met, schematic |
 | tail (% of peak, 1 µs after 20 fC) | ≤ 1 | 0.33 | 0.03 | 0.62 | met, schematic |
 | tail_mismatch (% of peak, 20 samples) | ≤ 1, tt | 0.63 worst | | | met, schematic |
 | power (mW, idle) | ≤ 3, tt | 2.66 | | | met, schematic |
-| 10 fC from tp, 0.2 V on Cinj (mV, pulse bench) | none | TPTT | TPSS | TPFF | printed, no row |
+| 10 fC from tp, 0.2 V on Cinj (mV, pulse bench) | none | 143.9 | 162.2 | 123.3 | printed, no row, follows the MIM corner |
 | CSA 10 to 90 % rise (ns, pulse bench) | target 25, no row | 23.4 | 20.3 | 27.6 | printed, ff_hot above target |
 | model_agreement (%) | ≤ 3, tt | no bench | | | open, model not built |
 
