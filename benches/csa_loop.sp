@@ -15,39 +15,37 @@ Icmfb ibc 0 10u
 * detector
 Cdet in 0 {max(cdet,1f)}
 
-* csa wiring as in the csa cell, with the loops opened at the OTA outputs and at cmfb
-Xota in inn ap an cmfbb ibo vdd 0 csa_ota
-Xcmfb bp bn vcm cmfba ibc vdd 0 csa_cmfb
-Xfn in bn vgf 0 csa_feedback
-Xfp inn bp vgf 0 csa_feedback
+* charge amplifier core with its dummy strip and test-charge capacitor
+Xc in inn outp outn vcm vgf ibo ibc vdd 0 csa_core
 Xcd inn 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 Xci tp in sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* differential injection, voltage and current
-Vip bp ap dc 0 ac 0
-Vin an bn dc 0 ac 0
-Iip 0 ap dc 0 ac 0
-Iin an 0 dc 0 ac 0
+* differential injection across the core's output probes, load side positive
+* The source shorts the 90 ohm probe, whose pole lies above 2 GHz.
+Vip outp xc.dp dc 0 ac 0
+Vin xc.dn outn dc 0 ac 0
+Iip 0 xc.dp dc 0 ac 0
+Iin xc.dn 0 dc 0 ac 0
 
-* common-mode injection at cmfb
-Vic cmfbb cmfba dc 0 ac 0
-Iic 0 cmfba dc 0 ac 0
+* common-mode injection across the CMFB probe
+Vic xc.cmfb xc.cmfb_out dc 0 ac 0
+Iic 0 xc.cmfb_out dc 0 ac 0
 
 * output load, pole-zero network per side
-Clp bp 0 200f
-Cln bn 0 200f
-Xpzp bp vz sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-Xpzn bn vz sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-Xmp1 bp vz vgf 0 reset_stack
-Xmp2 bp vz vgf 0 reset_stack
-Xmp3 bp vz vgf 0 reset_stack
-Xmp4 bp vz vgf 0 reset_stack
-Xmp5 bp vz vgf 0 reset_stack
-Xmn1 bn vz vgf 0 reset_stack
-Xmn2 bn vz vgf 0 reset_stack
-Xmn3 bn vz vgf 0 reset_stack
-Xmn4 bn vz vgf 0 reset_stack
-Xmn5 bn vz vgf 0 reset_stack
+Clp outp 0 200f
+Cln outn 0 200f
+Xpzp outp vz sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+Xpzn outn vz sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+Xmp1 outp vz vgf 0 reset_stack
+Xmp2 outp vz vgf 0 reset_stack
+Xmp3 outp vz vgf 0 reset_stack
+Xmp4 outp vz vgf 0 reset_stack
+Xmp5 outp vz vgf 0 reset_stack
+Xmn1 outn vz vgf 0 reset_stack
+Xmn2 outn vz vgf 0 reset_stack
+Xmn3 outn vz vgf 0 reset_stack
+Xmn4 outn vz vgf 0 reset_stack
+Xmn5 outn vz vgf 0 reset_stack
 
 .control
 set noaskquit
@@ -55,7 +53,7 @@ set noaskquit
 * report the operating point
 op
 echo "csa_loop: operating point"
-print v(ap) v(an) v(in) v(inn) v(cmfba)
+print v(xc.dp) v(xc.dn) v(in) v(inn) v(xc.cmfb_out)
 
 * differential loop, voltage then current injection
 echo "csa_loop: differential loop"
@@ -69,7 +67,7 @@ alter @iin[acmag] = 1
 ac dec 20 1 10g
 alter @iip[acmag] = 0
 alter @iin[acmag] = 0
-let tv = -(ac1.v(ap) - ac1.v(an)) / (ac1.v(bp) - ac1.v(bn))
+let tv = -(ac1.v(xc.dp) - ac1.v(xc.dn)) / (ac1.v(outp) - ac1.v(outn))
 let ib = -i(vip) - i(vin)
 let ti = (2 - ib) / ib
 let tdm = (tv*ti - 1) / (tv + ti + 2)
@@ -99,7 +97,7 @@ ac dec 20 1 10g
 alter @vic[acmag] = 0
 alter @iic[acmag] = 1
 ac dec 20 1 10g
-let cv = -ac3.v(cmfba) / ac3.v(cmfbb)
+let cv = -ac3.v(xc.cmfb_out) / ac3.v(xc.cmfb)
 let ic = -i(vic)
 let ci = (1 - ic) / ic
 let tcm = (cv*ci - 1) / (cv + ci + 2)

@@ -1,11 +1,6 @@
 * Charge-sensitive amplifier
 .subckt csa in tp outp outn cmref vcm vgf ib_ota ib_cmfb vdd vss
-XA in cmref outp outn cmfb ib_ota vdd vss csa_ota
-XCM outp outn vcm cmfb ib_cmfb vdd vss csa_cmfb
-
-* feedback, detector side on outn
-XFN in outn vgf vss csa_feedback
-XFP cmref outp vgf vss csa_feedback
+Xcore in cmref outp outn vcm vgf ib_ota ib_cmfb vdd vss csa_core
 
 * dummy strip
 * The dummy input is brought out as cmref, because its DC level is the CSA's output common

@@ -3,26 +3,26 @@
 * bias reference and mirrors
 XMB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 10 uA diode, w=10 for tail headroom
-XM0 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM0 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=9 mult=9 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 90 uA tail
-XM7 dp ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM7 dp ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=3 mult=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 30 uA output source
-XM8 dn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM8 dn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=3 mult=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 30 uA output source
 
 * input pair
-XM1 x1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM1 x1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * lvt headroom at vcm, high gm/id
-XM2 x2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2 x2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * matches xm1
 
 * first-stage loads
 * Split each load into five long devices on a filtered copy of cm and one on cm itself.
 * The long devices keep flicker noise low, and only the single device loads the fast
 * common-mode path, so that its pole stays high.
-XM3 x1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3 x1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 39 uA, slow cmfb path
-XM4 x2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 x2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matches xm3
 XM3C x1 cm vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 8 uA, fast cmfb path
@@ -34,7 +34,7 @@ XM4C x2 cm vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.
 * shortly after, so the anti-latch pull-ups still lift the first-stage outputs.
 XRB cm nb vss sky130_fd_pr__res_high_po w=0.35 l=502
 * 500 kohm
-XCB vdd nb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=30 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCB vdd nb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=30 mult=30 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * about 0.65 pF, pole near 0.4 MHz
 
 * anti-latch pull-ups
