@@ -36,7 +36,7 @@ op:
 	signoff sim signoff/angcsa.toml op --corner ss_cold
 
 # trim at the crossings of passives, supply and temperature, outside CI
-CROSSINGS := ff_hot_low_supply ff_hot_rc_high ss_cold_rc_low
+CROSSINGS := ff_hot_low_supply ff_hot_rc_high ss_cold_rc_low ss_hot_rc_high ff_cold_rc_low
 crossings: setup
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
