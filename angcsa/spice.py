@@ -226,6 +226,7 @@ class ChannelBench:
             ".param tref=0",
             ".param vtp=0",
             ".param ttp=1",
+            ".param cstrip=5p",
             f".include {self.fixture}",
             "",
             "* leakage shot noise",

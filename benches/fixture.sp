@@ -1,5 +1,5 @@
 * Channel fixture
-* expects params code, qfc, thit, ramp, tref, vtp and ttp
+* expects params code, qfc, thit, ramp, tref, vtp, ttp and cstrip
 
 * channel
 Xdut in tp ibias trim0 trim1 trim2 outp outn vdd vss angcsa
@@ -9,7 +9,7 @@ Iref vdd ibias pwl(0 {10u*(1-ramp)} {tref} {10u*(1-ramp)} {tref+10u} 10u)
 
 * detector: 5 pF strip and 1 nA leakage
 * The shot-noise resistor of the detector model is placed in the noise bench only, because it is silent in a transient.
-Cdet in vss 5p
+Cdet in vss {cstrip}
 Ileak vss in 1n
 
 * input pad protection

@@ -9,6 +9,7 @@ angcsa linearity, 0.5 to 20 fC
 .param tref=0
 .param vtp=0
 .param ttp=1
+.param cstrip=5p
 .include fixture.sp
 
 .control

@@ -9,6 +9,7 @@ angcsa operating point, headroom of tails and ladder capacitors
 .param tref=0
 .param vtp=0
 .param ttp=1
+.param cstrip=5p
 .include fixture.sp
 
 .control

@@ -9,6 +9,7 @@ angcsa start-up, 10 us supply and reference ramp
 .param tref=0
 .param vtp=0
 .param ttp=1
+.param cstrip=5p
 .include fixture.sp
 
 .control
