@@ -32,8 +32,8 @@ XL o1p o1n l2p l2n trim0 trim1 trim2 vdd vss ladder
 * noise and that of rin pass through the tau3 pole instead of a wide closed-loop band.
 * OTA2 has three times the Miller capacitance of OTA1 to narrow its wideband output noise.
 XA2 s2p s2n outp outn vcm ib2 vdd vss shaper_ota wcc=21
-* Four 80k units in parallel make 20k, because a 20k trim_res would need an lsb leg
-* shorter than its contact heads.
+* Four 80k units in parallel make 20k, because the lsb leg of a single 20k trim_res
+* would be only 2 um long and a third of it would be contact heads.
 XRIP1 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k
 XRIP2 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k
 XRIP3 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k
