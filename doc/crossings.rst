@@ -1,12 +1,19 @@
-Trim at the crossings
-=====================
+Crossings
+=========
 
 The specification's corners move process, supply, temperature and the passives
-together. The crossings move them against each other, and they are run outside
-CI with ``make crossings``, which runs the trim bench
-(``benches/trim.py --local``) on the schematic netlists with the kit's models
-for each crossing. The record below is from that run of the committed
-netlists.
+together. The crossings move them against each other. They are run outside CI
+on the schematic netlists with the kit's models for each crossing, and each
+section below holds the record of one bench.
+
+Trim
+----
+
+``make crossings`` runs the trim bench (``benches/trim.py --local --corner
+NAME``) at five crossings. The procedure measures mid code 3, predicts a code,
+confirms it against its neighbours and keeps the code closest to 100 ns. The
+bench also measures codes 0 and 7. The record below is from ``make crossings``
+on the committed netlists, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -19,26 +26,138 @@ netlists.
      - Window 95 to 105 ns
    * - ff_hot_low_supply
      - ff, 1.71 V, 85 °C, low
-     - 91.2
-     - 81.9 / 103.7
-     - 6, 100.6
+     - 94.5
+     - 84.5 / 108.3
+     - 5, 101.6
      - met
    * - ff_hot_rc_high
      - ff, 1.89 V, 85 °C, high
-     - 130.5
-     - 115.6 / 150.3
-     - 0, 115.6
-     - missed by 10.6 ns
+     - 120.8
+     - 107.4 / 139.2
+     - 0, 107.4
+     - missed by 2.4 ns
    * - ss_cold_rc_low
      - ss, 1.71 V, −20 °C, low
-     - 76.0
-     - 67.8 / 87.0
-     - 7, 87.0
-     - missed by 8.0 ns
+     - 80.5
+     - 71.4 / 93.1
+     - 7, 93.1
+     - missed by 1.9 ns
+   * - ss_hot_rc_high
+     - ss, 1.71 V, 85 °C, high
+     - 115.0
+     - 102.6 / 132.4
+     - 0, 102.6
+     - met
+   * - ff_cold_rc_low
+     - ff, 1.89 V, −20 °C, low
+     - 84.5
+     - 74.7 / 97.9
+     - 7, 97.9
+     - met
 
-The two passive crossings would need the code range about 9 % wider at each
-end, a peaking-time span of about 1.56 from code 0 to code 7 where the eight
-codes give 1.29 to 1.30. The poles that no code scales dilute the resistor
-ratio of 1.41, and τ1 and τ3 both follow the MIM corner. Only the trim bench has been run at the crossings. The other benches'
-crossing runs are still to be made, and every open point stands in
-``signoff/pending``.
+The two crossings of the passives against process and temperature still miss,
+and they stand in ``signoff/pending``. Their figures leave out the oxide spread
+of the MOS capacitors, which the kit does not model. With that spread added by
+hand they miss by more (see below).
+
+Why the passive crossings miss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every crossing lands in the window only if the code-0 peaking time at
+ff_hot_rc_high is at most 105/95 = 1.105 times the code-7 peaking time at
+ss_cold_rc_low. Call that ratio X. The time constants carry the spreads below
+between those two crossings. The resistor and capacitor figures come from DC
+and AC runs of single kit devices with the crossing's model files, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - ff_hot_rc_high over ss_cold_rc_low
+   * - res_high_po body, w = 0.35 µm
+     - 1.509
+   * - res_high_po body, w = 0.7 µm (the trim legs)
+     - 1.455
+   * - res_high_po body, very wide (sheet +13.8 % and −14.5 %, 514 ppm/K over 105 K)
+     - 1.41
+   * - cap_mim_m3_1, 6.92 µm square
+     - 1.322
+   * - pfet_01v8_lvt MOS capacitor, gate at 0.6 V, as simulated
+     - 1.027
+   * - the same with the oxide spread (+3.7 % at ff, −3.6 % at ss) added by hand
+     - 1.105
+   * - trim_res, code 7 over code 0 (tt)
+     - 1.418
+
+The kit ties the poly width of res_high_po to the fet corner (11 nm wider at
+ss, narrower at ff), so a narrow resistor moves up at ff and down at ss, which
+is the direction of the passive crossings. The lock's corners pair ss with
+high passives and ff with low ones, where the same shift narrows the spread.
+
+With all three time constants on MOS capacitors and no delay outside the code,
+X would be 1.455 × 1.027 / 1.418 = 1.054 as simulated, and
+1.455 × 1.105 / 1.418 = 1.134 with the oxide spread. The latter misses
+whatever the rest of the design does. Eight codes in steps of at most 6 % span
+at most 1.50 (1.42 with equal binary steps), and 1.455 × 1.105 / 1.50 = 1.072
+would leave only 3 % for every delay that no code scales. Note that a MIM
+capacitor on any one time constant adds about a third of its 1.322 to X.
+
+The delays that no code scales grow from the cold to the hot crossing and so
+widen X further. The charge amplifier's 10 to 90 % rise is 21.6 ns at ss_cold
+and 28.3 ns at ff_hot in the pulse bench, and the shaper amplifiers'
+closed-loop bandwidth falls with temperature, because their bias currents are
+fixed and their transconductance falls as 1/T.
+
+Attempts
+~~~~~~~~
+
+Each attempt was run with ``make crossings`` and with the trim bench at the
+lock's corners (``signoff sim signoff/angcsa.toml trim --corner tt``,
+``ss_cold``, ``ff_hot``), schematic. The design notes give each change in
+full. X is the ratio defined above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - ff_hot_rc_high, code 0 (ns)
+     - ss_cold_rc_low, code 7 (ns)
+     - ss_hot_rc_high, code 0 (ns)
+     - ff_cold_rc_low, code 7 (ns)
+     - X
+     - Other rows at the lock's corners
+   * - before the attempts
+     - 116.0
+     - 87.1
+     - 109.3
+     - 92.7
+     - 1.332
+     - met, tail_mismatch 0.999 % at ff_hot
+   * - 1: trim legs 1 µm wide, lsb 5.96 %
+     - 116.3
+     - 88.9
+     - 113.1
+     - 91.4
+     - 1.308
+     - met
+   * - 2: τ3 on a MOS capacitor behind OTA2
+     - 113.3
+     - 91.6
+     - 109.6
+     - 94.9
+     - 1.236
+     - tail_mismatch missed at ff_hot (1.020 %)
+   * - 3: C1 as two MOS capacitors in series, OTA2 Miller 0.2 pF
+     - 107.8
+     - 93.4
+     - 103.7
+     - 97.4
+     - 1.154
+     - tail_mismatch missed at ff_hot (1.029 %)
+   * - 4 (kept): Cpz 2 % over 5 Cf, trim legs 0.7 µm wide
+     - 107.4
+     - 93.1
+     - 102.6
+     - 97.9
+     - 1.154
+     - met, see the design notes

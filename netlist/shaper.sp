@@ -63,7 +63,7 @@ XL o1p o1n l2p l2n trim0 trim1 trim2 vdd vss ladder
 * Its Miller capacitors are 0.2 pF (wcc=9.5), which shortens the delay that no code scales.
 XA2 s2p s2n o2p o2n vcm ib2 vdd vss shaper_ota wcc=9.5
 * Four 80k units in parallel make 20k, because the lsb leg of a single 20k trim_res
-* would be only 2 um long and a third of it would be contact heads.
+* would be only 1.2 um long and half of its resistance would be contact heads.
 XRIP1 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k
 XRIP2 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k
 XRIP3 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k

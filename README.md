@@ -22,11 +22,11 @@ leakage.
   5 pF ┴  dummy 5 pF ─┤ csa_feedback: Cf 100 fF || Mf, 8-segment nfet stack on VGF
                       │ csa_cmfb: difference pairs
                       ▼
-         pz_network: Cpz = 5 Cf || 5 copies of the Mf stack on the same VGF
+         pz_network: Cpz = 5.1 Cf || 5 copies of the Mf stack on the same VGF
                       ▼
-   OTA1 (R1 || C1) ──► ladder (R, MOS C) ──► OTA2 (Rin, R2 || C2) ──► outp, outn
+   OTA1 (R1 || C1, MOS pair) ──► ladder (R, MOS C) ──► OTA2 (Rin, R2) ──► R3, MOS C3 ──► outp, outn
                       ▲
-       trim[2:0] ──► trim_res legs in R1, the ladder, Rin and R2
+       trim[2:0] ──► trim_res legs in R1, the ladder, Rin, R2 and R3
 
   ibias 10 uA ──► bias: branch currents, VCM = vdd/3, VGF from a replica of Mf
 ```
@@ -108,11 +108,11 @@ reason for each size beside the device.
 | `csa_cmfb` | continuous-time difference-pair common-mode feedback |
 | `csa_feedback` | Cf = 100 fF MIM in parallel with one reset stack |
 | `csa` | parent: OTA, CMFB, both feedback networks, 5 pF dummy, Cinj |
-| `pz_network` | Cpz = 500 fF MIM in parallel with five reset stacks |
+| `pz_network` | Cpz = 510 fF MIM in parallel with five reset stacks |
 | `shaper_ota` | Miller two-stage OTA with its own CMFB, start-up and anti-latch devices |
-| `trim_res` | res_high_po with binary-weighted legs, switches and their inverters |
+| `trim_res` | res_high_po with binary-weighted legs 0.7 µm wide, switches and their inverters |
 | `ladder` | one RC section of trim_res and pfet_01v8_lvt MOS capacitors |
-| `shaper` | parent: PZ networks, OTA1 (τ1), ladder (τ2), OTA2 (τ3 and gain) |
+| `shaper` | parent: PZ networks, OTA1 with C1 as two MOS capacitors in series (τ1), ladder (τ2), OTA2 (gain), output RC on MOS capacitors (τ3) |
 | `bias` | reference mirrors, VCM divider, VGF replica with start-up |
 | `angcsa` | top: bias, csa and shaper |
 
@@ -150,5 +150,5 @@ outside the sign-off on the kit's models, for example
 - `doc/design_review.rst`: faults found in the plan, their fixes and the run that covers each.
 - `doc/design_notes.rst`: design failures met while building the channel, with cause and fix.
 - `doc/operating_point.rst`: the recorded operating point at ss_cold.
-- `doc/crossings.rst`: the recorded trim at the crossings, two of which miss the window.
+- `doc/crossings.rst`: the recorded trim at the crossings, two of which miss the window, and why.
 - `signoff/pending`: every figure and part that is not met or not built yet.
