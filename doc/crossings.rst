@@ -26,39 +26,92 @@ on the committed netlists, schematic.
      - Window 95 to 105 ns
    * - ff_hot_low_supply
      - ff, 1.71 V, 85 °C, low
-     - 94.5
-     - 84.5 / 108.3
-     - 5, 101.6
+     - 94.8
+     - 84.2 / 108.9
+     - 4, 98.3
      - met
    * - ff_hot_rc_high
      - ff, 1.89 V, 85 °C, high
-     - 120.8
-     - 107.4 / 139.2
-     - 0, 107.4
-     - missed by 2.4 ns
+     - 121.1
+     - 106.9 / 140.0
+     - 0, 106.9
+     - missed by 1.9 ns
    * - ss_cold_rc_low
      - ss, 1.71 V, −20 °C, low
-     - 80.5
-     - 71.4 / 93.1
-     - 7, 93.1
-     - missed by 1.9 ns
+     - 80.7
+     - 70.9 / 93.5
+     - 7, 93.5
+     - missed by 1.5 ns
    * - ss_hot_rc_high
      - ss, 1.71 V, 85 °C, high
-     - 115.0
-     - 102.6 / 132.4
-     - 0, 102.6
+     - 115.2
+     - 101.9 / 132.9
+     - 0, 101.9
      - met
    * - ff_cold_rc_low
      - ff, 1.89 V, −20 °C, low
-     - 84.5
-     - 74.7 / 97.9
-     - 7, 97.9
+     - 84.8
+     - 74.4 / 98.5
+     - 7, 98.5
      - met
 
 The two crossings of the passives against process and temperature still miss,
 and they stand in ``signoff/pending``. Their figures leave out the oxide spread
-of the MOS capacitors, which the kit does not model. With that spread added by
-hand they miss by more (see below).
+of the MOS capacitors, which the kit does not model. Added by hand, by scaling
+the width of every shaping MOS capacitor by 1.037 at ff and 0.964 at ss in a
+copy of the netlists (run once with the trim bench's deck at the end codes,
+schematic, not committed), the figures become:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - As simulated (ns)
+     - With the oxide spread (ns)
+   * - ff_hot_rc_high
+     - 0
+     - 106.9
+     - 109.8
+   * - ss_cold_rc_low
+     - 7
+     - 93.5
+     - 90.7
+   * - ss_hot_rc_high
+     - 0
+     - 101.9
+     - 99.3
+   * - ff_cold_rc_low
+     - 7
+     - 98.5
+     - 101.5
+
+The same design at the lock's corners, from ``signoff sim
+signoff/angcsa.toml trim --corner NAME``, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mid code 3 (ns)
+     - Code 0 / code 7 (ns)
+     - Chosen code, peaking time (ns)
+     - Code of a 27 °C trim, peaking time at the corner (ns)
+   * - tt
+     - 98.9
+     - 86.8 / 114.7
+     - 3, 98.9
+     - 3, 98.9
+   * - ss_cold
+     - 104.5
+     - 91.4 / 121.7
+     - 2, 100.1
+     - 1, 95.9
+   * - ff_hot
+     - 92.9
+     - 82.1 / 107.1
+     - 5, 100.0
+     - 6, 103.5
 
 Why the passive crossings miss
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -67,7 +120,7 @@ Every crossing lands in the window only if the code-0 peaking time at
 ff_hot_rc_high is at most 105/95 = 1.105 times the code-7 peaking time at
 ss_cold_rc_low. Call that ratio X. The time constants carry the spreads below
 between those two crossings. The resistor and capacitor figures come from DC
-and AC runs of single kit devices with the crossing's model files, schematic.
+and AC runs of single kit devices with the crossing's model files (not committed).
 
 .. list-table::
    :header-rows: 1
@@ -103,18 +156,50 @@ would leave only 3 % for every delay that no code scales. Note that a MIM
 capacitor on any one time constant adds about a third of its 1.322 to X.
 
 The delays that no code scales grow from the cold to the hot crossing and so
-widen X further. The charge amplifier's 10 to 90 % rise is 21.6 ns at ss_cold
-and 28.3 ns at ff_hot in the pulse bench, and the shaper amplifiers'
-closed-loop bandwidth falls with temperature, because their bias currents are
-fixed and their transconductance falls as 1/T.
+widen X further. The charge amplifier's 10 to 90 % rise is 22.0 ns at ss_cold
+and 28.8 ns at ff_hot in the pulse bench (``signoff sim signoff/angcsa.toml
+pulse``), and the shaper amplifiers' closed-loop bandwidth falls with
+temperature, because their bias currents are fixed. Two runs of netlist copies
+(trim bench deck at the passive crossings, schematic, not committed) split the
+kept design's X = 1.143 as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist copy
+     - ff_hot_rc_high, code 0 (ns)
+     - ss_cold_rc_low, code 7 (ns)
+     - X
+   * - as committed
+     - 106.9
+     - 93.5
+     - 1.143
+   * - charge injected straight into OTA1's summing nodes, no charge amplifier delay
+     - 92.6
+     - 83.3
+     - 1.112
+   * - shaper amplifiers replaced by ideal ones
+     - 95.5
+     - 87.0
+     - 1.098
+
+So the charge amplifier adds about 3 % to X and the shaper amplifiers about
+4 %. Ideal shaper amplifiers would just bring the simulated X inside 1.105, but
+neither they nor a faster charge amplifier do so once the oxide spread is
+counted, which alone adds about 6 % (X = 1.211 with it). The
+passive crossings are out of reach with the kit's passives and eight binary
+codes of at most 6 %, and the rows stay listed with their best figures.
 
 Attempts
 ~~~~~~~~
 
 Each attempt was run with ``make crossings`` and with the trim bench at the
 lock's corners (``signoff sim signoff/angcsa.toml trim --corner tt``,
-``ss_cold``, ``ff_hot``), schematic. The design notes give each change in
-full. X is the ratio defined above.
+``ss_cold``, ``ff_hot``), schematic. The other rows come from ``signoff sim``
+of pulse, tail, linearity, shaper_loop, startup and op at the same corners.
+The noise bench stopped on its charge-amplifier device groups in every run, so
+enc is not part of this record. The design notes give each change in full.
+X is the ratio defined above.
 
 .. list-table::
    :header-rows: 1
@@ -154,10 +239,17 @@ full. X is the ratio defined above.
      - 97.4
      - 1.154
      - tail_mismatch missed at ff_hot (1.029 %)
-   * - 4 (kept): Cpz 2 % over 5 Cf, trim legs 0.7 µm wide
+   * - 4: Cpz 2 % over 5 Cf, trim legs 0.7 µm wide
      - 107.4
      - 93.1
      - 102.6
      - 97.9
      - 1.154
-     - met, see the design notes
+     - met
+   * - 5 (kept): R3's switch ends on OTA2's side, ladder capacitors 3.8 pF
+     - 106.9
+     - 93.5
+     - 101.9
+     - 98.5
+     - 1.143
+     - met

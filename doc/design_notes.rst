@@ -219,4 +219,33 @@ as expected when the charge amplifier's finite gain leaves part of the charge
 on the strip and its output decays a little slower than Rf·Cf. Attempts 2 and
 3 lengthened the pulse at ff_hot and code 7 and so raised the tail to 1.02 to
 1.03 %. Cpz now carries a 10 fF MIM unit beside its five Cf units, 2 % over
-5 Cf, which centres the residual over the corners.
+5 Cf, which centres the residual over the corners. With that and 0.7 µm trim
+legs the tail bench read 0.139 % at tt, 0.321 % at ss_cold (an undershoot)
+and 0.625 % at ff_hot, and the mismatch row 0.355 %, 0.529 % and 0.884 %.
+X stayed at 1.154 (107.4 ns and 93.1 ns), and every row was met.
+
+Output switches on the shaping capacitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The τ3 resistors of attempts 2 to 4 had their switch ends on the output
+capacitor, so the junctions of their 10 µm switches added to C3 by an amount
+that changed with the code. They now face OTA2's output. X fell to 1.144, and
+OTA2's margins fell to 64.8° differential and 61.5° common mode at tt, because
+the switches now load OTA2. The ladder capacitors went from 160 to 168 fingers
+(3.8 pF) to share the misses between the two passive crossings.
+
+The kept design, in the same runs as the other attempts, trims to 98.9 ns
+(code 3) at tt, 100.1 ns (code 2) at ss_cold and 100.0 ns (code 5) at ff_hot,
+and misses the window at ff_hot_rc_high (106.9 ns at code 0) and
+ss_cold_rc_low (93.5 ns at code 7), X = 1.143. The charge gain is 15.0, 16.1
+and 13.7 mV/fC at tt, ss_cold and ff_hot, the tail 0.140 %, 0.321 % and
+0.629 % and the tail mismatch row 0.357 %, 0.529 % and 0.889 %. OTA2's
+margins are the lower ones, at least 64.9° differential (tt) and 60.1° common
+mode (ff_hot). INL is 0.033 % at tt, and start-up settles in 91 to 167 µs. Every one of those rows
+is met. A copy of the noise bench with group patterns that match the current
+hierarchy (run with ``--local`` at each corner, not committed) gave 434, 367
+and 545 e at tt, ss_cold and ff_hot, against 439, 377 and 551 e for the merged
+netlists in the same way. The series C1 pair keeps at least 0.34 V of
+overdrive at ss_cold and 1.71 V with o1 at the top of a 20 fC swing (gate at
+0.81 V, well at vdd, Vt 0.56 V). A full ``signoff run signoff/angcsa.toml``
+of attempt 4 caught both planted faults.

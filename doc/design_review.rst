@@ -45,7 +45,7 @@ project today.
    * - 5
      - Trim range tight, and the crossings of passives against temperature nearly exhaust it
      - can block peaking_time at ff_hot and at the crossings
-     - Only partly kept. τ3 first moved onto a MIM capacitor in OTA2's feedback to meet the enc row. All three time constants now rest on MOS capacitors (C1 as a series pair, τ3 as an RC behind OTA2) and the trim legs are 0.7 µm wide, so ss_cold trims to code 2 and ff_hot to code 5. Both passive crossings still miss the window (107.4 ns and 93.1 ns at the end codes), and the oxide spread that the kit does not model would widen the misses. This change of the shaper has not been through a review of its own
+     - Only partly kept. τ3 first moved onto a MIM capacitor in OTA2's feedback to meet the enc row. All three time constants now rest on MOS capacitors (C1 as a series pair, τ3 as an RC behind OTA2) and the trim legs are 0.7 µm wide, so ss_cold trims to code 2 and ff_hot to code 5. Both passive crossings still miss the window (106.9 ns and 93.5 ns at the end codes), and the oxide spread that the kit does not model would widen the misses. This change of the shaper has not been through a review of its own
      - Trim bench at ss_cold and ff_hot, and ``make crossings`` recorded in the crossing record. The misses stand in ``signoff/pending``
      - partly, still open
    * - 6

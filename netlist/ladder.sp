@@ -12,8 +12,8 @@ XRAP2 outp inp trim0 trim1 trim2 vdd vss trim_res rnom=80k
 XRAP3 outp inp trim0 trim1 trim2 vdd vss trim_res rnom=80k
 XRAP4 outp inp trim0 trim1 trim2 vdd vss trim_res rnom=80k
 * driven end on b
-XCAP vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=160 mult=160 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* about 3.5 pF, l=0.35 keeps vt low
+XCAP vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=168 mult=168 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* about 3.8 pF, l=0.35 keeps vt low
 
 * negative side
 XRAN1 outn inn trim0 trim1 trim2 vdd vss trim_res rnom=80k
@@ -21,6 +21,6 @@ XRAN2 outn inn trim0 trim1 trim2 vdd vss trim_res rnom=80k
 XRAN3 outn inn trim0 trim1 trim2 vdd vss trim_res rnom=80k
 XRAN4 outn inn trim0 trim1 trim2 vdd vss trim_res rnom=80k
 * matches positive side
-XCAN vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=160 mult=160 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCAN vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=168 mult=168 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matches positive side
 .ends

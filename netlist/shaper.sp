@@ -16,7 +16,7 @@ XA1 s1p s1n o1p o1n vcm1 ib1 vdd vss shaper_ota
 * C1 is a pair of pfet_01v8_lvt capacitors, gate to gate through their common channel and well
 * (c1mp), so that tau1 follows the resistors and not the MIM corner. A long pfet in triode
 * holds c1mp at vdd, which keeps both channels inverted over the whole swing of o1.
-* Its 5 Mohm or more put the high-pass corner of the pair near 40 kHz, so the pole-zero
+* Its 5 Mohm or more put the high-pass corner of the pair at 40 kHz or below, so the pole-zero
 * doublet it adds leaves under 0.05 % of the peak at 1 us. The well junction is a capacitor
 * estimate.
 XC1PA c1mp s1n c1mp c1mp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=18 mult=18 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -86,18 +86,18 @@ XC2N s2p o2n sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * last rc pole
 * tau3 = r3 c3 sits behind OTA2 on a MOS capacitor, so that it follows the resistors and
 * not the MIM corner. The section also filters the wideband noise of OTA2 and its resistors.
-XR3P1 o2p outp trim0 trim1 trim2 vdd vss trim_res rnom=40k
-XR3P2 o2p outp trim0 trim1 trim2 vdd vss trim_res rnom=40k
-XR3P3 o2p outp trim0 trim1 trim2 vdd vss trim_res rnom=40k
-XR3P4 o2p outp trim0 trim1 trim2 vdd vss trim_res rnom=40k
-* four 40k units make 10k
+XR3P1 outp o2p trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XR3P2 outp o2p trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XR3P3 outp o2p trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XR3P4 outp o2p trim0 trim1 trim2 vdd vss trim_res rnom=40k
+* four 40k units make 10k, switch ends on the OTA2 side
 XC3P vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=160 mult=160 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * about 3.6 pF, tau3 = 38 ns with the 200 fF next-stage load
-XR3N1 o2n outn trim0 trim1 trim2 vdd vss trim_res rnom=40k
-XR3N2 o2n outn trim0 trim1 trim2 vdd vss trim_res rnom=40k
-XR3N3 o2n outn trim0 trim1 trim2 vdd vss trim_res rnom=40k
-XR3N4 o2n outn trim0 trim1 trim2 vdd vss trim_res rnom=40k
-* four 40k units make 10k
+XR3N1 outn o2n trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XR3N2 outn o2n trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XR3N3 outn o2n trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XR3N4 outn o2n trim0 trim1 trim2 vdd vss trim_res rnom=40k
+* four 40k units make 10k, switch ends on the OTA2 side
 XC3N vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=160 mult=160 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matches xc3p
 

@@ -36,7 +36,9 @@ leakage.
 Every figure below comes from the CI's `signoff run signoff/angcsa.toml` on
 the schematic netlists (no block is drawn yet), at the corners of the
 specification: tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, res and cap
-high) and ff_hot (ff, 1.89 V, 85 °C, res and cap low).
+high) and ff_hot (ff, 1.89 V, 85 °C, res and cap low). The shaper has changed
+since that run (the design notes and the trim section of the crossing record
+give the newer figures), so the table is due for a rerun.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
