@@ -2,7 +2,7 @@
 
 import fnmatch
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -26,6 +26,7 @@ class NoiseSpectrum:
     frequency: np.ndarray
     total: np.ndarray
     devices: dict
+    parts: dict = field(default_factory=dict)
 
 
 def integrate_psd(frequency, psd):
@@ -94,13 +95,14 @@ def read_noise(path):
     if frequency.size < 2:
         raise RawFileError(f"{path}: noise spectrum has fewer than 2 points")
 
-    # Keep device totals, drop their parts
+    # Keep device totals, and their parts apart
     name_set = set(names)
-    devices = {}
+    devices, device_parts = {}, {}
     for name in names:
         parts = re.split(r"(?=[._])", name)
         parent = "".join(parts[:-1])
         if parent in name_set and re.fullmatch(r"[._][^._]+", parts[-1]):
+            device_parts[(device_path(parent), parts[-1][1:].lower())] = np.real(plot[name])
             continue
         path_name = device_path(name)
         if path_name in devices:
@@ -117,7 +119,7 @@ def read_noise(path):
         worst = np.max(np.abs(summed - reference) / np.maximum(reference, 1e-300))
         if worst > 0.01:
             raise NoiseError(f"{path}: device contributions miss the total by {worst:.1%}")
-    return NoiseSpectrum(frequency, total, devices)
+    return NoiseSpectrum(frequency, total, devices, device_parts)
 
 
 def group_devices(devices, groups):
@@ -131,6 +133,15 @@ def group_devices(devices, groups):
             raise NoiseError(f"device {device} matches groups {matches}")
         members[matches[0] if matches else REST].append(device)
     return members
+
+
+def part_enc(spectrum, gain_v_per_c, names, part):
+    """ENC in electrons of one named part (id, 1overf, thermal) of the given devices."""
+    found = [key for key in spectrum.parts if key[1] == part and key[0] in names]
+    if len(found) != len(names):
+        raise NoiseError(f"part {part} found for {len(found)} of {len(names)} devices")
+    power = sum(integrate_psd(spectrum.frequency, spectrum.parts[key] ** 2) for key in found)
+    return enc_electrons(power, gain_v_per_c)
 
 
 def enc_breakdown(spectrum, gain_v_per_c, groups):

@@ -1,79 +1,127 @@
 #!/usr/bin/env python3
 """ENC bench at the trimmed code"""
 
+import math
 import sys
+from dataclasses import dataclass, field, fields
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import trim as trim_bench  # noqa: E402
-from angcsa.noise import enc_breakdown, read_noise  # noqa: E402
-from angcsa.spice import SpiceError, progress  # noqa: E402
-
-# Device groups as fnmatch patterns on the flattened path, lower case. ngspice
-# names each device's noise vector in the noise1 plot onoise.m.<path> (MOS) or
-# onoise_r.<path> (resistor), for example onoise.m.xdut.xcsa.xa.xp1.msky130_fd_pr__pfet_01v8,
-# and the reader strips that prefix. Devices that no group matches (the rest of the
-# CSA and the bias) go to rest.
-NOISE_GROUPS = {
-    "pair": ["xdut.xcsa.xa.xp[12].*"],
-    "sinks": ["xdut.xcsa.xa.xns[12].*", "xdut.xcsa.xa.xrs[12].*"],
-    "reset": ["xdut.xcsa.xf[np].xr.*", "rshot"],
-    "r1": ["xdut.xshaper.xr1[pn].*"],
-    "shaper": ["xdut.xshaper.x[!r]*", "xdut.xshaper.xr[!1]*"],
-}
-
-# Stand-in names, used with --stub
-STUB_GROUPS = {
-    "pair": ["xdut.xcsa.xota.xmin*"],
-    "sinks": ["xdut.xcsa.xota.xmsink*"],
-    "reset": ["xdut.xcsa.xfb.*", "rshot"],
-    "r1": ["xdut.xshaper.xr1.*"],
-}
+from angcsa.groups import classify, noise_owners, noise_patterns  # noqa: E402
+from angcsa.netlist import NetlistError, read_deck  # noqa: E402
+from angcsa.noise import enc_breakdown, part_enc, read_noise  # noqa: E402
+from angcsa.spice import ChannelBench, SpiceError, progress  # noqa: E402
+from angcsa.working import (EncWorking, op_control, op_requests, read_op, replica_entries,  # noqa: E402
+                            replica_noise, side_noise, side_values)
 
 # Transient peaking time of the noise run against the trim run at the same code
 MAX_TPEAK_MISMATCH = 0.01
 
+# Groups that the ENC formula models: the input pair and the input's parallel noise
+FORMULA_GROUPS = ("pair", "reset")
+
+
+@dataclass
+class WorkingBench(ChannelBench):
+    """Channel bench whose noise run also echoes the operating point the ENC working reads."""
+
+    op_lines: list = field(default_factory=list)
+
+    def noise_control(self):
+        return super().noise_control() + self.op_lines
+
+
+def find_roles(bench):
+    """Classify the devices of the deck that the bench writes, without the model header."""
+    corner = bench.corner
+    deck = corner.workdir / "flatten.sp"
+    text = bench.deck(trim_bench.MID_CODE, "angcsa netlist for the noise groups", [])
+    flat = read_deck(text, deck, skip=[corner.header])
+    roles = classify(flat)
+    for group, devices in roles.groups().items():
+        progress(f"group {group}: {len(devices)} devices, first {devices[0].path}")
+    return flat, roles
+
 
 def main(argv=None):
     arguments = trim_bench.parse_arguments(argv)
-    groups = STUB_GROUPS if arguments.stub else NOISE_GROUPS
+    if arguments.stub:
+        progress("noise bench failed: the ENC working needs the transistor channel, not a stand-in")
+        return 1
     try:
-        run = trim_bench.TrimRun(trim_bench.make_bench(arguments))
+        plain = trim_bench.make_bench(arguments)
+        flat, roles = find_roles(plain)
+        requests = op_requests(roles)
+        progress(f"reading {len(requests)} operating-point values in the noise run")
+        bench = WorkingBench(**{item.name: getattr(plain, item.name) for item in fields(plain)},
+                             op_lines=op_control(requests))
+
+        run = trim_bench.TrimRun(bench)
         result = run.trim()
         if not result.in_window:
             progress(f"code {result.code} leaves the peaking time at {result.tpeak_ns:.3f} ns, outside the window")
 
-        # Take the gain and the spectrum at the chosen code
-        peak, folder = trim_bench.measure_pulse(run.bench, result.code, kind="noise", noise=True)
+        # Take the gain, the spectrum and the operating point at the chosen code
+        peak, folder = trim_bench.measure_pulse(bench, result.code, kind="noise", noise=True)
         mismatch = abs(peak.peaking_time * 1e9 - result.tpeak_ns) / result.tpeak_ns
         if mismatch > MAX_TPEAK_MISMATCH:
             raise SpiceError(f"noise run peaks {mismatch:.1%} away from the trim run at code {result.code}")
-        gain = peak.value / run.bench.charge
+        gain = peak.value / bench.charge
         progress(f"charge gain {gain * 1e-12:.3f} mV/fC at code {result.code}")
+        values = read_op((folder / "noise.log").read_text(errors="replace"), requests)
 
         # Integrate by device group
         spectrum = read_noise(folder / "noise.raw")
         progress(f"read {len(spectrum.devices)} device spectra, "
                  f"{spectrum.frequency[0]:g} to {spectrum.frequency[-1]:g} Hz")
-        enc, members = enc_breakdown(spectrum, gain, groups)
+        noise_owners(flat, spectrum.devices)
+        groups = roles.groups()
+        enc, members = enc_breakdown(spectrum, gain, noise_patterns(groups))
         empty = [group for group in groups if not members[group]]
         if empty:
-            raise SpiceError(f"no device matches group {', '.join(empty)}")
+            raise SpiceError(f"no noise vector falls in group {', '.join(empty)}")
         silent = [group for group in groups if enc[group] <= 0]
         if silent:
             raise SpiceError(f"group {', '.join(silent)} makes no noise in .noise")
         for group, names in members.items():
-            progress(f"{group}: {len(names)} devices, {enc[group]:.1f} e")
-    except trim_bench.FAILURES as error:
+            progress(f"{group}: {len(names)} noise vectors, {enc[group]:.1f} e")
+        pair_vectors = members["pair"]
+        pair_thermal = part_enc(spectrum, gain, pair_vectors, "id")
+        pair_flicker = part_enc(spectrum, gain, pair_vectors, "1overf")
+
+        # Work the formula from the operating point and the pair's own noise model
+        corner = bench.corner
+        sides = {side: side_values(roles, values, side) for side in ("detector", "dummy")}
+        density = replica_noise(folder / "replica", corner.header, corner.temp, corner.set_temp,
+                                replica_entries(roles, values), values)
+        peaking_time = result.tpeak_ns * 1e-9
+        series, reset, reset_dc = {}, {}, {}
+        for side, side_value in sides.items():
+            series[side], reset_dc[side], reset[side] = side_noise(roles, values, density, side, side_value,
+                                                                  peaking_time)
+        working = EncWorking(sides["detector"], sides["dummy"], series, reset, reset_dc,
+                             bench.leakage, corner.temp, peaking_time)
+        modelled = math.sqrt(sum(enc[group] ** 2 for group in FORMULA_GROUPS))
+        progress(f"formula {working.enc:.1f} e (series {working.series_enc:.1f}, parallel "
+                 f"{working.parallel_enc:.1f}) against {modelled:.1f} e of pair and reset in ngspice")
+    except (*trim_bench.FAILURES, NetlistError) as error:
         progress(f"noise bench failed: {error}")
         return 1
 
     print(f"enc_e = {enc['total']:.2f}")
     for group in [*groups, "rest"]:
         print(f"enc_{group}_e = {enc[group]:.2f}")
+    print(f"enc_pair_thermal_e = {pair_thermal:.2f}")
+    print(f"enc_pair_flicker_e = {pair_flicker:.2f}")
     print(f"code = {result.code}")
     print(f"gain_mv_fc = {gain * 1e-12:.4f}")
+    for name, value in working.figures().items():
+        print(f"{name} = {value:.4g}")
+    print(f"enc_formula_modelled_e = {modelled:.2f}")
+    print(f"enc_formula_ratio = {working.enc / modelled:.4f}")
+    print(f"enc_formula_total_ratio = {working.enc / enc['total']:.4f}")
     return 0
 
 
