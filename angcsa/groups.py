@@ -28,6 +28,7 @@ class ChannelRoles:
     shaper: list
     feedback: dict = field(default_factory=dict)
     input_load: dict = field(default_factory=dict)
+    coupling: list = field(default_factory=list)
 
     def groups(self):
         """Noise groups of the bench, in print order."""
@@ -75,7 +76,9 @@ def classify(flat):
     ground = port["vss"]
 
     # Find the input pair, one side on each CSA input
-    pair = {side: [device for device in mos if device.kind == "pfet" and device.terminals["g"] == port[net]]
+    # A finger with its source and drain shorted is a dummy, and stays in the input's load
+    pair = {side: [device for device in mos if device.kind == "pfet" and device.terminals["g"] == port[net]
+                   and len(device.channel) == 2]
             for side, (net, _) in SIDES.items()}
     for side, devices in pair.items():
         if not devices:
@@ -119,8 +122,16 @@ def classify(flat):
         if not feedback[side]:
             raise NetlistError(f"no capacitor joins {net} to {output} in {core.path}")
 
+    # Keep capacitance between the two inputs apart from either input's load
+    inputs = {port[net] for net, _ in SIDES.values()}
+    bridging = [device for device in flat.devices if inputs <= device.nets]
+    coupling = [device for device in bridging if device.kind == "cap"]
+    if len(coupling) != len(bridging):
+        strange = [device.path for device in bridging if device.kind != "cap"]
+        raise NetlistError(f"{', '.join(strange)} joins both CSA inputs, and only a capacitor may")
+
     # Take every other device on each input as its load
-    taken = set(map(id, pair_devices + feedback["detector"] + feedback["dummy"]))
+    taken = set(map(id, pair_devices + feedback["detector"] + feedback["dummy"] + coupling))
     input_load = {side: [device for device in flat.devices if port[net] in device.nets
                          and id(device) not in taken]
                   for side, (net, _) in SIDES.items()}
@@ -140,7 +151,7 @@ def classify(flat):
     rest_of_shaper = [device for device in flat.under(shaper) if id(device) not in r1_ids]
 
     roles = ChannelRoles(core, pair, sink_fets + sink_resistors, reset, shot, r1, rest_of_shaper,
-                         feedback, input_load)
+                         feedback, input_load, coupling)
     check_groups(roles.groups())
     return roles
 

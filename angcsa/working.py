@@ -36,16 +36,32 @@ def load_parameters(device, net):
         names = []
         if device.terminals["g"] == net:
             names += ["cgg", "cgso", "cgdo"]
-        if device.terminals["d"] == net:
-            names += ["cgd", "cgdo", "capbd"]
-        if device.terminals["s"] == net:
-            names += ["cgs", "cgso", "capbs"]
+        if net in device.channel:
+            names += ["vds", "cgs", "cgd", "cgso", "cgdo", "capbs", "capbd"]
         return tuple(dict.fromkeys(names))
     if device.kind == "cap":
         return ("capacitance",)
     if device.kind == "diode":
         return ("cd",)
     return ()
+
+
+def gate_to_terminal(device, value, terminal):
+    """Intrinsic and overlap gate capacitance to the source or drain terminal.
+
+    BSIM4 gives the intrinsic cgs and cgd (as -dQg/dV) for the source and drain of
+    its own mode, which swap with the sign of vds, while overlaps and junctions keep
+    the netlist's terminal names. An extracted device can have either orientation.
+    """
+    other = {"s": "d", "d": "s"}[terminal]
+    intrinsic = other if value(device, "vds") < 0 else terminal
+    return -value(device, f"cg{intrinsic}") + value(device, f"cg{terminal}o")
+
+
+def channel_capacitance(device, value, net):
+    """Gate and junction capacitance at the channel terminals that sit on net."""
+    return sum(gate_to_terminal(device, value, terminal) + value(device, f"capb{terminal}")
+               for terminal in ("s", "d") if device.terminals[terminal] == net)
 
 
 def op_requests(roles):
@@ -58,11 +74,14 @@ def op_requests(roles):
             requests += [(device.path, name) for name in RESET_PARAMETERS]
         for device in roles.feedback[side]:
             requests.append((device.path, "capacitance"))
-        net = roles.core.ports["in" if side == "detector" else "cmref"]
+        net = roles.core.ports[SIDES[side][0]]
         for device in roles.input_load[side]:
             requests += [(device.path, name) for name in load_parameters(device, net)]
-    devices = {device.path: device for group in (roles.pair, roles.reset, roles.feedback, roles.input_load)
+    requests += [(device.path, "capacitance") for device in roles.coupling]
+    devices = {device.path: device
+               for group in (roles.pair, roles.reset, roles.feedback, roles.input_load)
                for members in group.values() for device in members}
+    devices.update({device.path: device for device in roles.coupling})
     unique = list(dict.fromkeys(requests))
     return [(path, name, f"@{devices[path].spice_name}[{name}]") for path, name in unique]
 
@@ -123,19 +142,21 @@ def side_values(roles, values, side):
     def value(device, name):
         return values[(device.path, name)]
 
-    net = roles.core.ports["in" if side == "detector" else "cmref"]
+    net = roles.core.ports[SIDES[side][0]]
     pair = roles.pair[side]
-    tail = set.intersection(*(device.channel for device in roles.pair["detector"] + roles.pair["dummy"]))
+    tail = set.intersection(*(device.channel for device in roles.pair["detector"] + roles.pair["dummy"])).pop()
 
     # Split the pair's gate charge between the tail and the drain
-    # ngspice gives cgs, cgd and cgb as -dQg/dV, so the intrinsic parts are negated.
     to_tail = to_ground = 0.0
     for device in pair:
-        to_tail += -value(device, "cgs") + value(device, "cgso")
-        to_drain = -value(device, "cgd") + value(device, "cgdo")
-        to_body = -value(device, "cgb")
-        to_tail += to_body if device.terminals["b"] in tail else 0.0
-        to_ground += to_drain + (0.0 if device.terminals["b"] in tail else to_body)
+        at_tail = "s" if device.terminals["s"] == tail else "d"
+        to_tail += gate_to_terminal(device, value, at_tail)
+        to_ground += gate_to_terminal(device, value, {"s": "d", "d": "s"}[at_tail])
+        body = -value(device, "cgb")
+        if device.terminals["b"] == tail:
+            to_tail += body
+        else:
+            to_ground += body
     total = sum(value(device, "cgg") + value(device, "cgso") + value(device, "cgdo") for device in pair)
     if abs(to_tail + to_ground - total) > 1e-3 * total:
         raise WorkingError(f"{side} pair gate capacitance splits into {to_tail + to_ground:.4g} F, not {total:.4g} F")
@@ -143,10 +164,15 @@ def side_values(roles, values, side):
     # Sum the loads on the input, taking each intrinsic part by its size
     load = strip = 0.0
     for device in roles.input_load[side]:
-        for name in load_parameters(device, net):
-            load += abs(value(device, name))
-            if device.kind == "cap" and not device.path.startswith(DUT + "."):
-                strip += value(device, name)
+        if device.kind in ("nfet", "pfet"):
+            part = channel_capacitance(device, value, net)
+            if device.terminals["g"] == net:
+                part += sum(value(device, name) for name in ("cgg", "cgso", "cgdo"))
+        else:
+            part = sum(abs(value(device, name)) for name in load_parameters(device, net))
+        load += part
+        if device.kind == "cap" and not device.path.startswith(DUT + "."):
+            strip += part
 
     # Add the stack's segments in series
     resistance = sum(1.0 / value(device, "gds") for device in roles.reset[side])
@@ -157,6 +183,10 @@ def side_values(roles, values, side):
                 gate_to_tail=to_tail, gate_to_ground=to_ground, reset_resistance=resistance,
                 feedback=sum(value(device, "capacitance") for device in roles.feedback[side]),
                 load=load, strip=strip)
+
+
+def coupling_capacitance(roles, values):
+    return sum(values[(device.path, "capacitance")] for device in roles.coupling)
 
 
 def replica_deck(header, temperature, set_temp, entries):
@@ -196,60 +226,69 @@ def replica_deck(header, temperature, set_temp, entries):
 def replica_noise(folder, header, temperature, set_temp, entries, values):
     """Drain thermal noise density (A^2/Hz) of each device from the kit's own noise model, by path.
 
-    values holds the channel's gm and gds of each entry, which the replica must repeat.
+    entries holds (name, devices, bias), one replica for devices of equal size, terminals
+    and bias. values holds the channel's gm and gds, which each replica must repeat.
     """
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "replica.sp"
     (folder / "replica.raw").unlink(missing_ok=True)
-    deck.write_text(replica_deck(header, temperature, set_temp, entries))
+    deck.write_text(replica_deck(header, temperature, set_temp,
+                                 [(name, devices[0], bias) for name, devices, bias in entries]))
     log = run_ngspice(deck)
 
     # Check each replica against the channel's conductances
     requests = [(name, parameter, "") for name, _, _ in entries for parameter in ("gm", "gds")]
     replica = read_op(log, requests)
-    for name, device, _ in entries:
-        channel = values[(device.path, "gm")] + values[(device.path, "gds")]
+    for name, devices, _ in entries:
         copy = replica[(name, "gm")] + replica[(name, "gds")]
-        if abs(copy - channel) > REPLICA_TOLERANCE * channel:
-            raise WorkingError(f"replica {name} of {device.path} has gm + gds {copy:.4g} S against "
-                               f"{channel:.4g} S in the channel, so its bias is wrong")
+        for device in devices:
+            channel = values[(device.path, "gm")] + values[(device.path, "gds")]
+            if abs(copy - channel) > REPLICA_TOLERANCE * channel:
+                raise WorkingError(f"replica {name} of {device.path} has gm + gds {copy:.4g} S against "
+                                   f"{channel:.4g} S in the channel, so its bias is wrong")
 
-    # Read each device's channel thermal part (.id) at the first point
+    # Read each replica's channel thermal part (.id) at the first point
     plot = find_plot(read_raw(folder / "replica.raw"), "Noise Spectral Density Curves")
     density = {}
-    for name, device, _ in entries:
-        vector = f"onoise.m.x{name}.{device.inner}.id"
+    for name, devices, _ in entries:
+        vector = f"onoise.m.x{name}.{devices[0].inner}.id"
         if vector not in plot.vectors:
             raise WorkingError(f"replica noise has no vector {vector}")
         value = float(np.real(plot[vector])[0]) ** 2
         if not value > 0:
             raise WorkingError(f"replica {name} makes no channel noise")
-        density[device.path] = value
+        density.update({device.path: value for device in devices})
     return density
 
 
 def replica_entries(roles, values):
-    """Every pair and reset device with the bias it has in the channel."""
-    entries = []
+    """Pair and reset devices with the bias they have in the channel, one entry for each
+    size, terminal set and bias, so that an extracted array of fingers needs few replicas."""
+    entries = {}
     for side in ("detector", "dummy"):
         for role in ("pair", "reset"):
-            for index, device in enumerate(getattr(roles, role)[side]):
+            for device in getattr(roles, role)[side]:
                 bias = {name: values[(device.path, name)] for name in ("vgs", "vds", "vbs")}
-                entries.append((f"{role}_{side}_{index}", device, bias))
-    return entries
+                key = (device.model, tuple(sorted(device.params.items())),
+                       tuple(sorted(device.terminals.items())), tuple(sorted(bias.items())))
+                if key not in entries:
+                    entries[key] = (f"{role}_{side}_{len(entries)}", [], bias)
+                entries[key][1].append(device)
+    return list(entries.values())
 
 
 def chain(devices, start, end):
-    """The stack's devices in order from start to end, with the net after each."""
+    """The stack's segments in order from start to end, each as its parallel devices, with the net after it."""
     ordered, net, left = [], start, list(devices)
     while net != end:
-        step = [device for device in left if net in device.channel]
-        if len(step) != 1:
+        step = [device for device in left if net in device.channel and len(device.channel) == 2]
+        ends = {frozenset(device.channel) for device in step}
+        if len(ends) != 1:
             raise WorkingError(f"reset stack branches or breaks at net {net}")
-        device = step[0]
-        left.remove(device)
-        net = (device.channel - {net}).pop() if len(device.channel) == 2 else net
-        ordered.append((device, net))
+        for device in step:
+            left.remove(device)
+        net = (step[0].channel - {net}).pop()
+        ordered.append((step, net))
     if left:
         raise WorkingError(f"{len(left)} reset devices lie off the chain")
     return ordered
@@ -265,17 +304,13 @@ def ladder_noise(ordered, values, density, frequency):
     def value(device, name):
         return values[(device.path, name)]
 
-    def terminal_capacitance(device, net):
-        if device.terminals["d"] == net:
-            return -value(device, "cgd") + value(device, "cgdo") + value(device, "capbd")
-        return -value(device, "cgs") + value(device, "cgso") + value(device, "capbs")
-
-    devices = [device for device, _ in ordered]
-    count = len(devices)
-    conductance = np.array([value(device, "gds") for device in devices])
-    sources = np.array([density[device.path] for device in devices])
+    segments = [devices for devices, _ in ordered]
+    count = len(segments)
+    conductance = np.array([sum(value(device, "gds") for device in devices) for devices in segments])
+    sources = np.array([sum(density[device.path] for device in devices) for devices in segments])
     inner = [net for _, net in ordered[:-1]]
-    capacitance = np.array([terminal_capacitance(devices[index], net) + terminal_capacitance(devices[index + 1], net)
+    capacitance = np.array([sum(channel_capacitance(device, value, net)
+                                for device in segments[index] + segments[index + 1])
                             for index, net in enumerate(inner)])
 
     # Segment k joins net k to net k+1, and its noise current leaves net k for net k+1
@@ -334,26 +369,35 @@ class EncWorking:
     leakage: float
     temperature: float
     peaking_time: float
+    coupling: float = 0.0
 
     @property
     def kt(self):
         return BOLTZMANN * (self.temperature + KELVIN)
 
     @property
-    def through_pair(self):
-        """Gate-to-tail capacitance as the detector sees it.
+    def device_capacitance(self):
+        """Capacitance that each input device's gate noise charges, referred to the detector input.
 
-        The tail follows the two gates' mean, so the detector side's gate-to-tail
-        capacitance is charged only by the difference, and the dummy side sets how
-        far the detector gate moves for a noise voltage between the gates.
+        The loop holds the two internal gate voltages equal and the tail takes the mean of
+        the two sources, so a noise voltage at one gate moves both inputs. Solving the two
+        input nodes with their feedback outputs in antiphase gives, with the input loads
+        CA and CB, the feedback Cf, the gate-to-tail Ct and the capacitance Cx between the
+        inputs, CA + CfA + CtA + Cx S/(CB + CfB) for the detector device and
+        (CA + CfA)(1 + CtB/(CB + CfB)) + Cx S/(CB + CfB) for the dummy device, where
+        S = CA + CB + CfA + CfB.
         """
         a, b = self.detector, self.dummy
-        total = a.ground + b.ground + a.feedback + b.feedback
-        return a.gate_to_tail * total / (2 * (b.ground + b.feedback))
+        near, far = a.ground + a.feedback, b.ground + b.feedback
+        bridge = self.coupling * (near + far) / far
+        return {"detector": near + a.gate_to_tail + bridge,
+                "dummy": near * (1 + b.gate_to_tail / far) + bridge}
 
     @property
     def total_capacitance(self):
-        return self.detector.ground + self.detector.feedback + self.through_pair
+        """Ctot of the formula: each device's capacitance weighted by its share of en^2."""
+        weighted = sum(self.series[side] * self.device_capacitance[side] ** 2 for side in self.series)
+        return math.sqrt(weighted / sum(self.series.values()))
 
     @property
     def en(self):
@@ -432,6 +476,8 @@ class EncWorking:
             "formula_en_textbook_nv": self.en_textbook * 1e9,
             "formula_in_pa": self.in_ * 1e12,
             "formula_ctot_pf": self.total_capacitance * 1e12,
+            "formula_ctot_detector_pf": self.device_capacitance["detector"] * 1e12,
+            "formula_ctot_dummy_pf": self.device_capacitance["dummy"] * 1e12,
             "pair_gm_ms": a.gm * 1e3,
             "pair_dummy_gm_ms": b.gm * 1e3,
             "pair_gds_ms": a.gds * 1e3,
@@ -446,6 +492,7 @@ class EncWorking:
             "pair_cgate_to_cdet": a.gate / a.strip,
             "input_load_pf": a.load * 1e12,
             "dummy_load_pf": b.load * 1e12,
+            "input_coupling_ff": self.coupling * 1e15,
             "cf_ff": a.feedback * 1e15,
             "rf_detector_mohm": a.reset_resistance * 1e-6,
             "rf_dummy_mohm": b.reset_resistance * 1e-6,

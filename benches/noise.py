@@ -9,18 +9,21 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import trim as trim_bench  # noqa: E402
-from angcsa.groups import classify, noise_owners, noise_patterns  # noqa: E402
+from angcsa.groups import classify, noise_owners, noise_patterns, only  # noqa: E402
 from angcsa.netlist import NetlistError, read_deck  # noqa: E402
-from angcsa.noise import enc_breakdown, part_enc, read_noise  # noqa: E402
+from angcsa.noise import enc_breakdown, enc_electrons, integrate_psd, part_enc, read_noise  # noqa: E402
 from angcsa.spice import ChannelBench, SpiceError, progress  # noqa: E402
-from angcsa.working import (EncWorking, op_control, op_requests, read_op, replica_entries,  # noqa: E402
-                            replica_noise, side_noise, side_values)
+from angcsa.working import (EncWorking, coupling_capacitance, op_control, op_requests, read_op,  # noqa: E402
+                            replica_entries, replica_noise, side_noise, side_values)
 
 # Transient peaking time of the noise run against the trim run at the same code
 MAX_TPEAK_MISMATCH = 0.01
 
 # Groups that the ENC formula models: the input pair and the input's parallel noise
 FORMULA_GROUPS = ("pair", "reset")
+
+BIAS = "bias"
+LISTED_DEVICES = 12
 
 
 @dataclass
@@ -102,26 +105,42 @@ def main(argv=None):
             series[side], reset_dc[side], reset[side] = side_noise(roles, values, density, side, side_value,
                                                                   peaking_time)
         working = EncWorking(sides["detector"], sides["dummy"], series, reset, reset_dc,
-                             bench.leakage, corner.temp, peaking_time)
+                             bench.leakage, corner.temp, peaking_time, coupling_capacitance(roles, values))
         modelled = math.sqrt(sum(enc[group] ** 2 for group in FORMULA_GROUPS))
         progress(f"formula {working.enc:.1f} e (series {working.series_enc:.1f}, parallel "
                  f"{working.parallel_enc:.1f}) against {modelled:.1f} e of pair and reset in ngspice")
+
+        # List the largest devices outside the modelled groups
+        device_enc = {name: enc_electrons(integrate_psd(spectrum.frequency, density ** 2), gain)
+                      for name, density in spectrum.devices.items()}
+        modelled_vectors = {name for group in FORMULA_GROUPS for name in members[group]}
+        others = sorted((name for name in device_enc if name not in modelled_vectors), key=device_enc.get, reverse=True)
+        for name in others[:LISTED_DEVICES]:
+            progress(f"  {device_enc[name]:6.1f} e  {name}")
+        bias = only(flat.cells(BIAS), f"instance of {BIAS}")
+        bias_vectors = [name for name in device_enc if name.startswith(bias.path + ".")]
+        if not bias_vectors:
+            raise SpiceError(f"no noise vector lies in {bias.path}")
+        bias_enc = math.sqrt(sum(device_enc[name] ** 2 for name in bias_vectors))
+
+        # Collect the figures, every one finite
+        figures = {"enc_e": enc["total"], **{f"enc_{group}_e": enc[group] for group in [*groups, "rest"]},
+                   "enc_pair_thermal_e": pair_thermal, "enc_pair_flicker_e": pair_flicker,
+                   "enc_bias_e": bias_enc, "code": result.code, "gain_mv_fc": gain * 1e-12,
+                   **working.figures(), "enc_formula_modelled_e": modelled,
+                   # The formula models the pair and the input's parallel noise (reset stacks and
+                   # leakage shot noise), so it is compared with those groups of the same run.
+                   "enc_formula_ratio": working.enc / modelled,
+                   "enc_formula_total_ratio": working.enc / enc["total"]}
+        broken = [name for name, value in figures.items() if not math.isfinite(value)]
+        if broken:
+            raise SpiceError(f"figures {', '.join(broken)} are not finite")
     except (*trim_bench.FAILURES, NetlistError) as error:
         progress(f"noise bench failed: {error}")
         return 1
 
-    print(f"enc_e = {enc['total']:.2f}")
-    for group in [*groups, "rest"]:
-        print(f"enc_{group}_e = {enc[group]:.2f}")
-    print(f"enc_pair_thermal_e = {pair_thermal:.2f}")
-    print(f"enc_pair_flicker_e = {pair_flicker:.2f}")
-    print(f"code = {result.code}")
-    print(f"gain_mv_fc = {gain * 1e-12:.4f}")
-    for name, value in working.figures().items():
-        print(f"{name} = {value:.4g}")
-    print(f"enc_formula_modelled_e = {modelled:.2f}")
-    print(f"enc_formula_ratio = {working.enc / modelled:.4f}")
-    print(f"enc_formula_total_ratio = {working.enc / enc['total']:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value}" if name == "code" else f"{name} = {value:.5g}")
     return 0
 
 

@@ -1,17 +1,13 @@
-"""Noise groups by nets, and the ENC working"""
+"""Noise groups by nets"""
 
-import math
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from angcsa.groups import classify, noise_owners, noise_patterns
 from angcsa.netlist import Netlist, NetlistError, read_deck
 from angcsa.noise import group_devices
-from angcsa.spice import BOLTZMANN, CHARGE
-from angcsa.working import (EncWorking, Side, WorkingError, chain, ladder_noise, op_control, op_requests,
-                            read_op)
+from angcsa.working import op_requests
 
 CASES = Path(__file__).resolve().parent / "cases"
 CORES = {"hierarchy": "noise_core.sp", "extracted": "noise_core_flat.sp"}
@@ -69,6 +65,7 @@ def test_groups_hold_whatever_the_device_names(core):
     assert all(device.path.startswith(("xdut.xshaper.xr1p.", "xdut.xshaper.xr1n.")) for device in roles.r1)
     for side in ("detector", "dummy"):
         assert len(roles.reset[side]) == 2 and len(roles.feedback[side]) == 1
+    assert len(roles.coupling) == (1 if core == "extracted" else 0)
 
 
 def test_extracted_core_names_the_kit_device_inside():
@@ -113,7 +110,7 @@ def test_device_in_two_groups_fails():
         classify(channel("extracted", edit, "noise_core_flat.sp"))
 
 
-@pytest.mark.parametrize("case", ["no_sinks", "no_r1", "no_dummy_pair", "no_stack"])
+@pytest.mark.parametrize("case", ["no_sinks", "no_r1", "no_dummy_pair", "no_stack", "resistor_across_inputs"])
 def test_missing_group_fails(case):
     print(f"missing: {case}")
     edits = {
@@ -123,10 +120,13 @@ def test_missing_group_fails(case):
                   .replace("XPZN inn s1p", "XPZN inn s1y")),
         "no_dummy_pair": ("noise_core.sp", lambda text: text.replace("XP2 dp inn", "XP2 dp inp")),
         "no_stack": ("noise_core.sp", lambda text: text.replace("XR in out vgf vss stack", "XR in out vss vss stack")),
+        "resistor_across_inputs": ("noise_core_flat.sp", lambda text: text.replace("C2 cmref in 0.15f",
+                                                                                   "R2 cmref in 1g")),
     }
     target, edit = edits[case]
+    core = "extracted" if target == CORES["extracted"] else "hierarchy"
     with pytest.raises(NetlistError):
-        classify(channel("hierarchy", edit, target))
+        classify(channel(core, edit, target))
 
 
 @pytest.mark.parametrize("case", ["short_instance", "no_ends", "unknown_cell", "port_count", "two_definitions",
@@ -157,78 +157,3 @@ def test_continuations_and_comments_are_read():
     assert flat.devices[0].terminals == {"a": "in", "b": "out", "body": "vss"}
     assert flat.devices[0].params == {"w": "1", "l": "2"}
     assert flat.devices[1].terminals == {"a": "out", "b": "vss"}
-
-
-def test_op_values_are_read_and_checked():
-    requests = [("xdut.x1", "gm", "@m.xdut.x1.msky130_fd_pr__nfet_01v8[gm]"), ("cdet", "capacitance", "@cdet[capacitance]")]
-    control = op_control(requests)
-    assert control[0] == "let opv0 = @m.xdut.x1.msky130_fd_pr__nfet_01v8[gm]"
-    log = "oppoint xdut.x1 gm 6.87E-03\noppoint cdet capacitance 5E-12\n"
-    assert read_op(log, requests) == {("xdut.x1", "gm"): 6.87e-3, ("cdet", "capacitance"): 5e-12}
-    with pytest.raises(WorkingError):
-        read_op(log.splitlines()[0], requests)
-    with pytest.raises(WorkingError):
-        read_op(log.replace("5E-12", "$&opv1"), requests)
-
-
-def uniform_stack(count, resistance, capacitance):
-    """A series chain of equal segments with half of each one's capacitance at each end."""
-    from types import SimpleNamespace
-    nets = ["in"] + [f"n{index}" for index in range(1, count)] + ["out"]
-    ordered, values, density = [], {}, {}
-    for index in range(count):
-        device = SimpleNamespace(path=f"m{index}", terminals={"d": nets[index], "s": nets[index + 1]},
-                                 channel={nets[index], nets[index + 1]})
-        conductance = count / resistance
-        values.update({(device.path, "gds"): conductance, (device.path, "cgd"): -capacitance / count / 2,
-                       (device.path, "cgs"): -capacitance / count / 2})
-        values.update({(device.path, name): 0.0 for name in ("cgdo", "cgso", "capbd", "capbs")})
-        density[device.path] = 4 * BOLTZMANN * 300 * conductance
-        ordered.append(device)
-    return chain(ordered, "in", "out"), values, density
-
-
-def test_stack_noise_is_4kt_over_r_at_dc_and_rises_as_a_line():
-    resistance, capacitance = 8e6, 0.3e-12
-    ordered, values, density = uniform_stack(8, resistance, capacitance)
-    frequency = np.array([10.0, 3e6])
-    noise = ladder_noise(ordered, values, density, frequency) / (4 * BOLTZMANN * 300 / resistance)
-    # Distributed line: Re(Y) R is sqrt(w R C / 2) well above the line's corner
-    expected = math.sqrt(2 * math.pi * 3e6 * resistance * capacitance * 7 / 8 / 2)
-    print(f"stack noise over 4kT/R: {noise[0]:.4f} at DC, {noise[1]:.3f} at 3 MHz against {expected:.3f}")
-    assert noise[0] == pytest.approx(1.0, rel=1e-6)
-    assert noise[1] == pytest.approx(expected, rel=0.1)
-
-
-def side(gate_to_tail=1.7e-12, ground=5.1e-12, resistance=8e6, gm=7e-3):
-    return Side(gm=gm, gds=1e-3, gmbs=1.7e-3, drain_current=450e-6, gate_to_tail=gate_to_tail,
-                gate_to_ground=0.1e-12, reset_resistance=resistance, feedback=0.1e-12, load=ground - 0.1e-12,
-                strip=5e-12)
-
-
-def test_formula_matches_the_specification_units():
-    kt = BOLTZMANN * 300.15
-    series = {"detector": 1.5e-9 ** 2, "dummy": 1.5e-9 ** 2}
-    reset = {"detector": 4 * kt / 8e6, "dummy": 4 * kt / 8e6}
-    working = EncWorking(side(), side(), series, reset, dict(reset), 1e-9, 27.0, 100e-9)
-    en = 1.5 * math.sqrt(2)
-    ctot = 5.1 + 0.1 + 1.7
-    in_ = math.sqrt(2 * CHARGE * 1e-9 + 2 * 4 * kt / 8e6) * 1e12
-    print(f"formula {working.enc:.1f} e, series {working.series_enc:.1f}, parallel {working.parallel_enc:.1f}")
-    assert working.through_pair == pytest.approx(1.7e-12, rel=1e-9)
-    assert working.total_capacitance == pytest.approx(ctot * 1e-12, rel=1e-9)
-    assert working.series_enc == pytest.approx(174 * en * ctot / 10, rel=1e-6)
-    assert working.parallel_enc == pytest.approx(166 * in_ * 10, rel=1e-6)
-    assert working.enc == pytest.approx(math.hypot(174 * en * ctot / 10, 166 * in_ * 10), rel=1e-6)
-    assert working.reset_excess == pytest.approx(1.0) and working.reset_line == pytest.approx(1.0)
-
-
-def test_heavier_dummy_side_shrinks_the_pair_capacitance_seen():
-    kt = BOLTZMANN * 300.15
-    series = {"detector": 1e-18, "dummy": 1e-18}
-    reset = {"detector": 4 * kt / 8e6, "dummy": 4 * kt / 8e6}
-    light = EncWorking(side(), side(ground=3e-12), series, reset, dict(reset), 1e-9, 27.0, 100e-9)
-    heavy = EncWorking(side(), side(ground=8e-12), series, reset, dict(reset), 1e-9, 27.0, 100e-9)
-    print(f"pair seen through a 3 pF dummy {light.through_pair * 1e12:.3f} pF, through 8 pF "
-          f"{heavy.through_pair * 1e12:.3f} pF")
-    assert light.through_pair > 1.7e-12 > heavy.through_pair

@@ -26,4 +26,5 @@ X22 dp outp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 X23 outn dn vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 C0 in vss 0.12f
 C1 xa_tail vss 3.4f
+C2 cmref in 0.15f
 .ends
