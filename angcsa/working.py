@@ -64,8 +64,28 @@ def channel_capacitance(device, value, net):
                for terminal in ("s", "d") if device.terminals[terminal] == net)
 
 
+def op_devices(roles):
+    """Every device whose operating point the working reads, by path."""
+    devices = {device.path: device
+               for group in (roles.pair, roles.reset, roles.feedback, roles.input_load)
+               for members in group.values() for device in members}
+    devices.update({device.path: device for device in roles.coupling})
+    return devices
+
+
+def op_aliases(roles):
+    """The device read in place of each one: devices of equal model, size and nets share an
+    operating point, and an extracted array of fingers would otherwise need thousands of reads."""
+    first, aliases = {}, {}
+    for path, device in op_devices(roles).items():
+        key = (device.kind, device.model, tuple(sorted(device.params.items())),
+               tuple(sorted(device.terminals.items())))
+        aliases[path] = first.setdefault(key, path)
+    return aliases
+
+
 def op_requests(roles):
-    """(device path, parameter, ngspice name) for every value the working reads."""
+    """(device path, parameter, ngspice name) for every value the working reads, one device of each alias."""
     requests = []
     for side in ("detector", "dummy"):
         for device in roles.pair[side]:
@@ -78,17 +98,26 @@ def op_requests(roles):
         for device in roles.input_load[side]:
             requests += [(device.path, name) for name in load_parameters(device, net)]
     requests += [(device.path, "capacitance") for device in roles.coupling]
-    devices = {device.path: device
-               for group in (roles.pair, roles.reset, roles.feedback, roles.input_load)
-               for members in group.values() for device in members}
-    devices.update({device.path: device for device in roles.coupling})
-    unique = list(dict.fromkeys(requests))
+    devices, aliases = op_devices(roles), op_aliases(roles)
+    unique = list(dict.fromkeys((aliases[path], name) for path, name in requests))
     return [(path, name, f"@{devices[path].spice_name}[{name}]") for path, name in unique]
 
 
+def expand_op(values, roles):
+    """Values of every device, each taken from the device read in its place."""
+    names = {}
+    for path, name in values:
+        names.setdefault(path, []).append(name)
+    return {(path, name): values[(alias, name)]
+            for path, alias in op_aliases(roles).items() for name in names.get(alias, [])}
+
+
 def op_control(requests):
-    """Control lines that echo each value, one fresh vector a value so that a failed read cannot reuse another."""
-    lines = []
+    """Control lines that echo each value, one fresh vector a value so that a failed read cannot reuse another.
+
+    The vectors go to a new plot, because each let in a plot of thousands of noise vectors is slow.
+    """
+    lines = ["setplot new"]
     for index, (path, name, expression) in enumerate(requests):
         lines += [f"let opv{index} = {expression}",
                   f'echo "{TAG} {path} {name} $&opv{index}"']

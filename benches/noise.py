@@ -13,8 +13,8 @@ from angcsa.groups import classify, noise_owners, noise_patterns, only  # noqa: 
 from angcsa.netlist import NetlistError, read_deck  # noqa: E402
 from angcsa.noise import enc_breakdown, enc_electrons, integrate_psd, part_enc, read_noise  # noqa: E402
 from angcsa.spice import ChannelBench, SpiceError, progress  # noqa: E402
-from angcsa.working import (EncWorking, coupling_capacitance, op_control, op_requests, read_op,  # noqa: E402
-                            replica_entries, replica_noise, side_noise, side_values)
+from angcsa.working import (EncWorking, coupling_capacitance, expand_op, op_control, op_requests,  # noqa: E402
+                            read_op, replica_entries, replica_noise, side_noise, side_values)
 
 # Transient peaking time of the noise run against the trim run at the same code
 MAX_TPEAK_MISMATCH = 0.01
@@ -73,7 +73,7 @@ def main(argv=None):
             raise SpiceError(f"noise run peaks {mismatch:.1%} away from the trim run at code {result.code}")
         gain = peak.value / bench.charge
         progress(f"charge gain {gain * 1e-12:.3f} mV/fC at code {result.code}")
-        values = read_op((folder / "noise.log").read_text(errors="replace"), requests)
+        values = expand_op(read_op((folder / "noise.log").read_text(errors="replace"), requests), roles)
 
         # Integrate by device group
         spectrum = read_noise(folder / "noise.raw")

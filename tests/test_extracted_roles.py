@@ -9,6 +9,7 @@ import pytest
 from angcsa.groups import classify
 from angcsa.netlist import Netlist, read_deck
 from angcsa.spice import ChannelBench, Corner, parent_netlists
+from angcsa.working import expand_op, op_devices, op_requests
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = "csa_core"
@@ -151,6 +152,24 @@ def test_extraction_like_core_keeps_every_role(tmp_path):
     loads = {device.path for device in extracted.input_load["detector"]}
     assert f"{CORE_PATH}.c900" not in loads and f"{CORE_PATH}.c901" not in loads
     assert f"{CORE_PATH}.c0" not in loads
+
+
+def test_equal_fingers_are_read_once(tmp_path):
+    drawn = classify(channel(tmp_path))
+    extracted = classify(channel(tmp_path, extraction_like()))
+    requests = {"schematic": op_requests(drawn), "extracted": op_requests(extracted)}
+    print({name: len(items) for name, items in requests.items()})
+    assert len(requests["extracted"]) < 2 * len(requests["schematic"])
+
+    # Give each read a distinct value and check every device gets its alias's
+    read = {(path, name): float(index) for index, (path, name, _) in enumerate(requests["extracted"])}
+    values = expand_op(read, extracted)
+    read_paths = {path for path, _ in values}
+    silent = {path for path, device in op_devices(extracted).items() if device.kind in ("source", "res")}
+    assert read_paths == set(op_devices(extracted)) - silent
+    fingers = extracted.pair["detector"]
+    gm = Counter(values[(device.path, "gm")] for device in fingers)
+    assert sum(gm.values()) == 400 and 2 <= len(gm) <= 4
 
 
 @pytest.mark.parametrize("seed", [1, 2])

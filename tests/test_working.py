@@ -16,7 +16,7 @@ KT = BOLTZMANN * 300.15
 def test_op_values_are_read_and_checked():
     requests = [("xdut.x1", "gm", "@m.xdut.x1.msky130_fd_pr__nfet_01v8[gm]"), ("cdet", "capacitance", "@cdet[capacitance]")]
     control = op_control(requests)
-    assert control[0] == "let opv0 = @m.xdut.x1.msky130_fd_pr__nfet_01v8[gm]"
+    assert control[:2] == ["setplot new", "let opv0 = @m.xdut.x1.msky130_fd_pr__nfet_01v8[gm]"]
     log = "oppoint xdut.x1 gm 6.87E-03\noppoint cdet capacitance 5E-12\n"
     assert read_op(log, requests) == {("xdut.x1", "gm"): 6.87e-3, ("cdet", "capacitance"): 5e-12}
     with pytest.raises(WorkingError):
