@@ -122,3 +122,41 @@ Shortest trim legs shorter than their heads
 A 20 kΩ ``trim_res`` needs an lsb leg of about 1 kΩ, close to the 964 Ω of
 its two contact heads, which left 0.1 µm of body. Each 20 kΩ resistor is now
 four 80 kΩ units in parallel, whose lsb leg is 3.3 µm long.
+
+Notes from the ENC working
+--------------------------
+
+These figures are from the schematic unless an entry says otherwise, and the
+runs are ``signoff sim signoff/angcsa.toml noise --corner CORNER``.
+
+Bias noise through OTA1's common-mode reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias block reads 77 e at ff_hot, mostly from the reference diode (54.1 e)
+and OTA1's bias mirror (48.5 e). OTA1's common-mode pairs have their reference
+gates on ``cmref``, the CSA's dummy input, and couple the noise of their tails
+into it, where the CSA integrates it as signal. In a copy of the ff_hot noise
+deck, an ideal buffer between ``cmref`` and OTA1 took the mirror to 2.2 e, and
+an RC filter on OTA1's bias line (320 kΩ, 1.8 pF) to 3.1 e. No fix is
+committed, because the total moves by 6 e of 545 e. The working page gives the
+details.
+
+Extracted core lowers the charge gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A trial Magic extraction of ``csa_core`` (not in the project) puts 15 fF of
+wiring between ``in`` and ``outn``, which adds to Cf. The noise bench
+(``python3 benches/noise.py`` with the ``SIGNOFF_`` variables set by hand to the
+tt header and a netlist holding that extraction) read 12.54 mV/fC against 14.37 mV/fC on the schematic, close
+to the 12 mV/fC limit of the charge gain row, and the pulse bench was not run
+on it. The fix belongs to the layout (route ``outn`` away from ``in``, or take
+the extra capacitance off the MIM).
+
+Operating-point reads too slow on an extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the same extraction the noise bench first asked ngspice for 10,627
+operating-point values, one for each parameter of each of the 800 pair
+fingers, in the plot that held 7,600 noise vectors, and after 10 minutes it had
+read half of them. The bench now reads one device of each set with equal
+model, size and nets, in a fresh plot, which is 279 values and a few seconds.
