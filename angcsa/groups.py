@@ -90,7 +90,8 @@ def classify(flat):
     drains = set.union(*(device.channel for device in pair_devices)) - tail
 
     # Follow the pair's drains through the pfet cascodes to the folding nodes
-    cascodes = [device for device in mos if device.kind == "pfet" and device not in pair_devices
+    pair_ids = set(map(id, pair_devices))
+    cascodes = [device for device in mos if device.kind == "pfet" and id(device) not in pair_ids
                 and device.channel & drains]
     folds = drains | set.union(set(), *(device.channel for device in cascodes))
     folds -= tail
@@ -131,7 +132,7 @@ def classify(flat):
         raise NetlistError(f"{', '.join(strange)} joins both CSA inputs, and only a capacitor may")
 
     # Take every other device on each input as its load
-    taken = set(map(id, pair_devices + feedback["detector"] + feedback["dummy"] + coupling))
+    taken = pair_ids | set(map(id, feedback["detector"] + feedback["dummy"] + coupling))
     input_load = {side: [device for device in flat.devices if port[net] in device.nets
                          and id(device) not in taken]
                   for side, (net, _) in SIDES.items()}

@@ -96,10 +96,6 @@ class Device:
             return path
         return f"{path.rsplit('.', 1)[1][0]}.{path}"
 
-    def owns(self, vector_path):
-        """True when a noise vector's device path belongs to this device."""
-        return vector_path == self.path or vector_path.startswith(self.path + ".")
-
 
 # Kit subcircuits: kind, terminal names and the name of the device inside
 def kit_device(model):

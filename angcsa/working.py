@@ -2,7 +2,7 @@
 
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -190,7 +190,7 @@ def side_values(roles, values, side):
     if abs(to_tail + to_ground - total) > 1e-3 * total:
         raise WorkingError(f"{side} pair gate capacitance splits into {to_tail + to_ground:.4g} F, not {total:.4g} F")
 
-    # Sum the loads on the input, taking each intrinsic part by its size
+    # Sum the capacitance of every other device on the input
     load = strip = 0.0
     for device in roles.input_load[side]:
         if device.kind in ("nfet", "pfet"):
@@ -203,8 +203,10 @@ def side_values(roles, values, side):
         if device.kind == "cap" and not device.path.startswith(DUT + "."):
             strip += part
 
-    # Add the stack's segments in series
-    resistance = sum(1.0 / value(device, "gds") for device in roles.reset[side])
+    # Add the stack's segments in series, each of its parallel fingers
+    input_net, output = (roles.core.ports[name] for name in SIDES[side])
+    resistance = sum(1.0 / sum(value(device, "gds") for device in devices)
+                     for devices, _ in chain(roles.reset[side], input_net, output))
     return Side(gm=sum(value(device, "gm") for device in pair),
                 gds=sum(value(device, "gds") for device in pair),
                 gmbs=sum(value(device, "gmbs") for device in pair),

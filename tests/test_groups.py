@@ -7,7 +7,7 @@ import pytest
 from angcsa.groups import classify, noise_owners, noise_patterns
 from angcsa.netlist import Netlist, NetlistError, read_deck
 from angcsa.noise import group_devices
-from angcsa.working import op_requests
+from angcsa.working import op_requests, side_values
 
 CASES = Path(__file__).resolve().parent / "cases"
 CORES = {"hierarchy": "noise_core.sp", "extracted": "noise_core_flat.sp"}
@@ -74,8 +74,6 @@ def test_extracted_core_names_the_kit_device_inside():
     print(pair.path, pair.spice_name)
     assert pair.path == "xdut.xcsa.xcore.x3"
     assert pair.spice_name == "m.xdut.xcsa.xcore.x3.msky130_fd_pr__pfet_01v8"
-    assert pair.owns("xdut.xcsa.xcore.x3.msky130_fd_pr__pfet_01v8")
-    assert not pair.owns("xdut.xcsa.xcore.x30.msky130_fd_pr__pfet_01v8")
     requests = op_requests(roles)
     expressions = [expression for _, _, expression in requests]
     assert "@m.xdut.xcsa.xcore.x3.msky130_fd_pr__pfet_01v8[gm]" in expressions
@@ -157,3 +155,27 @@ def test_continuations_and_comments_are_read():
     assert flat.devices[0].terminals == {"a": "in", "b": "out", "body": "vss"}
     assert flat.devices[0].params == {"w": "1", "l": "2"}
     assert flat.devices[1].terminals == {"a": "out", "b": "vss"}
+
+
+# One pair finger at tt read by ngspice with its source on the tail, and the same finger reversed
+FORWARD = {"vds": 0.1499538, "cgg": 7.057746e-15, "cgs": -3.44118e-15, "cgd": 2.448084e-16, "cgb": -3.86137e-15,
+           "cgso": 7.637428e-16, "cgdo": 7.634570e-16}
+REVERSED = {**FORWARD, "vds": -0.149954, "cgso": 7.634570e-16, "cgdo": 7.637428e-16}
+
+
+def test_pair_split_holds_in_either_orientation():
+    roles = classify(channel("extracted"))
+    forward, reversed_ = roles.pair["detector"][0], roles.pair["dummy"][0]
+    print(forward.terminals, reversed_.terminals)
+    assert forward.terminals["s"] == reversed_.terminals["d"] == "xdut.xcsa.xcore.xa_tail"
+
+    # Give every other value a plain figure and the pair its measured ones
+    values = {(path, name): 1e-7 if name == "gds" else 1e-15 for path, name, _ in op_requests(roles)}
+    values.update({(forward.path, name): value for name, value in FORWARD.items()})
+    values.update({(reversed_.path, name): value for name, value in REVERSED.items()})
+    detector, dummy = (side_values(roles, values, side) for side in ("detector", "dummy"))
+    print(f"gate to tail {detector.gate_to_tail:.4g} and {dummy.gate_to_tail:.4g} F")
+    assert detector.gate_to_tail == pytest.approx(4.205e-15 + 3.861e-15, rel=1e-3)
+    assert dummy.gate_to_tail == pytest.approx(detector.gate_to_tail, rel=1e-3)
+    assert dummy.gate_to_ground == pytest.approx(detector.gate_to_ground, rel=1e-3)
+    assert detector.reset_resistance == pytest.approx(2e7)
