@@ -111,8 +111,8 @@ def main(argv=None):
                  f"{working.parallel_enc:.1f}) against {modelled:.1f} e of pair and reset in ngspice")
 
         # List the largest devices outside the modelled groups
-        device_enc = {name: enc_electrons(integrate_psd(spectrum.frequency, density ** 2), gain)
-                      for name, density in spectrum.devices.items()}
+        device_enc = {name: enc_electrons(integrate_psd(spectrum.frequency, part ** 2), gain)
+                      for name, part in spectrum.devices.items()}
         modelled_vectors = {name for group in FORMULA_GROUPS for name in members[group]}
         others = sorted((name for name in device_enc if name not in modelled_vectors), key=device_enc.get, reverse=True)
         for name in others[:LISTED_DEVICES]:
