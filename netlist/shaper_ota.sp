@@ -64,10 +64,12 @@ XCC2 z2 dn sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}
 * output isolation
 * Split each output from its drain node with a short poly resistor, so that the loop
 * testbench can inject across it and break the differential and common-mode loops at once.
-XRO1 dp outp vss sky130_fd_pr__res_high_po w=0.35 l=0.5
-* about 1.5 kohm, probe point
-XRO2 dn outn vss sky130_fd_pr__res_high_po w=0.35 l=0.5
-* about 1.5 kohm, probe point
+* The injection source shorts the resistor, so keep it near 90 ohm: its pole with the
+* load then sits far above crossover and the bench reads the loop as built.
+XRO1 dp outp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+* about 90 ohm, probe point
+XRO2 dn outn vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+* about 90 ohm, probe point
 
 * common-mode feedback, two difference pairs
 XMT1 ct1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
