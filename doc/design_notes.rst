@@ -122,3 +122,68 @@ Shortest trim legs shorter than their heads
 A 20 kΩ ``trim_res`` needs an lsb leg of about 1 kΩ, close to the 964 Ω of
 its two contact heads, which left 0.1 µm of body. Each 20 kΩ resistor is now
 four 80 kΩ units in parallel, whose lsb leg is 3.3 µm long.
+
+Charge amplifier phase margin too thin to draw
+----------------------------------------------
+
+With no detector on its input the CSA loop read 66.6° at tt, 63.8° at ss_cold
+and 70.9° at ff_hot (``signoff sim signoff/angcsa.toml csa_loop``,
+schematic), which left little for the extracted folding and output nodes. The
+second pole sat at the folding node, loaded by the drains of the 160-unit pair
+cascodes and by the 0.75 µm nfet cascodes. The pair cascodes now have half
+the width (``XQ1``, ``XQ2`` at m = 80) and the nfet cascodes l = 0.5 µm. The
+loop reads 73.2°, 70.3° and 76.9°, and the pair keeps 0.137 V (ss_cold) to
+0.161 V (ff_hot) of source-drain voltage in ``make op``. Two other changes
+were tried and dropped: an extra 80 µA in the output branch gave 71.7° at
+ss_cold for more power, and the narrower cascode alone gave 67.5°.
+
+Mismatch drawn for one unit of a multiplied device
+--------------------------------------------------
+
+Kit devices with ``m = 200`` drew the mismatch of one unit, because the
+kit's models scale the draw by ``mult`` and leave ``m`` out. The 20-sample
+tail run read a shaper output offset of −48 to +81 mV. Every kit device with
+``m`` now carries the same ``mult``, and the same run reads −30.8 to +45.0 mV
+(sigma 18.5 mV, ``signoff sim signoff/angcsa.toml tail --corner tt
+--samples 20``, schematic).
+
+Pole-zero tail grows with the strip capacitance
+-----------------------------------------------
+
+At ff_hot, mid code and no mismatch, the tail 1 µs after 20 fC reads 0.11 %
+with a 4 pF strip, 0.35 % with 4.4 pF, 0.66 % with 5 pF and 1.07 % with 6 pF
+(tail bench with ``cstrip`` set, schematic). With 6 pF the tail also grows
+with the charge (0.66, 0.80 and 1.07 % at 5, 10 and 20 fC), which it does not
+with 4.4 pF. A linear 9.5 MΩ resistor in place of the reset stack gives
+0.067 % and 0.49 %, so the stack's triode law is the cause.
+
+The detector-side and dummy-side stacks see equal and opposite drain-source
+voltages during a pulse. The square-law term leaves the same extra current on
+both CSA inputs, about h/(2·V0) of the signal current for an output step h and
+a stack overdrive V0 near 0.2 V. That moves the input common mode, and
+with the strip and the dummy unequal the differential loop turns the input
+common-mode motion into a differential error, which the pole-zero copies
+(fed from OTA1's virtual ground) do not reproduce. A probe run showed the
+input common mode moving by 2.3 mV and relaxing over about 2 µs, and the CSA
+output common mode by 18 mV, because the CSA's common-mode loop has only
+15.9 dB of gain.
+
+Three mends were tried at ff_hot and not kept. OTA1 sensing its own inputs
+for its common mode gave 0.27, 0.58 and 0.99 % at 4.4, 5 and 6 pF. Three times
+the CSA common-mode authority gave 0.41, 0.62 and 0.92 % but dropped
+csa_cm_pm to 35°. An input common-mode regulator was rejected on its
+parallel noise (about 216 e). A higher overdrive on Mf is limited by VGF's
+headroom (1.443 V at ss_cold on 1.71 V). The tail rows hold at the
+specification's 5 pF, and the datasheet must state the strip capacitance
+range over which the tail stays under 1 %.
+
+Shaper loop bench removed its own probe resistor
+------------------------------------------------
+
+The shaper_loop bench injects across each shaper amplifier's output probe
+resistor, and its voltage source shorts that resistor, so the 1.5 kΩ probe's
+pole with the load never entered the measured loop. Built as two halves with
+one left in the loop, the margins at tt fell from 79.0° to 75.9° (OTA1) and
+from 78.7° to 73.8° (OTA2). The probes are now about 90 Ω (w = 5.73 µm,
+l = 0.5 µm), the same as the CSA core's, and the same two-half check reads
+78.2° against the bench's 78.7°.
