@@ -60,7 +60,7 @@ Inversion level
 
 The pair runs in moderate inversion. At tt it reads gm/Id = 15.3 V⁻¹, and with
 the slope factor n = 1 + gmbs/gm = 1.25 this is an inversion coefficient of
-2.1, and it reads 2.07 to 2.08 at every corner.
+2.1. The coefficient reads 2.07 to 2.08 at all three corners.
 
 The choice follows from the series term at a fixed current. With the length at
 its minimum for headroom, the gate capacitance grows as the width and so as
@@ -177,32 +177,32 @@ netlists.
      - 2.19
    * - in (pA/√Hz)
      - 0.099
-     - 0.097
+     - 0.096
      - 0.102
-   * - peaking time (ns)
-     - 99.9
-     - 98.0
-     - 99.0
+   * - trim code, peaking time (ns)
+     - 3, 99.7
+     - 1, 102.2
+     - 6, 98.8
    * - series ENC (e)
      - 215
-     - 180
+     - 176
      - 272
    * - parallel ENC (e)
      - 164
-     - 160
+     - 162
      - 168
    * - formula ENC (e)
      - 270
-     - 241
+     - 239
      - 320
    * - ngspice ENC of pair, reset stacks and shot noise (e)
-     - 294
-     - 259
-     - 353
+     - 293
+     - 256
+     - 352
    * - ratio
      - 0.92
      - 0.93
-     - 0.90
+     - 0.91
 
 en is the kit's channel thermal noise of both devices over gm². The kit gives
 0.62 to 0.71 times 4kT/gm, so en lies within 4 % of the long-channel
@@ -211,10 +211,10 @@ reset stacks (0.097 pA/√Hz at tt). Each stack is eight long nfet_01v8 segments
 (Rf = 8.0 MΩ on the detector side at tt, 5.6 MΩ at ss_cold and 11.4 MΩ at
 ff_hot). Its DC noise is 0.88 times 4kT/Rf, but its channel behaves as an RC
 line whose noise current rises with frequency, so over the shaper's band it
-makes 2.3 to 3.0 times its DC noise power. The working takes that line from the
+makes 2.2 to 3.0 times its DC noise power. The working takes that line from the
 segments' own gate and junction capacitance.
 
-The formula reads 7 to 10 % below ngspice at every corner. It holds the white
+The formula reads 7 to 9 % below ngspice at every corner. It holds the white
 noise of the pair alone, while ngspice also counts the pair's flicker noise
 (52 e at tt), and the coefficients belong to an ideal CR-RC² with equal poles,
 while the shaper's first pole is shorter and the CSA adds a pole of its own.
@@ -232,49 +232,49 @@ ngspice splits the rest of the ENC by group in the same runs (schematic).
      - ss_cold
      - ff_hot
    * - input pair (white and 1/f)
-     - 250
-     - 210
-     - 316
+     - 249
+     - 204
+     - 314
    * - folding sinks with their degeneration
-     - 192
-     - 143
-     - 274
+     - 191
+     - 138
+     - 273
    * - reset stacks and leakage shot noise
+     - 155
      - 154
-     - 152
      - 159
    * - R1
-     - 120
+     - 121
      - 109
      - 136
    * - rest of the shaper
-     - 190
-     - 174
-     - 217
-   * - rest of the CSA and the bias
-     - 126
-     - 109
+     - 193
      - 176
+     - 221
+   * - rest of the CSA and the bias
+     - 125
+     - 106
+     - 175
    * - of which the bias block
-     - 49
-     - 53
+     - 48
+     - 52
      - 77
    * - total
      - 436
-     - 376
-     - 545
+     - 373
+     - 544
 
 The sinks are the second source after the pair. Their resistors and the
-CSA's output-branch sources (``XPS1``, ``XPS2``, 78 e each at tt, 102 e at
+CSA's output-branch sources (``XPS1``, ``XPS2``, 77 e each at tt, 102 e at
 ff_hot) make most of the rest of the CSA.
 
 Bias noise
 ----------
 
 The bias block should make no differential noise, yet it reads 77 e at ff_hot.
-Two devices carry it: the reference diode ``XM1`` (54.1 e) and ``XM4``, the
-mirror that feeds OTA1 (48.5 e). These are from the ff_hot run above and are
-lower than the 54.6 e and 49.3 e of an earlier run on older netlists.
+Two devices carry it: the reference diode ``XM1`` (53.7 e) and ``XM4``, the
+mirror that feeds OTA1 (47.8 e). These are from the ff_hot run above and are
+slightly lower than the 54.6 e and 49.3 e of an earlier run on older netlists.
 
 The mechanism is OTA1's common-mode reference. OTA1 holds its output common
 mode at ``cmref``, the CSA's dummy input, through the gates of its two
@@ -284,9 +284,9 @@ tails of its common-mode pairs, and their gate capacitance couples that into
 opposite sign, so the bias noise becomes a differential output. ``XM1`` is
 mirrored 1:1 into every branch, so its figure is the sum of the same paths.
 
-Two runs on copies of the ff_hot noise deck (ngspice with the sign-off
-``.spiceinit``, schematic, the same gain) show the path. The copies are
-diagnostics only and the circuits are unchanged.
+Three runs on copies of the ff_hot noise deck (ngspice with the sign-off
+``.spiceinit``, schematic, ENC taken with the bench's gain) show the path. The
+copies are diagnostics only and the circuits are unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -297,39 +297,41 @@ diagnostics only and the circuits are unchanged.
      - XM2 (e)
      - total (e)
    * - as committed
-     - 54.1
-     - 48.5
+     - 53.7
+     - 47.8
      - 24.9
-     - 544.7
+     - 544.5
    * - OTA1's reference taken from ``cmref`` through an ideal unity buffer
      - 26.7
      - 2.2
      - 25.2
      - 538.9
    * - OTA1's bias mirror gates behind 320 kΩ of res_high_po and 1.8 pF of MIM
-     - 25.6
+     - 25.7
      - 3.1
-     - 24.9
-     - 539.9
+     - 25.0
+     - 539.8
    * - strip set to 4.415 pF, the dummy input's load at ff_hot
-     - 46.7
-     - 46.3
+     - 45.9
+     - 45.6
      - 1.9
-     - 530.2
+     - 530.0
 
 What is left in ``XM1`` with OTA1 decoupled is ``XM2``, the CSA amplifier's own
-bias. It reads below 1 e at tt and about 25 e at ss_cold and ff_hot, and it
+bias. It reads 0.8 e at tt and 25 e at ss_cold and ff_hot, and it
 disappears when the strip equals the dummy input's load. The dummy MIM moves
 with the cap corner (the dummy input's load is 5.64 pF at ss_cold and 4.48 pF
-at ff_hot) while the strip does not, so the common-mode noise of the CSA's tail reaches the two inputs
-through unequal capacitance and leaves a differential part.
+at ff_hot) while the strip does not, so the common-mode noise of the CSA's tail
+reaches the two inputs through unequal capacitance and leaves a differential
+part.
 
 You can reduce the bias noise without touching the pair. Feed OTA1's
 common-mode reference from ``cmref`` through an RC low-pass or a source
 follower so that its gate current does not land on the dummy input, or filter
-OTA1's bias line as above. The quadrature sum limits the gain to about 6 e of
-the 545 e total at ff_hot, so neither is needed to meet the ENC row. The last
-row of the table also lowers the total through the smaller strip.
+OTA1's bias line as above. Because the sources add in quadrature, either
+change lowers the 544 e total at ff_hot by only about 6 e, so neither is needed
+to meet the ENC row. The last row of the table lowers the total mostly through
+the smaller strip.
 
 Extracted core
 --------------
@@ -338,9 +340,9 @@ The bench was also run once on a Magic extraction (``signoff extract``) of a
 trial layout of ``csa_core`` that is not part of the project yet, with the
 schematic shaper and bias, at tt. It ran as ``python3 benches/noise.py`` with
 the ``SIGNOFF_`` variables set by hand to the tt header and a netlist holding
-the extraction. It found the 800 pair fingers, 306 sink
-devices and both reset stacks by their nets, read 279 operating-point values
-for them and gave:
+the extraction. It found the 800 pair fingers, 306 sink devices and both
+reset stacks by their nets, read 279 operating-point values for them and
+gave:
 
 .. list-table::
    :header-rows: 1
@@ -348,11 +350,11 @@ for them and gave:
    * - Figure (tt, extracted core)
      - Value
    * - ENC (e)
-     - 473.5
+     - 473.8
    * - pair, ngspice (e)
-     - 269.8
+     - 268.4
    * - formula ENC (e)
-     - 283.6
+     - 283.7
    * - Ctot (pF)
      - 7.56
    * - capacitance between the inputs (fF)
@@ -360,12 +362,12 @@ for them and gave:
    * - Cf with wiring (fF)
      - 114.8
    * - charge gain (mV/fC)
-     - 12.54
+     - 12.46
    * - ratio
-     - 0.91
+     - 0.92
 
 The wiring between ``in`` and ``outn`` adds 15 fF to Cf, which lowers the
-gain from 14.4 to 12.5 mV/fC, and the 153 fF between the two inputs adds about
+gain from 14.27 to 12.46 mV/fC, and the 153 fF between the two inputs adds about
 0.3 pF to Ctot. The transient of the extracted core takes about 2 minutes a
 code, so the bench takes 8 minutes a corner there.
 
