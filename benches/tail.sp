@@ -1,4 +1,4 @@
-angcsa tail, 20 fC with 1 nA leakage at every trim code
+angcsa tail, 20 fC with 1 nA leakage at the end and mid trim codes
 .include ../netlist/csa.sp
 .include ../netlist/shaper.sp
 .include ../netlist/angcsa.sp
@@ -19,7 +19,9 @@ let csa_offset = 0
 let out_offset = 0
 
 * one run per code, each from its own operating point
-foreach c 0 1 2 3 4 5 6 7
+* The tail rose with the code at every corner and crossing when all eight codes
+* were run, so the two end codes bound it and the mid code gives the offsets.
+foreach c 0 3 7
   destroy all
   alterparam code = $c
   reset
