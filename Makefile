@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_RUN := build/signoff/angcsa.sim.pulse/spec/pulse/tt
 
-.PHONY: all setup test pytest signoff pulse op crossings clean
+.PHONY: all setup test pytest signoff pulse op crossings layout clean
 
 all: test
 
@@ -12,8 +12,8 @@ all: test
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# unit tests, then every configuration, then the open rows
-test: setup pytest signoff
+# unit tests, then the drawn core, then every configuration, then the open rows
+test: setup pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -25,6 +25,21 @@ signoff:
 	done
 	@echo "open rows (signoff/pending):"
 	@cat signoff/pending
+
+# CSA core layout from the kit's generators, and its picture
+PYTHON_EXE ?= $(PYTHON)
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/csa_core.gds doc/csa_core_layout.png
+
+build/layout/csa_core.gds: layout/csa_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/csa_core.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@test -s $@ || (tail -20 build/layout.log; exit 1)
+	@tail -1 build/layout.log
+
+doc/csa_core_layout.png: build/layout/csa_core.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
 
 # one 10 fC hit through the channel at tt, and its plot
 pulse: setup

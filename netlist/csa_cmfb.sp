@@ -17,6 +17,4 @@ XND1 sense sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 XND2 dump dump vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balances pairs
 XNM cmfb sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20u, gain 2
 XPD cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:5 to tail share
-
-Cwcmfb cmfb vss 5f $ wire estimate
 .ends
