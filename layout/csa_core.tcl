@@ -7,7 +7,7 @@ set pair_units  200    ;# nf=2 units per side
 set pair_rows   2
 set pair_dummy  2      ;# dummy fingers at each row end
 set casc_l      0.25
-set casc_units  160
+set casc_units  80
 set casc_group  20     ;# units in one cascode instance
 set top_w       8      ;# 32/2 unit as four fingers
 set top_l       2
@@ -20,7 +20,9 @@ set sink_units  51
 set deg_w       1
 set deg_l       68
 set nc_w        8
-set nc_l        0.75
+set nc_l        0.5
+set ncr_w       7.2    ;# replica, two fingers
+set ncr_l       0.75
 set nc_units    11
 set rst_w       0.42
 set rst_l       12
@@ -281,7 +283,7 @@ set x $x0
 set n 0
 foreach {units d s} [list $a dn xa_fn $a dp xa_fp R {} {} $b dp xa_fp $b dn xa_fn] {
     if {$units eq "R"} {
-        set x [expr {[mos XNRC sky130_fd_pr__nfet_01v8 7.2 $nc_l {xa_xr xa_nb xa_xr} {xa_vbn xa_vbn} "" $x $cy] + $instgap}]
+        set x [expr {[mos XNRC sky130_fd_pr__nfet_01v8 $ncr_w $ncr_l {xa_xr xa_nb xa_xr} {xa_vbn xa_vbn} "" $x $cy] + $instgap}]
         continue
     }
     lassign [casc_group $units $d $s] st gt
