@@ -30,13 +30,13 @@ signoff:
 PYTHON_EXE ?= $(PYTHON)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/csa_core.gds doc/csa_core_layout.png
+layout: build/layout/csa_core.gds build/layout/reset_stack.gds doc/csa_core_layout.png
 
-build/layout/csa_core.gds: layout/csa_core.tcl
+build/layout/csa_core.gds build/layout/reset_stack.gds &: layout/csa_core.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/csa_core.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
-	@test -s $@ || (tail -20 build/layout.log; exit 1)
-	@tail -1 build/layout.log
+	@test -s build/layout/csa_core.gds -a -s build/layout/reset_stack.gds || (tail -20 build/layout.log; exit 1)
+	@grep "^csa_core:\|^reset_stack:" build/layout.log
 
 doc/csa_core_layout.png: build/layout/csa_core.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@

@@ -29,7 +29,7 @@ set rst_l       12
 set rst_segs    8
 set cf_side     6.92
 set probe_w     5.73
-set probe_l     0.5
+set probe_l     0.51   ;# at 0.5 the generator leaves a 10 nm sliver of body
 
 # Drawing rules
 set tpitch   0.55   ;# m2 track pitch
@@ -213,14 +213,13 @@ proc route {cy} {
     # One well under a row of pfets, so that neighbouring wells merge
     global wells
     if {[llength $wells]} {
-        puts "wells: $wells"
         set xa 1e9; set ya 1e9; set xb -1e9; set yb -1e9
         foreach b $wells {
             lassign $b l0 b0 r0 t0
             set xa [expr {min($xa, $l0)}]; set ya [expr {min($ya, $b0)}]
             set xb [expr {max($xb, $r0)}]; set yb [expr {max($yb, $t0)}]
         }
-        rect nwell [expr {$xa + 0.2}] [expr {$ya + 0.2}] [expr {$xb - 0.2}] [expr {$yb - 0.2}]
+        rect nwell $xa $ya $xb $yb
         set wells {}
     }
     return [list $ymin $ymax]
@@ -480,4 +479,44 @@ file mkdir build/layout
 gds write build/layout/csa_core.gds
 units microns
 puts "csa_core: [box values]"
+units internal
+
+# Reset stack alone, the same device as in the feedback, for the loop testbench's loads
+load reset_stack
+set terms {}
+set strips [list a]
+for {set k 1} {$k < $rst_segs} {incr k} { lappend strips n$k }
+lappend strips b
+mos XM sky130_fd_pr__nfet_01v8 $rst_w $rst_l $strips [lrepeat $rst_segs g] vss 0 0
+set gx {}
+foreach t $terms {
+    lassign $t kind net x lim
+    if {$kind eq "gtop"} {
+        set yg [expr {$lim + $tpitch}]
+        rect m1 [expr {$x - 0.115}] [expr {$lim - 0.115}] [expr {$x + 0.115}] [expr {$yg + 0.115}]
+        via1 $x $yg
+        lappend gx $x
+    } elseif {$net in {a b}} {
+        via1 $x 0
+        set pin($net) [list $x 0]
+    } elseif {$net eq "vss"} {
+        via1 $x 0
+        set pin(vss) [list $x 0]
+    }
+}
+set gx [lsort -real $gx]
+rect m2 [expr {[lindex $gx 0] - 0.2}] [expr {$yg - 0.18}] [expr {[lindex $gx end] + 0.2}] [expr {$yg + 0.18}]
+set pin(g) [list [lindex $gx 0] $yg]
+
+# Label the ports on their m2 pads
+foreach net {a b g vss} {
+    lassign $pin($net) x y
+    box values [g5 [expr {$x - 0.1}]]um [g5 [expr {$y - 0.1}]]um [g5 [expr {$x + 0.1}]]um [g5 [expr {$y + 0.1}]]um
+    label $net c m2
+    port make
+}
+select top cell
+gds write build/layout/reset_stack.gds
+units microns
+puts "reset_stack: [box values]"
 quit -noprompt
