@@ -431,26 +431,25 @@ foreach e $ends {
 }
 
 # Cf plates and the stack's far end reach their trunks on m4 above the row
+# A vss line runs between each pair of lines, because 120 um of in beside outn
+# added 15 fF to Cf and cut the charge gain by 13 %.
 set top [expr {$cy + $cf_side / 2.0 + 3.0}]
-set m4 [list [list in [expr {$cfn - 0.7}] [expr {$cy + 1.0}]] \
-            [list outn [expr {$cfn + 4.13}] [expr {$cy + 1.0}]] \
-            [list outp [expr {$cfp - 4.13}] [expr {$cy + 1.0}]] \
-            [list cmref [expr {$cfp + 0.7}] [expr {$cy + 1.0}]]]
+set lines [list in [expr {$cfn - 0.7}] vss [expr {$cfn + 3.1}] \
+               outn [expr {$cfn + 4.13}] vss [expr {$cfp - 5.1}] \
+               outp [expr {$cfp - 4.13}] vss [expr {$cfp - 0.3}] \
+               cmref [expr {$cfp + 0.7}]]
 set i 0
-foreach m $m4 {
-    lassign $m net x y
+foreach {net x} $lines {
     set yl [expr {$top + $i * 1.2}]
-    rect m4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$yl + 0.3}]
+    if {$net ne "vss"} { rect m4 [expr {$x - 0.3}] [expr {$cy + 1.0}] [expr {$x + 0.3}] [expr {$yl + 0.3}] }
     rect m4 [expr {$kx($net) - 0.3}] [expr {$yl - 0.3}] [expr {$x + 0.3}] [expr {$yl + 0.3}]
     lappend vias [list $net $yl 3]
     incr i
 }
-set yl [expr {$top + 3 * 1.2}]
 rect m3 [expr {$cmx - 0.25}] [expr {$cy - 0.2}] [expr {$cmx + 0.25}] [expr {$cy + 0.6}]
 via3 $cmx [expr {$cy + 0.4}]
 rect m4 [expr {$cmx - 0.3}] [expr {$cy + 0.1}] [expr {$cmx + 0.3}] [expr {$yl + 0.3}]
 rect m4 [expr {$cfp + 0.4}] [expr {$yl - 0.3}] [expr {$cmx + 0.3}] [expr {$yl + 0.3}]
-set ytop [expr {$yl + 1.0}]
 
 # Trunks, with labels on the ports and probed nets
 foreach net $trunks { set lo($net) 1e9; set hi($net) -1e9 }
