@@ -337,6 +337,7 @@ next_row [route $cy]
 set special {{0 4 xa_tn} {0 9 xa_tn} {0 15 xa_tn} {4 3 xa_tn} {4 9 xa_tn} {4 14 xa_tn}
     {1 4 xa_tp} {1 10 xa_tp} {1 15 xa_tp} {3 3 xa_tp} {3 9 xa_tp} {3 14 xa_tp}
     {2 9 xa_nb} {2 10 ib_ota} {2 11 xa_vbn}}
+if {[tcl::mathop::+ {*}$top_rows] != $tail_units + 2 * $ps_units + 3} { error "top rows hold [tcl::mathop::+ {*}$top_rows] units" }
 set row 0
 foreach units $top_rows {
     set cy [expr {$ybase + $top_w / 2.0 + 2.5}]
@@ -405,7 +406,7 @@ sideways
 select clear
 set cfp [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
 set x [expr {[lindex $b 2] + 1.5}]
-set xr [mos XFP sky130_fd_pr__nfet_01v8 $rst_w $rst_l $sp $g "" $x $cy]
+mos XFP sky130_fd_pr__nfet_01v8 $rst_w $rst_l $sp $g "" $x $cy
 
 # Stack ends next to Cf go to its bottom plate on m2, the far ends stay on tracks
 set keep {}
@@ -415,7 +416,7 @@ foreach t $terms {
     if {$kind eq "sd" && $net in {outn outp cmref}} { lappend ends [list $net $x] } elseif {$kind ne "sd" || $net eq "in"} { lappend keep $t }
 }
 set terms $keep
-set ext [route $cy]
+route $cy
 foreach e $ends {
     lassign $e net x
     via1 $x $cy
