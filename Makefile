@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_RUN := build/signoff/angcsa.sim.pulse/spec/pulse/tt
 
-.PHONY: all setup test pytest signoff pulse op crossings layout clean
+.PHONY: all setup test pytest signoff pulse op crossings layout gds clean
 
 all: test
 
@@ -30,13 +30,20 @@ signoff:
 PYTHON_EXE ?= $(PYTHON)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/csa_core.gds build/layout/reset_stack.gds doc/csa_core_layout.png
+layout: gds build/extracted/csa_core_merged.spice doc/csa_core_layout.png
+
+gds: build/layout/csa_core.gds build/layout/reset_stack.gds
 
 build/layout/csa_core.gds build/layout/reset_stack.gds &: layout/csa_core.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/csa_core.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@test -s build/layout/csa_core.gds -a -s build/layout/reset_stack.gds || (tail -20 build/layout.log; exit 1)
 	@grep "^csa_core:\|^reset_stack:" build/layout.log
+
+# Magic's extraction with its parallel fingers merged, which the channel benches simulate
+build/extracted/csa_core_merged.spice: build/layout/csa_core.gds layout/merge_parallel.py
+	signoff extract signoff/csa_core.toml csa_core
+	$(PYTHON) layout/merge_parallel.py build/extracted/csa_core.spice $@
 
 doc/csa_core_layout.png: build/layout/csa_core.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@

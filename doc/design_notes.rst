@@ -214,8 +214,9 @@ wiring between ``in`` and ``outn``, which adds to Cf. The noise bench
 (``python3 benches/noise.py`` with the ``SIGNOFF_`` variables set by hand to the
 tt header and a netlist holding that extraction) read 12.46 mV/fC against
 14.27 mV/fC on the schematic, close to the 12 mV/fC limit of the charge gain
-row, and the pulse bench was not run on it. The fix belongs to the layout (route ``outn`` away from ``in``, or take
-the extra capacitance off the MIM).
+row, and the pulse bench was not run on it. The drawn core now shields the
+feedback lines, which leaves about 5 fF, and Cf's MIM is sized for it (see
+the entry on the pole-zero ratio below).
 
 Operating-point reads too slow on an extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -225,3 +226,40 @@ operating-point values, one for each parameter of each of the 800 pair
 fingers, in the plot that held 7,600 noise vectors, and after 10 minutes it had
 read half of them. The bench now reads one device of each set with equal
 model, size and nets, in a fresh plot, which is 279 values and a few seconds.
+
+Notes from the drawn core
+-------------------------
+
+Wiring across Cf broke the pole-zero ratio
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first full sign-off on the extracted core failed the tail row at every
+corner: 0.83 to 1.23 % at tt over the codes, 0.63 to 1.02 % at ss_cold and
+0.96 to 1.35 % at ff_hot. Magic found 5.4 fF of wiring between ``in`` and
+``outn`` (and 5.3 fF between ``cmref`` and ``outp``) after the feedback lines
+were shielded, which raised each Cf by 5 % against the 500 fF of Cpz that the
+pole-zero network keeps as schematic. Adding those two capacitors to the
+schematic core reproduced it (tail bench at tt, code 3: 1.01 % against 0.37 %
+without them, 0.39 % with the 152 fF that Magic also found between the two
+inputs). The tail falls as Cf shrinks, because the stack's triode error and
+the ratio error then partly cancel. Scanned on the schematic with the wiring
+added, a MIM of 6.62 µm a side left the worst end code at 0.04 % (tt), 0.58 %
+(ss_cold) and 0.60 % (ff_hot), where 6.72 µm, the exact ratio, left 0.45 % and
+0.86 % at tt and ff_hot. Cf's MIM is now 6.62 µm a side (about 92 fF, 97 fF
+with the wiring), drawn the same. On the extracted core the tail bench reads
+0.09, 0.71 and 0.57 % at the worst code at tt, ss_cold and ff_hot
+(``signoff sim signoff/angcsa.toml tail --corner tt,ss_cold,ff_hot``).
+
+Extracted core too slow to simulate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic's netlist of the core holds every finger as its own device, 1,905 in
+all, and one transient of the channel took about 2 minutes against about
+15 s on the schematic. A whole sign-off with the tail bench at every code had
+not finished after 90 minutes on two workers. ``make layout`` now
+writes Magic's extraction with ``signoff extract`` and merges the fingers that
+share model, size and nets into one device with ``m`` and ``mult``
+(``layout/merge_parallel.py``), which leaves 57 devices and every parasitic
+capacitor. The channel configuration simulates that netlist, and signoff
+checks that it matches the schematic. The pulse bench at tt gives the same
+13.608 mV/fC on both netlists, in 24 s instead of about 2 minutes.
