@@ -235,20 +235,25 @@ Wiring across Cf broke the pole-zero ratio
 
 The first full sign-off on the extracted core failed the tail row at every
 corner: 0.83 to 1.23 % at tt over the codes, 0.63 to 1.02 % at ss_cold and
-0.96 to 1.35 % at ff_hot. Magic found 5.4 fF of wiring between ``in`` and
-``outn`` (and 5.3 fF between ``cmref`` and ``outp``) after the feedback lines
-were shielded, which raised each Cf by 5 % against the 500 fF of Cpz that the
-pole-zero network keeps as schematic. Adding those two capacitors to the
-schematic core reproduced it (tail bench at tt, code 3: 1.01 % against 0.37 %
-without them, 0.39 % with the 152 fF that Magic also found between the two
-inputs). The tail falls as Cf shrinks, because the stack's triode error and
-the ratio error then partly cancel. Scanned on the schematic with the wiring
-added, a MIM of 6.62 µm a side left the worst end code at 0.04 % (tt), 0.58 %
-(ss_cold) and 0.60 % (ff_hot), where 6.72 µm, the exact ratio, left 0.45 % and
-0.86 % at tt and ff_hot. Cf's MIM is now 6.62 µm a side (about 92 fF, 97 fF
-with the wiring), drawn the same. On the extracted core the tail bench reads
-0.09, 0.71 and 0.57 % at the worst code at tt, ss_cold and ff_hot
-(``signoff sim signoff/angcsa.toml tail --corner tt,ss_cold,ff_hot``).
+0.96 to 1.35 % at ff_hot. Magic found 5.4 fF between ``in`` and ``outn`` (and
+5.3 fF between ``cmref`` and ``outp``), of which 4.8 fF is the fringe between
+the plates of the kit's MIM cell. That raised each Cf by 5 % against the
+500 fF of Cpz that the schematic pole-zero network keeps. Adding those two
+capacitors to the schematic core reproduced it (tail bench at tt, code 3:
+1.01 % against 0.37 % without them, and 0.39 % with only the 152 fF that
+Magic also found between the two inputs).
+
+The tail also falls when Cpz is a little more than five Cf, because the
+stack's triode error and the ratio error then partly cancel. Scanned on the
+schematic with the wiring added and Cf's MIM made smaller, the worst end code
+read 0.45 % (tt) and 0.86 % (ff_hot) at the exact ratio, and 0.04 %, 0.58 %
+and 0.60 % (tt, ss_cold, ff_hot) at a ratio of about 5.15. Cf and the Cpz
+units stay the same 6.92 µm cell, so that their fringe matches once
+``pz_network`` is drawn. ``pz_network`` now carries a 26 fF estimate of that
+fringe and a 17 fF centring MIM (``XC6``). On the extracted core the tail
+bench reads 0.04 to 0.08 % at tt, 0.44 to 0.56 % at ss_cold and 0.30 to
+0.45 % at ff_hot over codes 0, 3 and 7 (``signoff sim signoff/angcsa.toml
+tail --corner tt,ss_cold,ff_hot --samples 0``).
 
 Extracted core too slow to simulate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

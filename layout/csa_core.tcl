@@ -27,7 +27,7 @@ set nc_units    11
 set rst_w       0.42
 set rst_l       12
 set rst_segs    8
-set cf_side     6.62
+set cf_side     6.92
 set probe_w     5.73
 set probe_l     0.51   ;# at 0.5 the generator leaves a 10 nm sliver of body
 

@@ -12,6 +12,19 @@ XC4 a b sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XC5 a b sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 * 100 fF unit
 
+* centring unit
+* The triode law of the stacks leaves a tail that a Cpz slightly above five Cf
+* cancels in part. About 3 % more Cpz holds the worst end code near its minimum
+* over the corners, where an exact ratio leaves about half as much again.
+XC6 a b sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
+* about 17 fF
+
+* plate fringe
+* Magic extracts 4.8 fF between the plates of the kit's 6.92 um MIM cell, which
+* each drawn Cf carries. Carry the same on the Cpz units until this block is drawn.
+Cwf a b 26f
+* five units and the centring unit, estimate
+
 * five copies of the reset stack
 XS1 a b vgf vss reset_stack
 XS2 a b vgf vss reset_stack
