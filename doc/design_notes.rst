@@ -122,3 +122,64 @@ Shortest trim legs shorter than their heads
 A 20 kΩ ``trim_res`` needs an lsb leg of about 1 kΩ, close to the 964 Ω of
 its two contact heads, which left 0.1 µm of body. Each 20 kΩ resistor is now
 four 80 kΩ units in parallel, whose lsb leg is 3.3 µm long.
+
+Drawn CSA core
+--------------
+
+The notes below were met while ``csa_core`` was drawn with the kit's device
+generators (``layout/csa_core.tcl``). Each figure names its run.
+
+Probe resistors with a sliver of body
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At l = 0.5 µm the kit's ``res_high_po_5p73`` generator draws its xhrpoly body
+with a 10 nm sliver, and Magic's rules report it as P+poly.1a (one error on
+each of ``XRO1``, ``XRO2`` and ``XRC``, ``signoff run signoff/csa_core.toml``).
+The KLayout deck passes it. From 0.505 µm up the generator is clean, so the
+three probes are now 0.51 µm long in both the schematic and the layout, which
+raises each from about 90 Ω to about 92 Ω.
+
+Notched n-wells between pfets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The well under each row of pfets was first drawn 0.2 µm inside the device
+boxes. Between two neighbouring devices that left notches 0.2 µm deep and
+0.535 µm wide, which both decks report as nwell.2a (22 each) and Magic also as
+hvi.5 (44). The well now covers the whole box of the row's devices.
+
+Phase margin met only on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop testbench loads the core with ten copies of ``reset_stack`` in place
+of the pole-zero network. With no layout for ``reset_stack`` the sign-off
+judged ``core_pm`` as met on the schematic, although the core itself was
+extracted (71.2° at ss_cold, cdet 0). The layout script now also writes
+``reset_stack`` alone from the same generator device as the feedback stacks.
+Its DRC, LVS and extraction run in ``signoff/csa_core.toml``, and the loads of
+the loop testbench are then extracted too.
+
+Feedback wiring in parallel with Cf
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first drawn core the Metal4 lines from the two Cf to the trunks ran
+120 µm side by side at a 1.2 µm pitch. The extraction put 14.8 fF from ``in``
+to ``outn`` in parallel with the 100 fF of Cf, and the charge gain at tt fell
+from 14.44 mV/fC in the schematic run quoted in the README to 12.54 mV/fC on the extracted core (noise
+bench log of a ``signoff run signoff/angcsa.toml`` that was stopped early).
+A vss line now runs between each pair of lines. That leaves 5.4 fF from
+``in`` to ``outn``, of which 4.8 fF is the fringe that Magic extracts between
+the plates of the kit's MIM generator on its own. The charge_gain row then
+reads 13.61, 13.37 and 13.43 mV/fC at tt, ss_cold and ff_hot (``signoff run
+signoff/angcsa.toml -j 2``, extracted core).
+
+Pole-zero residual on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the same run the tail row reads 1.23, 1.02 and 1.35 % of peak at tt,
+ss_cold and ff_hot, against 0.33, 0.03 and 0.62 % in the schematic run quoted in the README. The drawn
+Cf carries the 4.8 fF fringe of its MIM generator, while the five Cf units of
+``pz_network``, which is not drawn yet, carry none, so Mpz no longer cancels
+the feedback pole. With a trial 24 fF across ``pz_network`` (five units,
+not committed) the tail at ff_hot reads 0.81 % (``signoff sim
+signoff/angcsa.toml tail --corner ff_hot``). The row stays open until
+``pz_network`` is drawn with the same capacitor cell or carries that estimate.
