@@ -17,8 +17,8 @@ op
 let vsup = v(vdd)
 
 * source-drain voltage of every amplifier tail
-let csa_tail_vsd = vsup - v(xdut.xcsa.xcore.xa.tail)
-let csa_cmfb_tail_vsd = vsup - max(v(xdut.xcsa.xcore.xcm.ta), v(xdut.xcsa.xcore.xcm.tb))
+let csa_tail_vsd = vsup - v(xdut.xcsa.xcore.xa_tail)
+let csa_cmfb_tail_vsd = vsup - max(v(xdut.xcsa.xcore.xcm_ta), v(xdut.xcsa.xcore.xcm_tb))
 let ota1_tail_vsd = vsup - v(xdut.xshaper.xa1.tail)
 let ota2_tail_vsd = vsup - v(xdut.xshaper.xa2.tail)
 let ota1_cmfb_tail_vsd = vsup - max(v(xdut.xshaper.xa1.ct1), v(xdut.xshaper.xa1.ct2))
@@ -31,7 +31,7 @@ echo "ota1_cmfb_tail_vsd_v = $&ota1_cmfb_tail_vsd"
 echo "ota2_cmfb_tail_vsd_v = $&ota2_cmfb_tail_vsd"
 
 * folding node and common-mode levels
-echo "csa_fold_v = $&v(xdut.xcsa.xcore.xa.fn)"
+echo "csa_fold_v = $&v(xdut.xcsa.xcore.xa_fn)"
 echo "vcm_v = $&v(xdut.vcm)"
 echo "vgf_v = $&v(xdut.vgf)"
 echo "csa_in_v = $&v(in)"

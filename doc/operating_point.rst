@@ -3,7 +3,8 @@ Operating point at ss_cold
 
 The operating point is the first check of headroom. You run it with
 ``make op``, which is ``signoff sim signoff/angcsa.toml op --corner ss_cold``
-(ss, 1.71 V, −20 °C, res and cap high) on the schematic netlists. The deck is
+(ss, 1.71 V, −20 °C, res and cap high) on the extracted CSA core and the
+schematic netlists of the other blocks. The deck is
 ``benches/op.sp``. It uses the channel testbench at mid code with the supply
 settled and prints every amplifier tail's source-drain voltage and each ladder
 capacitor's overdrive with its node moved 250 mV up and down from the
@@ -20,15 +21,15 @@ Tails
    * - Amplifier
      - Tail source-drain voltage (V)
    * - CSA input pair
-     - 0.284
+     - 0.281
    * - CSA common-mode feedback pairs
      - 0.400
    * - OTA1 input pair
-     - 0.327
+     - 0.328
    * - OTA2 input pair
      - 0.323
    * - OTA1 common-mode feedback pairs
-     - 0.246
+     - 0.247
    * - OTA2 common-mode feedback pairs
      - 0.232
 
@@ -45,13 +46,13 @@ Levels
    * - VGF
      - 1.443
    * - CSA input
-     - 0.559
+     - 0.558
    * - CSA output common mode
      - 0.556
    * - OTA1 input common mode
      - 0.559
    * - CSA folding node
-     - 0.393
+     - 0.394
 
 Ladder capacitors
 -----------------
@@ -71,9 +72,9 @@ and well on vdd, and their threshold magnitude reads 0.556 V.
      - 0.342
      - 0.842
    * - negative
-     - 0.563
-     - 0.341
-     - 0.841
+     - 0.562
+     - 0.342
+     - 0.842
 
 Every overdrive stays above the 0.25 V that keeps the capacitors in strong
 inversion.
