@@ -50,7 +50,7 @@ Levels
    * - CSA output common mode
      - 0.556
    * - OTA1 input common mode
-     - 0.559
+     - 0.558
    * - CSA folding node
      - 0.394
 
