@@ -1,6 +1,7 @@
 """SPICE netlist reader and flattener"""
 
 import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -209,6 +210,7 @@ def parse_element(card, where):
 @dataclass
 class Netlist:
     subcircuits: dict = field(default_factory=dict)
+    replaced: list = field(default_factory=list)
     top: list = field(default_factory=list)
 
     def read(self, path, skip=(), title=False, text=None):
@@ -272,11 +274,12 @@ class Netlist:
         return self
 
     def add(self, subcircuit):
-        # The sign-off netlist repeats a cell for every parent that uses it
+        # The sign-off netlist repeats a cell for every parent that uses it, and puts a
+        # drawn cell's extraction ahead of its schematic. Keep the first definition, as
+        # ngspice does ("redefinition of .subckt, ignored").
         known = self.subcircuits.get(subcircuit.name)
         if known is not None and known.signature() != subcircuit.signature():
-            raise NetlistError(f"subcircuit {subcircuit.name} is defined twice, differently "
-                               f"({known.source} and {subcircuit.source})")
+            self.replaced.append(f"{subcircuit.name} at {subcircuit.source} (first at {known.source})")
         self.subcircuits.setdefault(subcircuit.name, subcircuit)
 
     def flatten(self):
@@ -323,5 +326,8 @@ class Netlist:
 
 def read_deck(deck_text, deck_path, skip=()):
     """Flattened devices of a deck, read as ngspice reads it but without the model files."""
-    return Netlist().read(deck_path, skip, title=True, text=deck_text).flatten()
+    netlist = Netlist().read(deck_path, skip, title=True, text=deck_text)
+    for note in netlist.replaced:
+        print(f"netlist: later definition of {note} ignored, as ngspice does", file=sys.stderr)
+    return netlist.flatten()
 

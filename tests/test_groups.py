@@ -127,7 +127,7 @@ def test_missing_group_fails(case):
         classify(channel(core, edit, target))
 
 
-@pytest.mark.parametrize("case", ["short_instance", "no_ends", "unknown_cell", "port_count", "two_definitions",
+@pytest.mark.parametrize("case", ["short_instance", "no_ends", "unknown_cell", "port_count",
                                   "stray_ends", "unknown_card", "missing_include"])
 def test_unreadable_netlist_fails(case):
     print(f"unreadable: {case}")
@@ -139,13 +139,21 @@ def test_unreadable_netlist_fails(case):
                                                   "XM1 ibias ibias vss vss nokit_nfet"),
         "port_count": lambda text: text.replace("Xcore in cmref outp outn vgf ib vdd vss csa_core",
                                                 "Xcore in cmref outp outn vgf vdd vss csa_core"),
-        "two_definitions": lambda text: text + "\n" + core.split(".subckt stack")[0].replace("w=32", "w=33"),
         "stray_ends": lambda text: text + "\n.ends\n",
         "unknown_card": lambda text: text + "\n.lib models.spice tt\n",
         "missing_include": lambda text: text + "\n.include nowhere.sp\n",
     }
     with pytest.raises(NetlistError):
         channel("hierarchy", edits[case], "noise_channel.sp")
+
+
+def test_first_of_two_definitions_is_kept():
+    print("two definitions: the first stands, as in ngspice")
+    core = (CASES / "noise_core.sp").read_text()
+    flat = channel("hierarchy", lambda text: text + "\n" + core.split(".subckt stack")[0].replace("w=32", "w=33"),
+                   "noise_channel.sp")
+    widths = {device.params.get("w") for device in flat.devices}
+    assert "32" in widths and "33" not in widths
 
 
 def test_continuations_and_comments_are_read():
