@@ -57,15 +57,17 @@ pulse: setup
 op:
 	signoff sim signoff/angcsa.toml op --corner ss_cold
 
-# trim at the crossings of passives, supply and temperature, outside CI
-CROSSINGS := ff_hot_low_supply ff_hot_rc_high ss_cold_rc_low
-crossings: setup
+# every bench at the crossings of process, supply, temperature and passives, outside CI
+CROSSINGS := ff_hot_low_supply,ff_hot_rc_high,ss_cold_rc_low,ss_hot_rc_high,ff_cold_rc_low
+CROSSING_BENCHES := csa_loop shaper_loop startup tail pulse noise trim
+crossings: setup layout
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
-	  echo "trim at $$corner"; \
-	  $(PYTHON) benches/trim.py --local --corner $$corner --workdir build/crossings/$$corner \
-	    > build/crossings/$$corner.txt || exit 1; \
-	  cat build/crossings/$$corner.txt; \
+	@for bench in $(CROSSING_BENCHES); do \
+	  extra=""; if [ $$bench = csa_loop ]; then extra="--at cdet=0,10p"; fi; \
+	  echo "$$bench at the crossings"; \
+	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 $$extra \
+	    > build/crossings/$$bench.txt 2>&1 || { tail -5 build/crossings/$$bench.txt; exit 1; }; \
+	  grep "^$$bench " build/crossings/$$bench.txt; \
 	done
 
 clean:

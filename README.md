@@ -107,8 +107,9 @@ reason for each size beside the device.
 | `csa_ota` | folded cascode, pfet_01v8 pair with cascodes, degenerated nfet sinks |
 | `csa_cmfb` | continuous-time difference-pair common-mode feedback |
 | `csa_feedback` | Cf = 100 fF MIM in parallel with one reset stack |
-| `csa` | parent: OTA, CMFB, both feedback networks, 5 pF dummy, Cinj |
-| `pz_network` | Cpz = 500 fF MIM in parallel with five reset stacks |
+| `csa_core` | drawn leaf: OTA, CMFB, both feedback networks and three loop probes of about 90 Ω |
+| `csa` | parent: `csa_core`, 5 pF dummy MIM and Cinj, schematic |
+| `pz_network` | Cpz = five Cf cells and a 17 fF centring MIM in parallel with five reset stacks |
 | `shaper_ota` | Miller two-stage OTA with its own CMFB, start-up and anti-latch devices |
 | `trim_res` | res_high_po with binary-weighted legs, switches and their inverters |
 | `ladder` | one RC section of trim_res and pfet_01v8_lvt MOS capacitors |
@@ -116,12 +117,40 @@ reason for each size beside the device.
 | `bias` | reference mirrors, VCM divider, VGF replica with start-up |
 | `angcsa` | top: bias, csa and shaper |
 
+## Layout
+
+The CSA core is drawn by `layout/csa_core.tcl`, a Magic script that places the
+kit's device generators, and takes 257 × 317 µm. From the bottom up, the rows
+hold the degeneration resistors with both sides interleaved and the replica
+and bias units in the middle, two rows of folding sinks in common-centroid
+groups around the replica sink, the nfet cascodes in ABBA order around their
+replica, the small bias and common-mode feedback devices with the three loop
+probes, the small pfets, five rows of top-source units with the two output
+mirrors at mirrored places, two rows of pair cascodes and two rows of the
+input pair. Each pair row holds 100 units a side in ABBA order, flipped
+between rows, with two dummy fingers at each end and the well on the tail. The
+two feedback networks sit at the top, mirrored about the centre line, each a
+reset stack beside its Cf. Every net runs on Metal 2 along its row to a Metal 3
+trunk on the left edge, where the ports are labelled. The Cf connections rise
+on Metal 4 with vss lines between them. The same script also writes
+`reset_stack` alone, whose copies load the CSA loop testbench.
+
+`make layout` writes the GDS to `build/layout`, extracts it with
+`signoff extract` and merges the parallel fingers of Magic's netlist into
+multiplied devices (`layout/merge_parallel.py`), which the channel's benches
+simulate. `signoff/csa_core.toml` runs DRC, LVS and extraction on the drawn
+cells and judges the core's phase margin alone, and the planted layout fault
+`pair_drains_crossed` must fail its LVS.
+
+![CSA core layout](doc/csa_core_layout.png)
+
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45, Python 3.11 with numpy,
-scipy and pytest (matplotlib for the plot), GNU make, the SKY130 PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the
-specification. The last line of a `signoff run` is its verdict, and only
+The project needs these tools on the PATH: ngspice 45, Magic and netgen,
+Python 3.11 with numpy, scipy and pytest (matplotlib for the plot), a Python
+with the klayout module in `$PYTHON_EXE` for the layout picture, GNU make, the
+SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges
+every row of the specification. The last line of a `signoff run` is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`.
 
@@ -137,9 +166,10 @@ what `.ci/run` calls):
 
     make test
 
-Both commands install the Python packages they import first. `make op` prints
-the operating point at ss_cold, and `make crossings` runs the trim at the
-crossings of passives, supply and temperature outside CI. The trim and noise benches can also run
+Both commands install the Python packages they import first. `make layout`
+builds the drawn core, `make op` prints the operating point at ss_cold, and
+`make crossings` runs every bench at the crossings of process, supply,
+temperature and passives outside CI. The trim and noise benches can also run
 outside the sign-off on the kit's models, for example
 `python3 benches/trim.py --local --corner ff_hot`.
 
@@ -150,5 +180,6 @@ outside the sign-off on the kit's models, for example
 - `doc/design_review.rst`: faults found in the plan, their fixes and the run that covers each.
 - `doc/design_notes.rst`: design failures met while building the channel, with cause and fix.
 - `doc/operating_point.rst`: the recorded operating point at ss_cold.
-- `doc/crossings.rst`: the recorded trim at the crossings, two of which miss the window.
+- `doc/noise_working.rst`: the ENC formula worked from the operating point, against ngspice.
+- `doc/crossings.rst`: every bench at the five crossings, and the trim that misses the window at four of them.
 - `signoff/pending`: every figure and part that is not met or not built yet.
