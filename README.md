@@ -33,57 +33,79 @@ leakage.
 
 ## Results
 
-Every figure below comes from the CI's `signoff run signoff/angcsa.toml` on
-the schematic netlists (no block is drawn yet), at the corners of the
+Every figure below comes from one `signoff run signoff/angcsa.toml` of the
+committed sources, the run that the CI's `make test` makes. The CSA core is
+the extracted layout (Magic, capacitance only, parallel fingers merged) and
+every other block is the schematic. The corners are those of the
 specification: tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, res and cap
 high) and ff_hot (ff, 1.89 V, 85 °C, res and cap low).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| enc (e rms, 5 pF, 1 nA, trimmed code) | ≤ 750 | 434 | 376 | 542 | met, schematic |
-| enc_stretch (e rms) | ≤ 550, stretch | 434 | 376 | 542 | met on the schematic, not yet extracted |
-| peaking_time after trim (ns) | 95 to 105 | 99.9 (code 3) | 98.0 (code 0) | 98.9 (code 6) | met, schematic |
-| charge_gain (mV/fC, mid code) | 12 to 18 | 14.44 | 14.06 | 14.44 | met, schematic |
-| channel_peak (mV, 10 fC, mid code) | 120 to 180, tt | 144.4 | | | met, schematic |
-| inl (% of full scale, 0.5 to 20 fC) | ≤ 1, tt | 0.013 | | | met, schematic |
-| csa_pm (deg), cdet 0 / 10 pF | ≥ 60 | 66.6 / 88.5 | 63.8 / 87.7 | 70.9 / 89.8 | met, schematic |
-| csa_cm_pm (deg) | ≥ 55 | 86.9 | 97.2 | 83.4 | met, schematic |
-| shaper_pm (deg) | ≥ 60 | 78.7 | 79.4 | 77.4 | met, schematic |
-| shaper_cm_pm (deg) | ≥ 55 | 64.7 | 64.8 | 62.2 | met, schematic |
-| startup (µs after the ramp) | ≤ 500 | 115 | 90 | 170 | met, schematic |
-| startup_latch (flag, own row) | 0 | 0 | 0 | 0 | met, schematic |
-| tail (% of peak, 1 µs after 20 fC) | ≤ 1 | 0.33 | 0.03 | 0.62 | met, schematic |
-| tail_mismatch (% of peak, 20 samples) | ≤ 1, tt | 0.63 worst | | | met, schematic |
-| power (mW, idle) | ≤ 3, tt | 2.66 | | | met, schematic |
-| 10 fC from tp, 0.2 V on Cinj (mV, pulse bench) | none | 143.9 | 162.2 | 123.3 | printed, no row, follows the MIM corner |
-| CSA 10 to 90 % rise (ns, pulse bench) | target 25, no row | 23.4 | 20.3 | 27.6 | printed, ff_hot above target |
+| enc (e rms, 5 pF, 1 nA, trimmed code) | ≤ 750 | 458 | 388 | 576 | met |
+| enc_stretch (e rms) | ≤ 550, stretch | 458 | 388 | 576 | missed at ff_hot, listed in `signoff/pending` |
+| enc_working (formula over ngspice, own row) | 0.5 to 2 | 0.91 | 0.93 | 0.90 | met |
+| peaking_time after trim (ns) | 95 to 105 | 98.6 (code 2) | 99.9 (code 0) | 99.0 (code 5) | met |
+| charge_gain (mV/fC, mid code) | 12 to 18 | 14.68 | 14.38 | 14.55 | met |
+| channel_peak (mV, 10 fC, mid code) | 120 to 180, tt | 146.8 | | | met |
+| inl (% of full scale, 0.5 to 20 fC) | ≤ 1, tt | 0.033 | | | met |
+| csa_pm (deg), cdet 0 / 10 pF | ≥ 60 | 75.1 / 90.2 | 72.6 / 89.4 | 78.4 / 91.4 | met |
+| csa_cm_pm (deg) | ≥ 55 | 85.0 | 92.7 | 81.7 | met |
+| shaper_pm (deg) | ≥ 60 | 78.7 | 79.4 | 77.6 | met |
+| shaper_cm_pm (deg) | ≥ 55 | 64.7 | 64.8 | 62.2 | met |
+| startup (µs after the ramp) | ≤ 500 | 129 | 95 | 177 | met |
+| startup_latch (flag, own row) | 0 | 0 | 0 | 0 | met |
+| tail (% of peak, 1 µs after 20 fC, worst of codes 0, 3, 7) | ≤ 1 | 0.08 | 0.56 | 0.45 | met |
+| tail_mismatch (% of peak, 20 samples) | ≤ 1, tt | 0.38 worst | | | met |
+| power (mW, idle) | ≤ 3, tt | 2.66 | | | met |
+| 10 fC from tp, 0.2 V on Cinj (mV, pulse bench) | none | 146.6 | 166.1 | 124.3 | printed, no row, follows the MIM corner |
+| CSA 10 to 90 % rise (ns, pulse bench) | target 25, no row | 28.8 | 24.5 | 34.6 | printed, above target at tt and ff_hot |
 | model_agreement (%) | ≤ 3, tt | no bench | | | open, model not built |
 
 The verdict of that run is `SIGNOFF OPEN`: every row above is met except
 model_agreement, which stands in `signoff/pending` with the parts not built
-yet (the CSA core layout, the model, the datasheet, the remaining planted
-faults and the crossing runs). Both planted faults (`pz_copy_dropped` and
-`shaper_start_up_removed`) were caught. The trim bench also reports the spread
-before trim and the drift from a trim made at 27 °C:
+yet (the model, the datasheet and the model's planted fault), the stretch
+miss and the trim at the crossings. The planted faults `pz_copy_dropped` and
+`shaper_start_up_removed` were caught. `signoff run signoff/csa_core.toml`
+passes DRC, LVS and extraction of the drawn core and of `reset_stack`, its own
+phase-margin row (the csa_pm figures above) and the planted layout fault
+`pair_drains_crossed`. The core takes 257 × 317 µm.
+
+The same mismatch run (tt, 20 samples, fixed seeds) prints the DC offsets
+that take output swing and pile-up headroom. The CSA's differential output
+offset lies between 5.7 and 12.5 mV and the shaper's between −29.3 and
++33.1 mV. At nominal the shaper output offset is 2.0 to 2.3 mV and the CSA's
+5.5 to 11.3 mV over the three corners.
+
+The trim bench also reports the spread before trim and the drift from a trim
+made at 27 °C:
 
 | Trim, same run (ns) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| peaking time at mid code 3 | 99.9 | 111.2 | 89.6 |
-| code 0 / code 7 | 88.6 / 114.8 | 98.0 / 128.8 | 80.2 / 102.0 |
-| chosen code, peaking time | 3, 99.9 | 0, 98.0 | 6, 98.9 |
-| code of a 27 °C trim, peaking time at the corner | 3, 99.9 | 0, 98.0 | 7, 102.0 |
+| peaking time at mid code 3 | 102.3 | 113.2 | 92.7 |
+| code 0 / code 7 | 91.0 / 117.4 | 99.9 / 130.8 | 83.1 / 105.3 |
+| chosen code, peaking time | 2, 98.6 | 0, 99.9 | 5, 99.0 |
+| code of a 27 °C trim, peaking time at the corner | 2, 98.6 | 0, 99.9 | 7, 105.3 |
 
 The noise bench splits the ENC by device group in the same run:
 
 | ENC by group (e rms) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| input pair | 251 | 211 | 317 |
-| folding sinks with their degeneration | 190 | 141 | 271 |
-| reset stacks and leakage shot noise | 154 | 152 | 158 |
-| R1 | 120 | 109 | 135 |
-| rest of the shaper | 189 | 173 | 216 |
-| rest of the CSA and the bias | 125 | 108 | 174 |
-| total | 434 | 376 | 542 |
+| input pair | 272 | 224 | 343 |
+| folding sinks with their degeneration | 209 | 152 | 298 |
+| reset stacks and leakage shot noise | 153 | 153 | 157 |
+| R1 | 118 | 106 | 133 |
+| rest of the shaper | 190 | 172 | 217 |
+| rest of the CSA and the bias | 137 | 115 | 189 |
+| total | 458 | 388 | 576 |
+
+The tail depends on how well the strip matches the 5 pF dummy on the CSA's
+other input (see the design notes). With the drawn core, no mismatch and the
+strip at 4 pF and 6 pF, the worst of codes 0, 3 and 7 reads 0.16 % and 0.91 %
+at ff_hot and 0.64 % and 0.47 % at ss_cold (`signoff sim
+signoff/angcsa.toml tail --corner ff_hot,ss_cold --at cstrip=4p,6p
+--samples 0`), so the tail stays under 1 % with strips of 4, 5 and 6 pF at both
+extremes.
 
 ## Ports
 
