@@ -302,6 +302,8 @@ LOCAL_CORNERS = {
     "ff_hot_low_supply": ("ff", "low", "low", 1.71, 85.0),
     "ff_hot_rc_high": ("ff", "high", "high", 1.89, 85.0),
     "ss_cold_rc_low": ("ss", "low", "low", 1.71, -20.0),
+    "ss_hot_rc_high": ("ss", "high", "high", 1.71, 85.0),
+    "ff_cold_rc_low": ("ff", "low", "low", 1.89, -20.0),
 }
 
 

@@ -30,10 +30,10 @@ vi1p x1.o1p x1.xa1.dp dc 0 ac 0
 vi1n x1.o1n x1.xa1.dn dc 0 ac 0
 ii1p 0 x1.o1p dc 0 ac 0
 ii1n 0 x1.o1n dc 0 ac 0
-vi2p outp x1.xa2.dp dc 0 ac 0
-vi2n outn x1.xa2.dn dc 0 ac 0
-ii2p 0 outp dc 0 ac 0
-ii2n 0 outn dc 0 ac 0
+vi2p x1.o2p x1.xa2.dp dc 0 ac 0
+vi2n x1.o2n x1.xa2.dn dc 0 ac 0
+ii2p 0 x1.o2p dc 0 ac 0
+ii2n 0 x1.o2n dc 0 ac 0
 
 .control
 * Combine voltage and current injection, because the load on each output
@@ -90,7 +90,7 @@ alter ii1n acmag = 0
 alter vi2p acmag = 0.5
 alter vi2n acmag = -0.5
 ac dec 40 1k 10g
-let tv = -(v(x1.xa2.dp) - v(x1.xa2.dn))/(v(outp) - v(outn))
+let tv = -(v(x1.xa2.dp) - v(x1.xa2.dn))/(v(x1.o2p) - v(x1.o2n))
 alter vi2p acmag = 0
 alter vi2n acmag = 0
 alter ii2p acmag = 0.5
@@ -113,7 +113,7 @@ alter ii2n acmag = 0
 alter vi2p acmag = 0.5
 alter vi2n acmag = 0.5
 ac dec 40 1k 10g
-let tv = -(v(x1.xa2.dp) + v(x1.xa2.dn))/(v(outp) + v(outn))
+let tv = -(v(x1.xa2.dp) + v(x1.xa2.dn))/(v(x1.o2p) + v(x1.o2n))
 alter vi2p acmag = 0
 alter vi2n acmag = 0
 alter ii2p acmag = 0.5

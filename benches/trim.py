@@ -18,9 +18,9 @@ from angcsa.trim import TrimError, choose_code, trim_procedure  # noqa: E402
 TARGET_NS = 100.0
 WINDOW_NS = (95.0, 105.0)
 
-# Each code adds 6 % of the code-0 legs, and trim_res is nominal at code 3
+# Each code adds 5.96 % of the code-0 legs, and trim_res is nominal at code 3
 MID_CODE = 3
-CODE_SCALE = [1 + 0.06 * code for code in range(8)]
+CODE_SCALE = [1 + 0.0596 * code for code in range(8)]
 
 # Peaking time of the CSA pole and the shaper stages' bandwidth, which no code scales
 UNSCALED_NS = 20.0

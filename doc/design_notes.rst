@@ -188,6 +188,107 @@ from 78.7° to 73.8° (OTA2). The probes are now about 90 Ω (w = 5.73 µm,
 l = 0.5 µm), the same as the CSA core's, and the same two-half check reads
 78.2° against the bench's 78.7°.
 
+Trim range at the crossings of passives against process
+-------------------------------------------------------
+
+Before these attempts the trim bench missed the window at four of the five
+crossings: ff_hot_rc_high trimmed to code 0 at 116.0 ns, ss_cold_rc_low to
+code 7 at 87.1 ns, ss_hot_rc_high to code 0 at 109.3 ns and ff_cold_rc_low to
+code 7 at 92.7 ns (``make crossings`` on the merged netlists, schematic). The
+ratio X of the code-0 peaking time at ff_hot_rc_high to the code-7 peaking time
+at ss_cold_rc_low was 1.332 where the window allows 1.105. The crossing record
+gives the arithmetic. The entries below are the attempts in order. Each was
+run with ``make crossings`` and with ``signoff sim signoff/angcsa.toml`` on
+trim, pulse, tail, linearity, noise, shaper_loop, startup and op at tt,
+ss_cold and ff_hot, schematic. The noise bench stopped at every corner on its
+device groups for the charge amplifier (``no device matches group pair,
+sinks``), which no longer match the netlist's hierarchy, so enc was not
+measured in any of these runs.
+
+Poly width moved with the fet corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A DC run of ``trim_res`` at the crossings showed the resistors 3.4 % above
+their sheet corner at ff and 3.4 % below it at ss, because the kit widens the
+poly by 11 nm at ss and narrows it at ff, which is 3 % of a 0.35 µm leg. At
+the passive crossings that shift adds to the spread. The legs were widened to
+1 µm and the lsb raised from 5.9 % to 5.96 %, the largest step that stays at
+6.0 % at tt. X fell only to 1.308 (ff_hot_rc_high 116.3 ns, ss_cold_rc_low
+88.9 ns), and ss_hot_rc_high rose to 113.1 ns and ff_cold_rc_low fell to
+91.4 ns, because at those two crossings the shift had helped. The wide legs'
+poly-to-field capacitance, which follows the cap corner by ±19 %, took back
+most of the gain at ff_hot_rc_high. Every other row held. The kept design
+uses 0.7 µm legs, which give the same X with half the area.
+
+τ3 on a MIM capacitor
+~~~~~~~~~~~~~~~~~~~~~
+
+τ3 was R2 with a 415 fF MIM capacitor in OTA2's feedback, so it followed the
+MIM corner (1.322 between the passive crossings). OTA2 is now a resistive
+gain stage with a 15 fF lead capacitor, its Miller capacitors back at OTA1's
+size, and τ3 is a 10 kΩ ``trim_res`` group behind OTA2 into a 3.6 pF
+pfet_01v8_lvt capacitor on the output, which also filters OTA2's wideband
+noise. The output capacitor XCO was removed. The shaper_loop bench now injects
+at OTA2's own output (``o2p``, ``o2n``). X fell to 1.236 (113.3 ns and
+91.6 ns). OTA2's phase margin fell from 79° to 67.5° at ss_cold. The tail
+mismatch row at ff_hot missed with 1.020 % (sample 7), against 0.999 % before
+the attempts.
+
+τ1 on a MIM capacitor
+~~~~~~~~~~~~~~~~~~~~~
+
+C1, two 100 fF MIM units in OTA1's feedback, was the last MIM capacitor in a
+time constant. A floating MOS capacitor needs a DC bias across it, so C1 is
+now two 400 fF pfet_01v8_lvt capacitors in series, gate to gate, whose common
+channel and well (``c1mp``, ``c1mn``) sit at vdd through a 64 µm pfet in
+triode with its gate on vcm. OTA2's Miller capacitors were narrowed to
+0.2 pF (``wcc=9.5``) to shorten the delay that no code scales. X fell to 1.154
+(107.8 ns and 93.4 ns), and ss_hot_rc_high and ff_cold_rc_low met the window.
+At the lock's corners the spread of the mid-code peaking time fell from
+111.2/89.7 ns to 104.8/92.2 ns. The tail mismatch row at ff_hot missed again
+with 1.029 %.
+
+Leaking well bias hid the tail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first well bias of the C1 pair was a diode-connected pfet_01v8_lvt
+(w = 1 µm, l = 0.35 µm). Its resistance is 0.8 MΩ at ff_hot and 15 GΩ at ss_cold,
+so at ff_hot the pair became a high-pass with a corner near 200 kHz. That
+doublet undershot the pulse and cancelled most of the pole-zero residual: the
+tail bench read 0.35 % at ff_hot against 0.82 % for the same design with a
+fixed bias. A long pfet in triode (eight 8 µm segments, gate on vcm) now holds
+the wells at 5 to 12 MΩ over the corners, which puts the high-pass corner at
+16 to 38 kHz. A first diode model of the well junction carried ngspice's gmin
+of about 2 pA and pulled the wells 0.5 V below vdd at ss_cold with the weaker
+bias devices that were tried. The junction is now a 40 fF capacitor estimate.
+
+Miller capacitors of 0.1 pF
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both shaper amplifiers were tried with 0.1 pF Miller capacitors (``wcc=7``),
+which gave X = 1.155 against 1.173 with OTA1 unchanged and OTA2 at 0.2 pF
+(trim runs of a netlist copy at the two passive crossings, with the leaking well
+bias of the entry above, not committed). The
+shaper_loop bench then read a common-mode margin of 41.6° for OTA1 at ff_hot
+and 59.0° differential for OTA2 at tt. At ``wcc=9.5`` on both, OTA1's
+common-mode margin was 56.0° at ff_hot, too close to the 55° row. OTA1 keeps
+its 0.3 pF, and only OTA2 uses ``wcc=9.5``.
+
+Tail at ff_hot on its limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tail bench now runs every code, and with the merged netlists the tail
+mismatch row read 0.999 % at ff_hot (sample 7, code 7). The residual is
+positive at every corner and grows with the code and from ss_cold to ff_hot,
+as expected when the charge amplifier's finite gain leaves part of the charge
+on the strip and its output decays a little slower than Rf·Cf. Attempts 2 and
+3 lengthened the pulse at ff_hot and code 7 and so raised the tail to 1.02 to
+1.03 %. A 10 fF MIM unit beside the five Cf units, 2 % over 5 Cf, centred the
+residual on the schematic core. On the drawn core the centring unit is 17 fF
+with a fringe estimate (see the entry on the pole-zero ratio under the drawn
+core), and with this shaper the sign-off reads a tail of 0.09, 0.57 and 0.45 %
+at tt, ss_cold and ff_hot and at most 0.41 % over the 20 mismatch samples.
+
 Notes from the ENC working
 --------------------------
 

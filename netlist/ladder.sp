@@ -5,8 +5,8 @@
 * capacitance barely moves with the code.
 
 * positive side
-* Four 80k units in parallel make 20k, because a 20k trim_res would need an lsb leg
-* shorter than its contact heads.
+* Four 80k units in parallel make 20k, because the lsb leg of a single 20k trim_res
+* would be only 1.2 um long and half of its resistance would be contact heads.
 XRAP1 outp inp trim0 trim1 trim2 vdd vss trim_res rnom=80k
 XRAP2 outp inp trim0 trim1 trim2 vdd vss trim_res rnom=80k
 XRAP3 outp inp trim0 trim1 trim2 vdd vss trim_res rnom=80k

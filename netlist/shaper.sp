@@ -11,53 +11,95 @@ XPZN inn s1p vgf vss pz_network
 * OTA1 holds its common mode at vcm1, the CSA's dummy input, so that every Mpz copy sits at
 * the DC voltages of Mf and the pole-zero cancellation holds whatever the CSA's common-mode offset.
 XA1 s1p s1n o1p o1n vcm1 ib1 vdd vss shaper_ota
-XC1P o1p s1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-* two cf units, 200 fF
-XC1Q o1p s1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-* two cf units, 200 fF
+
+* c1 as two MOS capacitors in series
+* C1 is a pair of pfet_01v8_lvt capacitors, gate to gate through their common channel and well
+* (c1mp), so that tau1 follows the resistors and not the MIM corner. A long pfet in triode
+* holds c1mp at vdd, which keeps both channels inverted over the whole swing of o1.
+* Its 5 Mohm or more put the high-pass corner of the pair near 40 kHz, so the pole-zero
+* doublet it adds leaves under 0.05 % of the peak at 1 us. The well junction is a capacitor
+* estimate.
+XC1PA c1mp s1n c1mp c1mp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=18 mult=18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* about 400 fF
+XC1PB c1mp o1p c1mp c1mp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=18 mult=18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* about 400 fF, 200 fF in series
+XB1P1 c1mp vcm b1p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1P2 b1p1 vcm b1p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1P3 b1p2 vcm b1p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1P4 b1p3 vcm b1p4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1P5 b1p4 vcm b1p5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1P6 b1p5 vcm b1p6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1P7 b1p6 vcm b1p7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1P8 b1p7 vcm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* well bias, 5 to 12 Mohm over the corners, in 8 um segments
+Cw1p c1mp vss 40f
+* shared nwell to substrate, estimate
 XR1P s1n o1p trim0 trim1 trim2 vdd vss trim_res rnom=200k
 * tau1 = 40 ns
-XC1N o1n s1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-* two cf units, 200 fF
-XC1M o1n s1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-* two cf units, 200 fF
+XC1NA c1mn s1p c1mn c1mn sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=18 mult=18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* matches xc1pa
+XC1NB c1mn o1n c1mn c1mn sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=18 mult=18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* matches xc1pb
+XB1N1 c1mn vcm b1n1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1N2 b1n1 vcm b1n2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1N3 b1n2 vcm b1n3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1N4 b1n3 vcm b1n4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1N5 b1n4 vcm b1n5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1N6 b1n5 vcm b1n6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1N7 b1n6 vcm b1n7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1N8 b1n7 vcm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* matches the xb1p stack
+Cw1n c1mn vss 40f
+* matches cw1p
 XR1N s1p o1n trim0 trim1 trim2 vdd vss trim_res rnom=200k
 * tau1 = 40 ns
 
 * first rc pole
 XL o1p o1n l2p l2n trim0 trim1 trim2 vdd vss ladder
 
-* last rc pole and gain
-* OTA2 closes tau3 = r2 c2 itself and takes the ladder current through rin, so that its own
-* noise and that of rin pass through the tau3 pole instead of a wide closed-loop band.
-* OTA2 has three times the Miller capacitance of OTA1 to narrow its wideband output noise.
-XA2 s2p s2n outp outn vcm ib2 vdd vss shaper_ota wcc=21
-* Four 80k units in parallel make 20k, because a 20k trim_res would need an lsb leg
-* shorter than its contact heads.
+* gain stage
+* OTA2 takes the ladder current through rin and returns it through r2, a gain of
+* r2/(ra+rin) near 2.2 from o1. The small lead capacitor across r2 keeps its phase margin.
+* Its Miller capacitors are 0.2 pF (wcc=9.5), which shortens the delay that no code scales.
+XA2 s2p s2n o2p o2n vcm ib2 vdd vss shaper_ota wcc=9.5
+* Four 80k units in parallel make 20k, because the lsb leg of a single 20k trim_res
+* would be only 1.2 um long and half of its resistance would be contact heads.
 XRIP1 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k
 XRIP2 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k
 XRIP3 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k
 XRIP4 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k
 * ladder load, tau2 with ra
-XR2P s2n outp trim0 trim1 trim2 vdd vss trim_res rnom=87k
+XR2P s2n o2p trim0 trim1 trim2 vdd vss trim_res rnom=87k
 * gain r2/(ra+rin) near 2.2
-XC2P s2n outp sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-* 415 fF, tau3 = 36 ns
+XC2P s2n o2p sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* about 15 fF, lead
 XRIN1 l2n s2p trim0 trim1 trim2 vdd vss trim_res rnom=80k
 XRIN2 l2n s2p trim0 trim1 trim2 vdd vss trim_res rnom=80k
 XRIN3 l2n s2p trim0 trim1 trim2 vdd vss trim_res rnom=80k
 XRIN4 l2n s2p trim0 trim1 trim2 vdd vss trim_res rnom=80k
 * ladder load, tau2 with ra
-XR2N s2p outn trim0 trim1 trim2 vdd vss trim_res rnom=87k
+XR2N s2p o2n trim0 trim1 trim2 vdd vss trim_res rnom=87k
 * gain r2/(ra+rin) near 2.2
-XC2N s2p outn sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-* 415 fF, tau3 = 36 ns
+XC2N s2p o2n sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* about 15 fF, lead
 
-* output filter
-* Load OTA2's outputs differentially, so that the wideband noise of its output stage
-* integrates over a smaller bandwidth. The Miller loop has the margin to spare.
-XCO outp outn sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-* 0.5 pF
+* last rc pole
+* tau3 = r3 c3 sits behind OTA2 on a MOS capacitor, so that it follows the resistors and
+* not the MIM corner. The section also filters the wideband noise of OTA2 and its resistors.
+XR3P1 o2p outp trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XR3P2 o2p outp trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XR3P3 o2p outp trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XR3P4 o2p outp trim0 trim1 trim2 vdd vss trim_res rnom=40k
+* four 40k units make 10k
+XC3P vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=160 mult=160 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* about 3.6 pF, tau3 = 38 ns with the 200 fF next-stage load
+XR3N1 o2n outn trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XR3N2 o2n outn trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XR3N3 o2n outn trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XR3N4 o2n outn trim0 trim1 trim2 vdd vss trim_res rnom=40k
+* four 40k units make 10k
+XC3N vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=160 mult=160 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* matches xc3p
 
 * wire loads
 Cws1p s1p vss 3f

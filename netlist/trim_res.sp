@@ -1,20 +1,25 @@
 * Trimmed poly resistor
 .subckt trim_res a b trim0 trim1 trim2 vdd vss rnom=200k
-* code 0 gives rmin, code 3 gives rnom, each lsb adds 5.9 % of rmin
-* Poly is 995 ohm/um with 964 ohm of ends at w=0.35. Scale the switch width with 1/rnom,
+* code 0 gives rmin, code 3 gives rnom, each lsb adds 5.96 % of rmin
+* Poly is 464 ohm/um with 519 ohm of ends at w=0.7. Scale the switch width with 1/rnom,
 * so that its on resistance is 0.32 % of every resistor, and fold it into the legs.
 * Expressions use rnom alone, because the sign-off netlist repeats this cell and ngspice
 * then loses .param lines inside a repeated subcircuit.
+* The legs are 0.7 um wide, because the kit moves the poly width by 11 nm with the fet corner.
+* At w=0.35 that moved every resistor by 3.4 %, up at ff and down at ss, which added to the
+* sheet corner at the crossings of passives against process. At 0.7 um it moves them by
+* 1.6 %. Wider legs gain no more, because their poly-to-field capacitance, which follows the
+* cap corner, lengthens the time constants again.
 
 * base and binary legs, switched end towards b
-XR0 a  m2 vss sky130_fd_pr__res_high_po w=0.35 l={((rnom/1.177)-3*(rnom*0.0032)-964)/995}
-* base, 995 ohm/um plus 964 ohm ends
-XR2 m2 m1 vss sky130_fd_pr__res_high_po w=0.35 l={(0.236*(rnom/1.177)+(rnom*0.0032)-964)/995}
+XR0 a  m2 vss sky130_fd_pr__res_high_po w=0.7 l={((rnom/1.1788)-3*(rnom*0.0032)-519)/464.2}
+* base, 464 ohm/um plus 519 ohm ends
+XR2 m2 m1 vss sky130_fd_pr__res_high_po w=0.7 l={(0.2384*(rnom/1.1788)+(rnom*0.0032)-519)/464.2}
 * msb leg, 4 lsb
-XR1 m1 m0 vss sky130_fd_pr__res_high_po w=0.35 l={(0.118*(rnom/1.177)+(rnom*0.0032)-964)/995}
+XR1 m1 m0 vss sky130_fd_pr__res_high_po w=0.7 l={(0.1192*(rnom/1.1788)+(rnom*0.0032)-519)/464.2}
 * 2 lsb
-XRL m0 b  vss sky130_fd_pr__res_high_po w=0.35 l={(0.059*(rnom/1.177)+(rnom*0.0032)-964)/995}
-* lsb, 5.9 % of rmin, step margin
+XRL m0 b  vss sky130_fd_pr__res_high_po w=0.7 l={(0.0596*(rnom/1.1788)+(rnom*0.0032)-519)/464.2}
+* lsb, 5.96 % of rmin, so that the largest step is 6.0 % at tt
 
 * leg shorts, on at bit low
 XN2 m2 trim2b m1 vss sky130_fd_pr__nfet_01v8_lvt w={(400k/rnom)} l=0.15 ad={(400k/rnom)*0.29} as={(400k/rnom)*0.29} pd={2*((400k/rnom)+0.29)} ps={2*((400k/rnom)+0.29)}

@@ -8,7 +8,8 @@ import pytest
 
 from angcsa.trim import TrimError, check_sweep, choose_code, predict_code, trim_procedure
 
-LINEAR_LEGS = [1 + 0.06 * code for code in range(8)]
+# Legs of trim_res, 5.96 % of the code-0 resistance each lsb
+LINEAR_LEGS = [1 + 0.0596 * code for code in range(8)]
 
 
 def geometric_sweep(start=88.0, step=1.04):
@@ -92,8 +93,8 @@ def test_prediction_from_mid_code():
     code, predicted = predict_code(110.0, LINEAR_LEGS, mid_code=4, unscaled_ns=20.0)
     assert code == 2
     assert predicted[4] == pytest.approx(110.0)
-    assert predicted[2] == pytest.approx(20 + 90 * 1.12 / 1.24)
-    assert predicted[1] == pytest.approx(20 + 90 * 1.06 / 1.24)
+    assert predicted[2] == pytest.approx(20 + 90 * 1.1192 / 1.2384)
+    assert predicted[1] == pytest.approx(20 + 90 * 1.0596 / 1.2384)
     with pytest.raises(TrimError):
         predict_code(110.0, LINEAR_LEGS[:7])
     with pytest.raises(TrimError):
