@@ -45,8 +45,8 @@ project today.
    * - 5
      - Trim range tight, and the crossings of passives against temperature nearly exhaust it
      - can block peaking_time at ff_hot and at the crossings
-     - Only partly kept. τ3 moved onto a MIM capacitor in OTA2's feedback to meet the enc row, so ss_cold now trims to code 0 and ff_hot to code 6. Both passive crossings miss the window (115.6 ns and 87.0 ns at the end codes)
-     - Trim bench at ss_cold and ff_hot, and ``make crossings`` recorded in the crossing record. The misses stand in ``signoff/pending``
+     - Partly kept. τ1 and τ3 now sit on MOS capacitors, whose value does not follow the MIM corner, and the trim legs are 0.7 µm wide against the poly-width shift, so ss_cold trims to code 1 and ff_hot to code 4. The passive crossings still miss the window, because the resistors alone spread by more than the eight codes can span (see the crossing record)
+     - Trim bench at every corner, and ``make crossings`` recorded in the crossing record. The misses stand in ``signoff/pending``
      - partly, still open
    * - 6
      - The reset device is an RC line that quasi-static models hide, so |ε| must stay under about 5 %

@@ -140,9 +140,12 @@ Series and parallel terms
 -------------------------
 
 The table holds the values that the bench took from the operating point at each
-corner. Every figure comes from the schematic, from the runs of
-``signoff sim signoff/angcsa.toml noise --corner CORNER`` on the committed
-netlists.
+corner. Every figure comes from the runs of ``signoff sim signoff/angcsa.toml
+noise --corner CORNER`` on the schematic CSA core, on the netlists as they
+stood before the core was drawn and before τ1 and τ3 moved onto MOS
+capacitors. The sign-off run quoted in the README, on the drawn core and the
+present shaper, reads a ratio of 0.91, 0.92 and 0.90 at tt, ss_cold and ff_hot,
+with an ENC of 447, 381 and 570 e.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +225,7 @@ while the shaper's first pole is shorter and the CSA adds a pole of its own.
 Other contributions
 -------------------
 
-ngspice splits the rest of the ENC by group in the same runs (schematic).
+ngspice splits the rest of the ENC by group in the same runs (schematic core, earlier shaper).
 
 .. list-table::
    :header-rows: 1
@@ -336,9 +339,9 @@ the smaller strip.
 Extracted core
 --------------
 
-The bench was also run once on a Magic extraction (``signoff extract``) of a
-trial layout of ``csa_core`` that is not part of the project yet, with the
-schematic shaper and bias, at tt. It ran as ``python3 benches/noise.py`` with
+The bench was also run once on a Magic extraction (``signoff extract``) of an
+early layout of ``csa_core``, before its feedback lines were shielded, with
+the schematic shaper and bias of that time, at tt. It ran as ``python3 benches/noise.py`` with
 the ``SIGNOFF_`` variables set by hand to the tt header and a netlist holding
 the extraction. It found the 800 pair fingers, 306 sink devices and both
 reset stacks by their nets, read 279 operating-point values for them and

@@ -24,9 +24,9 @@ leakage.
                       ▼
          pz_network: Cpz = 5 Cf || 5 copies of the Mf stack on the same VGF
                       ▼
-   OTA1 (R1 || C1) ──► ladder (R, MOS C) ──► OTA2 (Rin, R2 || C2) ──► outp, outn
+   OTA1 (R1 || MOS C1) ──► ladder (R, MOS C) ──► OTA2 (Rin, R2) ──► R3, MOS C3 ──► outp, outn
                       ▲
-       trim[2:0] ──► trim_res legs in R1, the ladder, Rin and R2
+       trim[2:0] ──► trim_res legs in R1, the ladder, Rin, R2 and R3
 
   ibias 10 uA ──► bias: branch currents, VCM = vdd/3, VGF from a replica of Mf
 ```
@@ -42,24 +42,24 @@ high) and ff_hot (ff, 1.89 V, 85 °C, res and cap low).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| enc (e rms, 5 pF, 1 nA, trimmed code) | ≤ 750 | 458 | 388 | 576 | met |
-| enc_stretch (e rms) | ≤ 550, stretch | 458 | 388 | 576 | missed at ff_hot, listed in `signoff/pending` |
-| enc_working (formula over ngspice, own row) | 0.5 to 2 | 0.91 | 0.93 | 0.90 | met |
-| peaking_time after trim (ns) | 95 to 105 | 98.6 (code 2) | 99.9 (code 0) | 99.0 (code 5) | met |
-| charge_gain (mV/fC, mid code) | 12 to 18 | 14.68 | 14.38 | 14.55 | met |
-| channel_peak (mV, 10 fC, mid code) | 120 to 180, tt | 146.8 | | | met |
-| inl (% of full scale, 0.5 to 20 fC) | ≤ 1, tt | 0.033 | | | met |
+| enc (e rms, 5 pF, 1 nA, trimmed code) | ≤ 750 | 447 | 381 | 570 | met |
+| enc_stretch (e rms) | ≤ 550, stretch | 447 | 381 | 570 | missed at ff_hot, listed in `signoff/pending` |
+| enc_working (formula over ngspice, own row) | 0.5 to 2 | 0.91 | 0.92 | 0.90 | met |
+| peaking_time after trim (ns) | 95 to 105 | 100.9 (code 3) | 97.9 (code 1) | 99.4 (code 4) | met |
+| charge_gain (mV/fC, mid code) | 12 to 18 | 15.08 | 16.18 | 13.72 | met |
+| channel_peak (mV, 10 fC, mid code) | 120 to 180, tt | 150.8 | | | met |
+| inl (% of full scale, 0.5 to 20 fC) | ≤ 1, tt | 0.040 | | | met |
 | csa_pm (deg), cdet 0 / 10 pF | ≥ 60 | 75.1 / 90.2 | 72.6 / 89.4 | 78.4 / 91.4 | met |
 | csa_cm_pm (deg) | ≥ 55 | 85.0 | 92.7 | 81.7 | met |
-| shaper_pm (deg) | ≥ 60 | 78.7 | 79.4 | 77.6 | met |
-| shaper_cm_pm (deg) | ≥ 55 | 64.7 | 64.8 | 62.2 | met |
+| shaper_pm (deg) | ≥ 60 | 68.8 | 69.5 | 70.5 | met |
+| shaper_cm_pm (deg) | ≥ 55 | 63.8 | 64.8 | 62.2 | met |
 | startup (µs after the ramp) | ≤ 500 | 129 | 95 | 177 | met |
 | startup_latch (flag, own row) | 0 | 0 | 0 | 0 | met |
-| tail (% of peak, 1 µs after 20 fC, worst of codes 0, 3, 7) | ≤ 1 | 0.08 | 0.56 | 0.45 | met |
-| tail_mismatch (% of peak, 20 samples) | ≤ 1, tt | 0.38 worst | | | met |
+| tail (% of peak, 1 µs after 20 fC, worst of codes 0, 3, 7) | ≤ 1 | 0.09 | 0.57 | 0.45 | met |
+| tail_mismatch (% of peak, 20 samples) | ≤ 1, tt | 0.41 worst | | | met |
 | power (mW, idle) | ≤ 3, tt | 2.66 | | | met |
-| 10 fC from tp, 0.2 V on Cinj (mV, pulse bench) | none | 146.6 | 166.1 | 124.3 | printed, no row, follows the MIM corner |
-| CSA 10 to 90 % rise (ns, pulse bench) | target 25, no row | 28.8 | 24.5 | 34.6 | printed, above target at tt and ff_hot |
+| 10 fC from tp, 0.2 V on Cinj (mV, pulse bench) | none | 150.5 | 187.0 | 117.1 | printed, no row, follows the MIM corner |
+| CSA 10 to 90 % rise (ns, pulse bench) | target 25, no row | 29.0 | 25.2 | 34.5 | printed, above target at every corner |
 | model_agreement (%) | ≤ 3, tt | no bench | | | open, model not built |
 
 The verdict of that run is `SIGNOFF OPEN`: every row above is met except
@@ -73,8 +73,8 @@ phase-margin row (the csa_pm figures above) and the planted layout fault
 
 The same mismatch run (tt, 20 samples, fixed seeds) prints the DC offsets
 that take output swing and pile-up headroom. The CSA's differential output
-offset lies between 5.7 and 12.5 mV and the shaper's between −29.3 and
-+33.1 mV. At nominal the shaper output offset is 2.0 to 2.3 mV and the CSA's
+offset lies between 5.7 and 12.5 mV and the shaper's between −44.8 and
++42.3 mV. At nominal the shaper output offset is 1.9 to 2.4 mV and the CSA's
 5.5 to 11.3 mV over the three corners.
 
 The trim bench also reports the spread before trim and the drift from a trim
@@ -82,27 +82,27 @@ made at 27 °C:
 
 | Trim, same run (ns) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| peaking time at mid code 3 | 102.3 | 113.2 | 92.7 |
-| code 0 / code 7 | 91.0 / 117.4 | 99.9 / 130.8 | 83.1 / 105.3 |
-| chosen code, peaking time | 2, 98.6 | 0, 99.9 | 5, 99.0 |
-| code of a 27 °C trim, peaking time at the corner | 2, 98.6 | 0, 99.9 | 7, 105.3 |
+| peaking time at mid code 3 | 100.9 | 106.2 | 95.5 |
+| code 0 / code 7 | 89.5 / 116.5 | 93.9 / 123.1 | 85.2 / 109.6 |
+| chosen code, peaking time | 3, 100.9 | 1, 97.9 | 4, 99.4 |
+| code of a 27 °C trim, peaking time at the corner | 3, 100.9 | 0, 93.9 | 6, 106.3 |
 
 The noise bench splits the ENC by device group in the same run:
 
 | ENC by group (e rms) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| input pair | 272 | 224 | 343 |
-| folding sinks with their degeneration | 209 | 152 | 298 |
-| reset stacks and leakage shot noise | 153 | 153 | 157 |
-| R1 | 118 | 106 | 133 |
-| rest of the shaper | 190 | 172 | 217 |
-| rest of the CSA and the bias | 137 | 115 | 189 |
-| total | 458 | 388 | 576 |
+| input pair | 269 | 227 | 341 |
+| folding sinks with their degeneration | 207 | 154 | 297 |
+| reset stacks and leakage shot noise | 154 | 151 | 158 |
+| R1 | 116 | 101 | 138 |
+| rest of the shaper | 172 | 153 | 202 |
+| rest of the CSA and the bias | 135 | 116 | 189 |
+| total | 447 | 381 | 570 |
 
 The tail depends on how well the strip matches the 5 pF dummy on the CSA's
 other input (see the design notes). With the drawn core, no mismatch and the
-strip at 4 pF and 6 pF, the worst of codes 0, 3 and 7 reads 0.16 % and 0.91 %
-at ff_hot and 0.64 % and 0.47 % at ss_cold (`signoff sim
+strip at 4 pF and 6 pF, the worst of codes 0, 3 and 7 reads 0.20 % and 0.94 %
+at ff_hot and 0.63 % and 0.50 % at ss_cold (`signoff sim
 signoff/angcsa.toml tail --corner ff_hot,ss_cold --at cstrip=4p,6p
 --samples 0`), so the tail stays under 1 % with strips of 4, 5 and 6 pF at both
 extremes.
@@ -135,7 +135,7 @@ reason for each size beside the device.
 | `shaper_ota` | Miller two-stage OTA with its own CMFB, start-up and anti-latch devices |
 | `trim_res` | res_high_po with binary-weighted legs, switches and their inverters |
 | `ladder` | one RC section of trim_res and pfet_01v8_lvt MOS capacitors |
-| `shaper` | parent: PZ networks, OTA1 (τ1), ladder (τ2), OTA2 (τ3 and gain) |
+| `shaper` | parent: PZ networks, OTA1 (τ1 on a series pair of MOS capacitors), ladder (τ2), OTA2 (gain), R3 and a MOS capacitor (τ3) |
 | `bias` | reference mirrors, VCM divider, VGF replica with start-up |
 | `angcsa` | top: bias, csa and shaper |
 
