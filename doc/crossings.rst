@@ -47,10 +47,10 @@ specification's rows, which the sign-off judges at tt, ss_cold and ff_hot only.
 Benches
 -------
 
-Every figure below is from one ``signoff sim crossings/crossings.toml`` run of
-each bench at all five crossings on the committed netlists (extracted CSA core).
-The pulse, tail and startup benches ran with ``--samples 0`` and the loop bench
-of the CSA with ``--at cdet=0,10p``.
+Every figure below is from one ``make crossings`` run on the committed
+netlists (extracted CSA core), which calls ``signoff sim
+crossings/crossings.toml`` for each bench at all five crossings with
+``--samples 0``, and the CSA loop bench with ``--at cdet=0,10p``.
 
 .. list-table::
    :header-rows: 1
@@ -74,58 +74,58 @@ of the CSA with ``--at cdet=0,10p``.
      - 92.7
      - 83.2
    * - shaper_pm / shaper_cm_pm (≥ 60° / 55°)
-     - 79.4 / 61.2
-     - 81.4 / 65.6
-     - 76.2 / 61.1
-     - 78.8 / 62.7
-     - 78.2 / 64.6
+     - 72.3 / 62.7
+     - 73.0 / 66.7
+     - 65.6 / 60.0
+     - 70.0 / 64.5
+     - 68.1 / 62.8
    * - startup (≤ 500 µs), latched flag (0)
      - 181, 0
      - 206, 0
      - 87, 0
-     - 222, 0
-     - 72, 0
+     - 223, 0
+     - 86, 0
    * - tail at code 0 / 3 / 7 (≤ 1 %)
-     - 0.37 / 0.44 / 0.56
-     - 0.14 / 0.15 / 0.15
-     - 0.41 / 0.49 / 0.58
-     - 0.19 / 0.23 / 0.28
-     - 0.30 / 0.34 / 0.38
+     - 0.38 / 0.45 / 0.57
+     - 0.15 / 0.17 / 0.20
+     - 0.46 / 0.54 / 0.65
+     - 0.16 / 0.18 / 0.21
+     - 0.33 / 0.37 / 0.41
    * - charge gain at mid code (12 to 18 mV/fC)
-     - 14.26
-     - 14.16
-     - 15.06
-     - 14.11
-     - 14.89
+     - 13.43
+     - 15.92
+     - 14.18
+     - 16.01
+     - 13.88
    * - peaking time at mid code (ns)
-     - 94.7
-     - 133.7
-     - 77.7
-     - 125.7
+     - 96.7
+     - 122.7
      - 82.7
+     - 117.7
+     - 86.7
    * - CSA 10 to 90 % rise (ns, no row)
-     - 37.1
-     - 36.0
-     - 25.0
-     - 34.5
-     - 26.2
+     - 36.9
+     - 36.8
+     - 24.8
+     - 35.3
+     - 26.0
    * - idle power (mW, no row at these corners)
      - 2.54
-     - 2.85
+     - 2.86
      - 2.48
      - 2.52
      - 2.82
    * - ENC at the trimmed code (≤ 750 e rms)
-     - 590
-     - 511
+     - 584
+     - 518
+     - 411
+     - 501
      - 422
-     - 499
-     - 432
    * - ENC formula over ngspice (0.5 to 2)
      - 0.90
-     - 0.91
-     - 0.93
      - 0.90
+     - 0.94
+     - 0.89
      - 0.93
 
 Every bench keeps working at every crossing, and every figure with a row in
@@ -137,9 +137,8 @@ goal.
 Trim
 ----
 
-The trim bench (``signoff sim crossings/crossings.toml trim``, same run
-conditions) picks the code whose peaking time lies in the 95 to 105 ns window,
-or the nearest end code.
+The trim bench in the same run picks the code whose peaking time lies in the
+95 to 105 ns window, or the nearest end code.
 
 .. list-table::
    :header-rows: 1
@@ -150,40 +149,47 @@ or the nearest end code.
      - Chosen code, peaking time (ns)
      - Window 95 to 105 ns
    * - ff_hot_low_supply
-     - 94.4
-     - 84.9 / 107.0
-     - 5, 100.7
+     - 97.0
+     - 86.8 / 111.0
+     - 4, 101.0
      - met
    * - ff_hot_rc_high
-     - 133.6
-     - 118.5 / 153.6
-     - 0, 118.5
-     - missed by 13.5 ns
+     - 122.9
+     - 109.2 / 141.6
+     - 0, 109.2
+     - missed by 4.2 ns
    * - ss_cold_rc_low
-     - 78.1
-     - 69.7 / 89.2
-     - 7, 89.2
-     - missed by 5.8 ns
+     - 82.4
+     - 73.1 / 95.1
+     - 7, 95.1
+     - met, 0.1 ns inside
    * - ss_hot_rc_high
-     - 125.8
-     - 112.1 / 144.1
-     - 0, 112.1
-     - missed by 7.1 ns
+     - 117.5
+     - 104.8 / 135.1
+     - 0, 104.8
+     - met, 0.2 ns inside
    * - ff_cold_rc_low
-     - 82.8
-     - 73.6 / 94.8
-     - 7, 94.8
-     - missed by 0.2 ns
+     - 86.3
+     - 76.4 / 99.8
+     - 7, 99.8
+     - met
 
 The code range is 1.30 (code 7 over code 0) at every crossing, while the
-mid-code peaking time spreads by 133.6/78.1 = 1.71 between the two passive
+mid-code peaking time spreads by 122.9/82.4 = 1.49 between the two passive
 crossings. Landing both in the window needs a code range of at least
-1.71/(105/95) = 1.55. Eight codes with steps of at most 6 % reach at most
-1.06⁷ = 1.50, so no code scheme closes the gap while the spread stays. Each
-passive extreme moves res_high_po by +13.8/−14.7 % and the MIM by
-+12.6/−11.8 %, so an RC built of both spreads by 1.70 on its own, and the
-temperature adds about 10 % at a corner (5.5 % from res_high_po's tc1, the
-rest from the CSA rise and the amplifiers' bandwidth). Only a τ that does not
-rest on the MIM corner (a MOS capacitor, whose oxide spread of ±3.7 % the
-models leave out and must be added by hand) can bring the spread under the
-1.50 × 1.105 = 1.66 that the best code range allows.
+1.49/(105/95) = 1.35. Eight codes with steps of at most 6 % reach at most
+1.06⁷ = 1.50 (1.42 with equal binary steps), so the bound allows it, but the
+present binary legs of 5.96 % give 1.42 in resistance and 1.30 in peaking
+time, because part of the delay (the CSA rise and the amplifiers' bandwidth)
+is not scaled by the code.
+
+The spread was 1.71 before τ1 and τ3 moved off the MIM capacitors. The three
+attempts and their figures are in the design notes (section "Trim range at
+the crossings of passives against process"): wider trim legs against the
+poly-width corner, τ3 on a MOS capacitor behind OTA2, and C1 as a series pair
+of MOS capacitors. What is left of the spread comes from res_high_po
+(+13.8/−14.7 % at the passive extremes, 5.5 % more over −20 to 85 °C from its
+tc1) and from the CSA rise, which grows from 24.8 ns to 36.8 ns between the
+two passive crossings. The kit's models leave out the MOS oxide spread of
+±3.7 %, which would widen the spread by up to 7.5 % in the worst pairing and
+is not in the figures above.

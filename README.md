@@ -203,5 +203,5 @@ outside the sign-off on the kit's models, for example
 - `doc/design_notes.rst`: design failures met while building the channel, with cause and fix.
 - `doc/operating_point.rst`: the recorded operating point at ss_cold.
 - `doc/noise_working.rst`: the ENC formula worked from the operating point, against ngspice.
-- `doc/crossings.rst`: every bench at the five crossings, and the trim that misses the window at four of them.
+- `doc/crossings.rst`: every bench at the five crossings, and the trim that misses the window at one of them.
 - `signoff/pending`: every figure and part that is not met or not built yet.
