@@ -1,12 +1,13 @@
 Design notes
 ============
 
-Each entry is a design failure met while the first-cut channel was built, with
-its cause and its fix. Every figure is from the schematic. A figure before the
-fix comes from the bench that the entry names, run on the netlists as they stood
-then, and cannot be reproduced from the committed netlists. A figure after the
-fix comes from the sign-off run quoted in the README unless the entry names
-another run.
+Each entry is a design failure met while the channel was built, with its
+cause and its fix. Figures are from the schematic unless the entry says that
+they come from the extracted CSA core, as every run after the core was drawn
+does. A figure before the fix comes from the bench that the entry names, run
+on the netlists as they stood then, and cannot be reproduced from the
+committed netlists. A figure after the fix comes from the run that the entry
+names, or else from the sign-off run quoted in the README.
 
 Replica current mirror fails the slow model's parameter check
 -------------------------------------------------------------
