@@ -62,10 +62,10 @@ high) and ff_hot (ff, 1.89 V, 85 °C, res and cap low).
 | CSA 10 to 90 % rise (ns, pulse bench) | target 25, no row | 29.0 | 25.2 | 34.5 | printed, above target at every corner |
 | model_agreement (%) | ≤ 3, tt | no bench | | | open, model not built |
 
-The verdict of that run is `SIGNOFF OPEN`: every row above is met except
-model_agreement, which stands in `signoff/pending` with the parts not built
-yet (the model, the datasheet and the model's planted fault), the stretch
-miss and the trim at the crossings. The planted faults `pz_copy_dropped` and
+The verdict of that run is `SIGNOFF OPEN`: every gating row above is met
+except model_agreement, and the stretch row enc_stretch is missed at ff_hot.
+Both stand in `signoff/pending`, with the parts not built yet (the model, the
+datasheet and the model's planted fault) and the trim miss at one crossing. The planted faults `pz_copy_dropped` and
 `shaper_start_up_removed` were caught. `signoff run signoff/csa_core.toml`
 passes DRC, LVS and extraction of the drawn core and of `reset_stack`, its own
 phase-margin row (the csa_pm figures above) and the planted layout fault
