@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_RUN := build/signoff/angcsa.sim.pulse/spec/pulse/tt
 
-.PHONY: all setup test pytest signoff pulse op crossings clean
+.PHONY: all setup test pytest signoff pulse op crossings layout gds clean
 
 all: test
 
@@ -12,8 +12,8 @@ all: test
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# unit tests, then every configuration, then the open rows
-test: setup pytest signoff
+# unit tests, then the drawn core, then every configuration, then the open rows
+test: setup pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -26,6 +26,28 @@ signoff:
 	@echo "open rows (signoff/pending):"
 	@cat signoff/pending
 
+# CSA core layout from the kit's generators, and its picture
+PYTHON_EXE ?= $(PYTHON)
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: gds build/extracted/csa_core_merged.spice doc/csa_core_layout.png
+
+gds: build/layout/csa_core.gds build/layout/reset_stack.gds
+
+build/layout/csa_core.gds build/layout/reset_stack.gds &: layout/csa_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/csa_core.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@test -s build/layout/csa_core.gds -a -s build/layout/reset_stack.gds || (tail -20 build/layout.log; exit 1)
+	@grep "^csa_core:\|^reset_stack:" build/layout.log
+
+# Magic's extraction with its parallel fingers merged, which the channel benches simulate
+build/extracted/csa_core_merged.spice: build/layout/csa_core.gds layout/merge_parallel.py
+	signoff extract signoff/csa_core.toml csa_core
+	$(PYTHON) layout/merge_parallel.py build/extracted/csa_core.spice $@
+
+doc/csa_core_layout.png: build/layout/csa_core.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
+
 # one 10 fC hit through the channel at tt, and its plot
 pulse: setup
 	signoff sim signoff/angcsa.toml pulse --corner tt
@@ -35,15 +57,17 @@ pulse: setup
 op:
 	signoff sim signoff/angcsa.toml op --corner ss_cold
 
-# trim at the crossings of passives, supply and temperature, outside CI
-CROSSINGS := ff_hot_low_supply ff_hot_rc_high ss_cold_rc_low ss_hot_rc_high ff_cold_rc_low
-crossings: setup
+# every bench at the crossings of process, supply, temperature and passives, outside CI
+CROSSINGS := ff_hot_low_supply,ff_hot_rc_high,ss_cold_rc_low,ss_hot_rc_high,ff_cold_rc_low
+CROSSING_BENCHES := csa_loop shaper_loop startup tail pulse noise trim
+crossings: setup layout
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
-	  echo "trim at $$corner"; \
-	  $(PYTHON) benches/trim.py --local --corner $$corner --workdir build/crossings/$$corner \
-	    > build/crossings/$$corner.txt || exit 1; \
-	  cat build/crossings/$$corner.txt; \
+	@for bench in $(CROSSING_BENCHES); do \
+	  extra=""; if [ $$bench = csa_loop ]; then extra="--at cdet=0,10p"; fi; \
+	  echo "$$bench at the crossings"; \
+	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 $$extra \
+	    > build/crossings/$$bench.txt 2>&1 || { tail -5 build/crossings/$$bench.txt; exit 1; }; \
+	  grep "^$$bench " build/crossings/$$bench.txt; \
 	done
 
 clean:

@@ -1,12 +1,13 @@
 Design notes
 ============
 
-Each entry is a design failure met while the first-cut channel was built, with
-its cause and its fix. Every figure is from the schematic. A figure before the
-fix comes from the bench that the entry names, run on the netlists as they stood
-then, and cannot be reproduced from the committed netlists. A figure after the
-fix comes from the sign-off run quoted in the README unless the entry names
-another run.
+Each entry is a design failure met while the channel was built, with its
+cause and its fix. Figures are from the schematic unless the entry says that
+they come from the extracted CSA core, as every run after the core was drawn
+does. A figure before the fix comes from the bench that the entry names, run
+on the netlists as they stood then, and cannot be reproduced from the
+committed netlists. A figure after the fix comes from the run that the entry
+names, or else from the sign-off run quoted in the README.
 
 Replica current mirror fails the slow model's parameter check
 -------------------------------------------------------------
@@ -123,10 +124,75 @@ A 20 kΩ ``trim_res`` needs an lsb leg of about 1 kΩ, close to the 964 Ω of
 its two contact heads, which left 0.1 µm of body. Each 20 kΩ resistor is now
 four 80 kΩ units in parallel, whose lsb leg is 3.3 µm long.
 
+Charge amplifier phase margin too thin to draw
+----------------------------------------------
+
+With no detector on its input the CSA loop read 66.6° at tt, 63.8° at ss_cold
+and 70.9° at ff_hot (``signoff sim signoff/angcsa.toml csa_loop``,
+schematic), which left little for the extracted folding and output nodes. The
+second pole sat at the folding node, loaded by the drains of the 160-unit pair
+cascodes and by the 0.75 µm nfet cascodes. The pair cascodes now have half
+the width (``XQ1``, ``XQ2`` at m = 80) and the nfet cascodes l = 0.5 µm. The
+loop reads 73.2°, 70.3° and 76.9°, and the pair keeps 0.137 V (ss_cold) to
+0.161 V (ff_hot) of source-drain voltage in ``make op``. Two other changes
+were tried and dropped: an extra 80 µA in the output branch gave 71.7° at
+ss_cold for more power, and the narrower cascode alone gave 67.5°.
+
+Mismatch drawn for one unit of a multiplied device
+--------------------------------------------------
+
+Kit devices with ``m = 200`` drew the mismatch of one unit, because the
+kit's models scale the draw by ``mult`` and leave ``m`` out. The 20-sample
+tail run read a shaper output offset of −48 to +81 mV. Every kit device with
+``m`` now carries the same ``mult``, and the same run reads −30.8 to +45.0 mV
+(sigma 18.5 mV, ``signoff sim signoff/angcsa.toml tail --corner tt
+--samples 20``, schematic).
+
+Pole-zero tail grows with the strip capacitance
+-----------------------------------------------
+
+At ff_hot, mid code and no mismatch, the tail 1 µs after 20 fC reads 0.11 %
+with a 4 pF strip, 0.35 % with 4.4 pF, 0.66 % with 5 pF and 1.07 % with 6 pF
+(tail bench with ``cstrip`` set, schematic). With 6 pF the tail also grows
+with the charge (0.66, 0.80 and 1.07 % at 5, 10 and 20 fC), which it does not
+with 4.4 pF. A linear 9.5 MΩ resistor in place of the reset stack gives
+0.067 % and 0.49 %, so the stack's triode law is the cause.
+
+The detector-side and dummy-side stacks see equal and opposite drain-source
+voltages during a pulse. The square-law term leaves the same extra current on
+both CSA inputs, about h/(2·V0) of the signal current for an output step h and
+a stack overdrive V0 near 0.2 V. That moves the input common mode, and
+with the strip and the dummy unequal the differential loop turns the input
+common-mode motion into a differential error, which the pole-zero copies
+(fed from OTA1's virtual ground) do not reproduce. A probe run showed the
+input common mode moving by 2.3 mV and relaxing over about 2 µs, and the CSA
+output common mode by 18 mV, because the CSA's common-mode loop has only
+15.9 dB of gain.
+
+Three mends were tried at ff_hot and not kept. OTA1 sensing its own inputs
+for its common mode gave 0.27, 0.58 and 0.99 % at 4.4, 5 and 6 pF. Three times
+the CSA common-mode authority gave 0.41, 0.62 and 0.92 % but dropped
+csa_cm_pm to 35°. An input common-mode regulator was rejected on its
+parallel noise (about 216 e). A higher overdrive on Mf is limited by VGF's
+headroom (1.443 V at ss_cold on 1.71 V). The tail rows hold at the
+specification's 5 pF, and the datasheet must state the strip capacitance
+range over which the tail stays under 1 %.
+
+Shaper loop bench removed its own probe resistor
+------------------------------------------------
+
+The shaper_loop bench injects across each shaper amplifier's output probe
+resistor, and its voltage source shorts that resistor, so the 1.5 kΩ probe's
+pole with the load never entered the measured loop. Built as two halves with
+one left in the loop, the margins at tt fell from 79.0° to 75.9° (OTA1) and
+from 78.7° to 73.8° (OTA2). The probes are now about 90 Ω (w = 5.73 µm,
+l = 0.5 µm), the same as the CSA core's, and the same two-half check reads
+78.2° against the bench's 78.7°.
+
 Trim range at the crossings of passives against process
 -------------------------------------------------------
 
-Before this work the trim bench missed the window at four of the five
+Before these attempts the trim bench missed the window at four of the five
 crossings: ff_hot_rc_high trimmed to code 0 at 116.0 ns, ss_cold_rc_low to
 code 7 at 87.1 ns, ss_hot_rc_high to code 0 at 109.3 ns and ff_cold_rc_low to
 code 7 at 92.7 ns (``make crossings`` on the merged netlists, schematic). The
@@ -218,34 +284,146 @@ positive at every corner and grows with the code and from ss_cold to ff_hot,
 as expected when the charge amplifier's finite gain leaves part of the charge
 on the strip and its output decays a little slower than Rf·Cf. Attempts 2 and
 3 lengthened the pulse at ff_hot and code 7 and so raised the tail to 1.02 to
-1.03 %. Cpz now carries a 10 fF MIM unit beside its five Cf units, 2 % over
-5 Cf, which centres the residual over the corners. With that and 0.7 µm trim
-legs the tail bench read 0.139 % at tt, 0.321 % at ss_cold (an undershoot)
-and 0.625 % at ff_hot, and the mismatch row 0.355 %, 0.529 % and 0.884 %.
-X stayed at 1.154 (107.4 ns and 93.1 ns), and every row was met.
+1.03 %. A 10 fF MIM unit beside the five Cf units, 2 % over 5 Cf, centred the
+residual on the schematic core. On the drawn core the centring unit is 17 fF
+with a fringe estimate (see the entry on the pole-zero ratio under the drawn
+core), and with this shaper the sign-off reads a tail of 0.09, 0.57 and 0.45 %
+at tt, ss_cold and ff_hot and at most 0.41 % over the 20 mismatch samples.
 
-Output switches on the shaping capacitor
+Notes from the ENC working
+--------------------------
+
+These figures are from the schematic unless an entry says otherwise, and the
+runs are ``signoff sim signoff/angcsa.toml noise --corner CORNER``.
+
+Bias noise through OTA1's common-mode reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias block reads 77 e at ff_hot, mostly from the reference diode (53.7 e)
+and OTA1's bias mirror (47.8 e). OTA1's common-mode pairs have their reference
+gates on ``cmref``, the CSA's dummy input, and couple the noise of their tails
+into it, where the CSA integrates it as signal. In a copy of the ff_hot noise
+deck, an ideal buffer between ``cmref`` and OTA1 took the mirror to 2.2 e, and
+an RC filter on OTA1's bias line (320 kΩ, 1.8 pF) to 3.1 e. No fix is
+committed, because the total moves by 6 e of 544 e. The working page gives the
+details.
+
+Extracted core lowers the charge gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A trial Magic extraction of ``csa_core`` (not in the project) puts 15 fF of
+wiring between ``in`` and ``outn``, which adds to Cf. The noise bench
+(``python3 benches/noise.py`` with the ``SIGNOFF_`` variables set by hand to the
+tt header and a netlist holding that extraction) read 12.46 mV/fC against
+14.27 mV/fC on the schematic, close to the 12 mV/fC limit of the charge gain
+row, and the pulse bench was not run on it. The drawn core now shields the
+feedback lines, which leaves about 5 fF, and Cf's MIM is sized for it (see
+the entry on the pole-zero ratio below).
+
+Operating-point reads too slow on an extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the same extraction the noise bench first asked ngspice for 10,627
+operating-point values, one for each parameter of each of the 800 pair
+fingers, in the plot that held 7,600 noise vectors, and after 10 minutes it had
+read half of them. The bench now reads one device of each set with equal
+model, size and nets, in a fresh plot, which is 279 values and a few seconds.
+
+Drawn CSA core
+--------------
+
+The notes below were met while ``csa_core`` was drawn with the kit's device
+generators (``layout/csa_core.tcl``). Each figure names its run.
+
+Probe resistors with a sliver of body
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At l = 0.5 µm the kit's ``res_high_po_5p73`` generator draws its xhrpoly body
+with a 10 nm sliver, and Magic's rules report it as P+poly.1a (one error on
+each of ``XRO1``, ``XRO2`` and ``XRC``, ``signoff run signoff/csa_core.toml``).
+The KLayout deck passes it. From 0.505 µm up the generator is clean, so the
+three probes are now 0.51 µm long in both the schematic and the layout, which
+raises each from about 90 Ω to about 92 Ω.
+
+Notched n-wells between pfets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The well under each row of pfets was first drawn 0.2 µm inside the device
+boxes. Between two neighbouring devices that left notches 0.2 µm deep and
+0.535 µm wide, which both decks report as nwell.2a (22 each) and Magic also as
+hvi.5 (44). The well now covers the whole box of the row's devices.
+
+Phase margin met only on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop testbench loads the core with ten copies of ``reset_stack`` in place
+of the pole-zero network. With no layout for ``reset_stack`` the sign-off
+judged ``core_pm`` as met on the schematic, although the core itself was
+extracted (71.2° at ss_cold, cdet 0). The layout script now also writes
+``reset_stack`` alone from the same generator device as the feedback stacks.
+Its DRC, LVS and extraction run in ``signoff/csa_core.toml``, and the loads of
+the loop testbench are then extracted too.
+
+Feedback wiring in parallel with Cf
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first drawn core the Metal4 lines from the two Cf to the trunks ran
+120 µm side by side at a 1.2 µm pitch. The extraction put 14.8 fF from ``in``
+to ``outn`` in parallel with the 100 fF of Cf, and the charge gain at tt fell
+from 14.44 mV/fC in the schematic run quoted in the README to 12.54 mV/fC on the extracted core (noise
+bench log of a ``signoff run signoff/angcsa.toml`` that was stopped early).
+A vss line now runs between each pair of lines. That leaves 5.4 fF from
+``in`` to ``outn``, of which 4.8 fF is the fringe that Magic extracts between
+the plates of the kit's MIM generator on its own. The charge_gain row then
+reads 13.61, 13.37 and 13.43 mV/fC at tt, ss_cold and ff_hot (``signoff run
+signoff/angcsa.toml -j 2``, extracted core).
+
+Pole-zero residual on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The τ3 resistors of attempts 2 to 4 had their switch ends on the output
-capacitor, so the junctions of their 10 µm switches added to C3 by an amount
-that changed with the code. They now face OTA2's output. X fell to 1.144, and
-OTA2's margins fell to 64.8° differential and 61.5° common mode at tt, because
-the switches now load OTA2. The ladder capacitors went from 160 to 168 fingers
-(3.8 pF) to share the misses between the two passive crossings.
+In the same run the tail row read 1.23, 1.02 and 1.35 % of peak at tt,
+ss_cold and ff_hot, against 0.33, 0.03 and 0.62 % on the schematic. The drawn
+Cf carries the 4.8 fF fringe of its MIM cell, while the five Cf units of
+``pz_network``, which is not drawn, carried none, so Mpz no longer cancelled
+the feedback pole. With a trial 24 fF across ``pz_network`` the tail at
+ff_hot read 0.81 % (``signoff sim signoff/angcsa.toml tail --corner ff_hot``).
+The fix is in the entry "Wiring across Cf broke the pole-zero ratio" above.
 
-The kept design, in the same runs as the other attempts, trims to 98.9 ns
-(code 3) at tt, 100.1 ns (code 2) at ss_cold and 100.0 ns (code 5) at ff_hot,
-and misses the window at ff_hot_rc_high (106.9 ns at code 0) and
-ss_cold_rc_low (93.5 ns at code 7), X = 1.143. The charge gain is 15.0, 16.1
-and 13.7 mV/fC at tt, ss_cold and ff_hot, the tail 0.140 %, 0.321 % and
-0.629 % and the tail mismatch row 0.357 %, 0.529 % and 0.889 %. OTA2's
-margins are the lower ones, at least 64.9° differential (tt) and 60.1° common
-mode (ff_hot). INL is 0.033 % at tt, and start-up settles in 91 to 167 µs. Every one of those rows
-is met. A copy of the noise bench with group patterns that match the current
-hierarchy (run with ``--local`` at each corner, not committed) gave 434, 367
-and 545 e at tt, ss_cold and ff_hot, against 439, 377 and 551 e for the merged
-netlists in the same way. The series C1 pair keeps at least 0.34 V of
-overdrive at ss_cold and 1.71 V with o1 at the top of a 20 fC swing (gate at
-0.81 V, well at vdd, Vt 0.56 V). A full ``signoff run signoff/angcsa.toml``
-of attempt 4 caught both planted faults.
+Wiring across Cf broke the pole-zero ratio
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first full sign-off on the extracted core failed the tail row at every
+corner: 0.83 to 1.23 % at tt over the codes, 0.63 to 1.02 % at ss_cold and
+0.96 to 1.35 % at ff_hot. Magic found 5.4 fF between ``in`` and ``outn`` (and
+5.3 fF between ``cmref`` and ``outp``), of which 4.8 fF is the fringe between
+the plates of the kit's MIM cell. That raised each Cf by 5 % against the
+500 fF of Cpz that the schematic pole-zero network keeps. Adding those two
+capacitors to the schematic core reproduced it (tail bench at tt, code 3:
+1.01 % against 0.37 % without them, and 0.39 % with only the 152 fF that
+Magic also found between the two inputs).
+
+The tail also falls when Cpz is a little more than five Cf, because the
+stack's triode error and the ratio error then partly cancel. Scanned on the
+schematic with the wiring added and Cf's MIM made smaller, the worst end code
+read 0.45 % (tt) and 0.86 % (ff_hot) at the exact ratio, and 0.04 %, 0.58 %
+and 0.60 % (tt, ss_cold, ff_hot) at a ratio of about 5.15. Cf and the Cpz
+units stay the same 6.92 µm cell, so that their fringe matches once
+``pz_network`` is drawn. ``pz_network`` now carries a 26 fF estimate of that
+fringe and a 17 fF centring MIM (``XC6``). On the extracted core the tail
+bench reads 0.04 to 0.08 % at tt, 0.44 to 0.56 % at ss_cold and 0.30 to
+0.45 % at ff_hot over codes 0, 3 and 7 (``signoff sim signoff/angcsa.toml
+tail --corner tt,ss_cold,ff_hot --samples 0``).
+
+Extracted core too slow to simulate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic's netlist of the core holds every finger as its own device, 1,905 in
+all, and one transient of the channel took about 2 minutes against about
+15 s on the schematic. A whole sign-off with the tail bench at every code had
+not finished after 90 minutes on two workers. ``make layout`` now
+writes Magic's extraction with ``signoff extract`` and merges the fingers that
+share model, size and nets into one device with ``m`` and ``mult``
+(``layout/merge_parallel.py``), which leaves 57 devices and every parasitic
+capacitor. The channel configuration simulates that netlist, and signoff
+checks that it matches the schematic. The pulse bench at tt gives the same
+13.608 mV/fC on both netlists, in 24 s instead of about 2 minutes.

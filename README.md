@@ -22,9 +22,9 @@ leakage.
   5 pF ┴  dummy 5 pF ─┤ csa_feedback: Cf 100 fF || Mf, 8-segment nfet stack on VGF
                       │ csa_cmfb: difference pairs
                       ▼
-         pz_network: Cpz = 5.1 Cf || 5 copies of the Mf stack on the same VGF
+         pz_network: Cpz = 5 Cf || 5 copies of the Mf stack on the same VGF
                       ▼
-   OTA1 (R1 || C1, MOS pair) ──► ladder (R, MOS C) ──► OTA2 (Rin, R2) ──► R3, MOS C3 ──► outp, outn
+   OTA1 (R1 || MOS C1) ──► ladder (R, MOS C) ──► OTA2 (Rin, R2) ──► R3, MOS C3 ──► outp, outn
                       ▲
        trim[2:0] ──► trim_res legs in R1, the ladder, Rin, R2 and R3
 
@@ -33,59 +33,79 @@ leakage.
 
 ## Results
 
-Every figure below comes from the CI's `signoff run signoff/angcsa.toml` on
-the schematic netlists (no block is drawn yet), at the corners of the
+Every figure below comes from one `signoff run signoff/angcsa.toml` of the
+committed sources, the run that the CI's `make test` makes. The CSA core is
+the extracted layout (Magic, capacitance only, parallel fingers merged) and
+every other block is the schematic. The corners are those of the
 specification: tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, res and cap
-high) and ff_hot (ff, 1.89 V, 85 °C, res and cap low). The shaper has changed
-since that run (the design notes and the trim section of the crossing record
-give the newer figures), so the table is due for a rerun.
+high) and ff_hot (ff, 1.89 V, 85 °C, res and cap low).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| enc (e rms, 5 pF, 1 nA, trimmed code) | ≤ 750 | 434 | 376 | 542 | met, schematic |
-| enc_stretch (e rms) | ≤ 550, stretch | 434 | 376 | 542 | met on the schematic, not yet extracted |
-| peaking_time after trim (ns) | 95 to 105 | 99.9 (code 3) | 98.0 (code 0) | 98.9 (code 6) | met, schematic |
-| charge_gain (mV/fC, mid code) | 12 to 18 | 14.44 | 14.06 | 14.44 | met, schematic |
-| channel_peak (mV, 10 fC, mid code) | 120 to 180, tt | 144.4 | | | met, schematic |
-| inl (% of full scale, 0.5 to 20 fC) | ≤ 1, tt | 0.013 | | | met, schematic |
-| csa_pm (deg), cdet 0 / 10 pF | ≥ 60 | 66.6 / 88.5 | 63.8 / 87.7 | 70.9 / 89.8 | met, schematic |
-| csa_cm_pm (deg) | ≥ 55 | 86.9 | 97.2 | 83.4 | met, schematic |
-| shaper_pm (deg) | ≥ 60 | 78.7 | 79.4 | 77.4 | met, schematic |
-| shaper_cm_pm (deg) | ≥ 55 | 64.7 | 64.8 | 62.2 | met, schematic |
-| startup (µs after the ramp) | ≤ 500 | 115 | 90 | 170 | met, schematic |
-| startup_latch (flag, own row) | 0 | 0 | 0 | 0 | met, schematic |
-| tail (% of peak, 1 µs after 20 fC) | ≤ 1 | 0.33 | 0.03 | 0.62 | met, schematic |
-| tail_mismatch (% of peak, 20 samples) | ≤ 1, tt | 0.63 worst | | | met, schematic |
-| power (mW, idle) | ≤ 3, tt | 2.66 | | | met, schematic |
-| 10 fC from tp, 0.2 V on Cinj (mV, pulse bench) | none | 143.9 | 162.2 | 123.3 | printed, no row, follows the MIM corner |
-| CSA 10 to 90 % rise (ns, pulse bench) | target 25, no row | 23.4 | 20.3 | 27.6 | printed, ff_hot above target |
+| enc (e rms, 5 pF, 1 nA, trimmed code) | ≤ 750 | 447 | 381 | 570 | met |
+| enc_stretch (e rms) | ≤ 550, stretch | 447 | 381 | 570 | missed at ff_hot, listed in `signoff/pending` |
+| enc_working (formula over ngspice, own row) | 0.5 to 2 | 0.91 | 0.92 | 0.90 | met |
+| peaking_time after trim (ns) | 95 to 105 | 100.9 (code 3) | 97.9 (code 1) | 99.4 (code 4) | met |
+| charge_gain (mV/fC, mid code) | 12 to 18 | 15.08 | 16.18 | 13.72 | met |
+| channel_peak (mV, 10 fC, mid code) | 120 to 180, tt | 150.8 | | | met |
+| inl (% of full scale, 0.5 to 20 fC) | ≤ 1, tt | 0.040 | | | met |
+| csa_pm (deg), cdet 0 / 10 pF | ≥ 60 | 75.1 / 90.2 | 72.6 / 89.4 | 78.4 / 91.4 | met |
+| csa_cm_pm (deg) | ≥ 55 | 85.0 | 92.7 | 81.7 | met |
+| shaper_pm (deg) | ≥ 60 | 68.8 | 69.5 | 70.5 | met |
+| shaper_cm_pm (deg) | ≥ 55 | 63.8 | 64.8 | 62.2 | met |
+| startup (µs after the ramp) | ≤ 500 | 129 | 95 | 177 | met |
+| startup_latch (flag, own row) | 0 | 0 | 0 | 0 | met |
+| tail (% of peak, 1 µs after 20 fC, worst of codes 0, 3, 7) | ≤ 1 | 0.09 | 0.57 | 0.45 | met |
+| tail_mismatch (% of peak, 20 samples) | ≤ 1, tt | 0.41 worst | | | met |
+| power (mW, idle) | ≤ 3, tt | 2.66 | | | met |
+| 10 fC from tp, 0.2 V on Cinj (mV, pulse bench) | none | 150.5 | 187.0 | 117.1 | printed, no row, follows the MIM corner |
+| CSA 10 to 90 % rise (ns, pulse bench) | target 25, no row | 29.0 | 25.2 | 34.5 | printed, above target at every corner |
 | model_agreement (%) | ≤ 3, tt | no bench | | | open, model not built |
 
-The verdict of that run is `SIGNOFF OPEN`: every row above is met except
-model_agreement, which stands in `signoff/pending` with the parts not built
-yet (the CSA core layout, the model, the datasheet, the remaining planted
-faults and the crossing runs). Both planted faults (`pz_copy_dropped` and
-`shaper_start_up_removed`) were caught. The trim bench also reports the spread
-before trim and the drift from a trim made at 27 °C:
+The verdict of that run is `SIGNOFF OPEN`: every gating row above is met
+except model_agreement, and the stretch row enc_stretch is missed at ff_hot.
+Both stand in `signoff/pending`, with the parts not built yet (the model, the
+datasheet and the model's planted fault) and the trim miss at one crossing. The planted faults `pz_copy_dropped` and
+`shaper_start_up_removed` were caught. `signoff run signoff/csa_core.toml`
+passes DRC, LVS and extraction of the drawn core and of `reset_stack`, its own
+phase-margin row (the csa_pm figures above) and the planted layout fault
+`pair_drains_crossed`. The core takes 257 × 317 µm.
+
+The same mismatch run (tt, 20 samples, fixed seeds) prints the DC offsets
+that take output swing and pile-up headroom. The CSA's differential output
+offset lies between 5.7 and 12.5 mV and the shaper's between −44.8 and
++42.3 mV. At nominal the shaper output offset is 1.9 to 2.4 mV and the CSA's
+5.5 to 11.3 mV over the three corners.
+
+The trim bench also reports the spread before trim and the drift from a trim
+made at 27 °C:
 
 | Trim, same run (ns) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| peaking time at mid code 3 | 99.9 | 111.2 | 89.6 |
-| code 0 / code 7 | 88.6 / 114.8 | 98.0 / 128.8 | 80.2 / 102.0 |
-| chosen code, peaking time | 3, 99.9 | 0, 98.0 | 6, 98.9 |
-| code of a 27 °C trim, peaking time at the corner | 3, 99.9 | 0, 98.0 | 7, 102.0 |
+| peaking time at mid code 3 | 100.9 | 106.2 | 95.5 |
+| code 0 / code 7 | 89.5 / 116.5 | 93.9 / 123.1 | 85.2 / 109.6 |
+| chosen code, peaking time | 3, 100.9 | 1, 97.9 | 4, 99.4 |
+| code of a 27 °C trim, peaking time at the corner | 3, 100.9 | 0, 93.9 | 6, 106.3 |
 
 The noise bench splits the ENC by device group in the same run:
 
 | ENC by group (e rms) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| input pair | 251 | 211 | 317 |
-| folding sinks with their degeneration | 190 | 141 | 271 |
-| reset stacks and leakage shot noise | 154 | 152 | 158 |
-| R1 | 120 | 109 | 135 |
-| rest of the shaper | 189 | 173 | 216 |
-| rest of the CSA and the bias | 125 | 108 | 174 |
-| total | 434 | 376 | 542 |
+| input pair | 269 | 227 | 341 |
+| folding sinks with their degeneration | 207 | 154 | 297 |
+| reset stacks and leakage shot noise | 154 | 151 | 158 |
+| R1 | 116 | 101 | 138 |
+| rest of the shaper | 172 | 153 | 202 |
+| rest of the CSA and the bias | 135 | 116 | 189 |
+| total | 447 | 381 | 570 |
+
+The tail depends on how well the strip matches the 5 pF dummy on the CSA's
+other input (see the design notes). With the drawn core, no mismatch and the
+strip at 4 pF and 6 pF, the worst of codes 0, 3 and 7 reads 0.20 % and 0.94 %
+at ff_hot and 0.63 % and 0.50 % at ss_cold (`signoff sim
+signoff/angcsa.toml tail --corner ff_hot,ss_cold --at cstrip=4p,6p
+--samples 0`), so the tail stays under 1 % with strips of 4, 5 and 6 pF at both
+extremes.
 
 ## Ports
 
@@ -109,21 +129,50 @@ reason for each size beside the device.
 | `csa_ota` | folded cascode, pfet_01v8 pair with cascodes, degenerated nfet sinks |
 | `csa_cmfb` | continuous-time difference-pair common-mode feedback |
 | `csa_feedback` | Cf = 100 fF MIM in parallel with one reset stack |
-| `csa` | parent: OTA, CMFB, both feedback networks, 5 pF dummy, Cinj |
-| `pz_network` | Cpz = 510 fF MIM in parallel with five reset stacks |
+| `csa_core` | drawn leaf: OTA, CMFB, both feedback networks and three loop probes of about 90 Ω |
+| `csa` | parent: `csa_core`, 5 pF dummy MIM and Cinj, schematic |
+| `pz_network` | Cpz = five Cf cells and a 17 fF centring MIM in parallel with five reset stacks |
 | `shaper_ota` | Miller two-stage OTA with its own CMFB, start-up and anti-latch devices |
-| `trim_res` | res_high_po with binary-weighted legs 0.7 µm wide, switches and their inverters |
+| `trim_res` | res_high_po with binary-weighted legs, switches and their inverters |
 | `ladder` | one RC section of trim_res and pfet_01v8_lvt MOS capacitors |
-| `shaper` | parent: PZ networks, OTA1 with C1 as two MOS capacitors in series (τ1), ladder (τ2), OTA2 (gain), output RC on MOS capacitors (τ3) |
+| `shaper` | parent: PZ networks, OTA1 (τ1 on a series pair of MOS capacitors), ladder (τ2), OTA2 (gain), R3 and a MOS capacitor (τ3) |
 | `bias` | reference mirrors, VCM divider, VGF replica with start-up |
 | `angcsa` | top: bias, csa and shaper |
 
+## Layout
+
+The CSA core is drawn by `layout/csa_core.tcl`, a Magic script that places the
+kit's device generators, and takes 257 × 317 µm. From the bottom up, the rows
+hold the degeneration resistors with both sides interleaved and the replica
+and bias units in the middle, two rows of folding sinks in common-centroid
+groups around the replica sink, the nfet cascodes in ABBA order around their
+replica, the small bias and common-mode feedback devices with the three loop
+probes, the small pfets, five rows of top-source units with the two output
+mirrors at mirrored places, two rows of pair cascodes and two rows of the
+input pair. Each pair row holds 100 units a side in ABBA order, flipped
+between rows, with two dummy fingers at each end and the well on the tail. The
+two feedback networks sit at the top, mirrored about the centre line, each a
+reset stack beside its Cf. Every net runs on Metal 2 along its row to a Metal 3
+trunk on the left edge, where the ports are labelled. The Cf connections rise
+on Metal 4 with vss lines between them. The same script also writes
+`reset_stack` alone, whose copies load the CSA loop testbench.
+
+`make layout` writes the GDS to `build/layout`, extracts it with
+`signoff extract` and merges the parallel fingers of Magic's netlist into
+multiplied devices (`layout/merge_parallel.py`), which the channel's benches
+simulate. `signoff/csa_core.toml` runs DRC, LVS and extraction on the drawn
+cells and judges the core's phase margin alone, and the planted layout fault
+`pair_drains_crossed` must fail its LVS.
+
+![CSA core layout](doc/csa_core_layout.png)
+
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45, Python 3.11 with numpy,
-scipy and pytest (matplotlib for the plot), GNU make, the SKY130 PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the
-specification. The last line of a `signoff run` is its verdict, and only
+The project needs these tools on the PATH: ngspice 45, Magic and netgen,
+Python 3.11 with numpy, scipy and pytest (matplotlib for the plot), a Python
+with the klayout module in `$PYTHON_EXE` for the layout picture, GNU make, the
+SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges
+every row of the specification. The last line of a `signoff run` is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`.
 
@@ -139,9 +188,10 @@ what `.ci/run` calls):
 
     make test
 
-Both commands install the Python packages they import first. `make op` prints
-the operating point at ss_cold, and `make crossings` runs the trim at the
-crossings of passives, supply and temperature outside CI. The trim and noise benches can also run
+Both commands install the Python packages they import first. `make layout`
+builds the drawn core, `make op` prints the operating point at ss_cold, and
+`make crossings` runs every bench at the crossings of process, supply,
+temperature and passives outside CI. The trim and noise benches can also run
 outside the sign-off on the kit's models, for example
 `python3 benches/trim.py --local --corner ff_hot`.
 
@@ -152,5 +202,6 @@ outside the sign-off on the kit's models, for example
 - `doc/design_review.rst`: faults found in the plan, their fixes and the run that covers each.
 - `doc/design_notes.rst`: design failures met while building the channel, with cause and fix.
 - `doc/operating_point.rst`: the recorded operating point at ss_cold.
-- `doc/crossings.rst`: the recorded trim at the crossings, two of which miss the window, and why.
+- `doc/noise_working.rst`: the ENC formula worked from the operating point, against ngspice.
+- `doc/crossings.rst`: every bench at the five crossings, and the trim that misses the window at one of them.
 - `signoff/pending`: every figure and part that is not met or not built yet.
