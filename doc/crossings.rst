@@ -193,3 +193,82 @@ tc1) and from the CSA rise, which grows from 24.8 ns to 36.8 ns between the
 two passive crossings. The kit's models leave out the MOS oxide spread of
 ±3.7 %, which would widen the spread by up to 7.5 % in the worst pairing and
 is not in the figures above.
+
+Why the passive crossings miss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every crossing lands in the window only if the code-0 peaking time at
+ff_hot_rc_high is at most 105/95 = 1.105 times the code-7 peaking time at
+ss_cold_rc_low. Call that ratio X. It is 109.2/95.1 = 1.148 in the table
+above. The bound of 1.35 on the code range leaves out that the delay outside
+the code does not scale, so X is the sharper test.
+
+Between those two crossings the shaping elements spread as below. The figures
+come from DC and AC runs of single kit devices with each crossing's model
+files (not committed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - ff_hot_rc_high over ss_cold_rc_low
+   * - res_high_po body, w = 0.35 µm
+     - 1.509
+   * - res_high_po body, w = 0.7 µm (the trim legs)
+     - 1.455
+   * - res_high_po body, very wide (sheet +13.8 % and −14.5 %, 514 ppm/K over 105 K)
+     - 1.41
+   * - cap_mim_m3_1, 6.92 µm square
+     - 1.322
+   * - pfet_01v8_lvt MOS capacitor, gate at 0.6 V, as simulated
+     - 1.027
+   * - the same with the oxide spread (+3.7 % at ff, −3.6 % at ss) added by hand
+     - 1.105
+   * - trim_res, code 7 over code 0 (tt)
+     - 1.418
+
+The kit ties the poly width of res_high_po to the fet corner (11 nm wider at
+ss, narrower at ff), so a narrow resistor moves up at ff and down at ss, in
+the direction of the passive crossings. With all three time constants on MOS
+capacitors and no delay outside the code, X would be
+1.455 × 1.027 / 1.418 = 1.054 as simulated, and 1.455 × 1.105 / 1.418 = 1.134
+with the oxide spread, which misses whatever the rest of the design does.
+Even a geometric code set spanning 1.50 would leave 1.455 × 1.105 / 1.50 =
+1.072, about 3 % for every delay that no code scales.
+
+Runs of netlist copies with the trim bench's deck at the end codes (the
+committed netlists with the extracted core, schematic elsewhere, not
+committed) give the size of each remaining part. They read about 0.7 ns above
+the table at ff_hot_rc_high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist copy
+     - ff_hot_rc_high, code 0 (ns)
+     - ss_cold_rc_low, code 7 (ns)
+     - X
+   * - as committed
+     - 109.9
+     - 95.1
+     - 1.156
+   * - every shaping MOS capacitor 3.7 % wider at ff and 3.6 % narrower at ss (the oxide spread by hand)
+     - 112.8
+     - 92.4
+     - 1.221
+   * - charge injected straight into OTA1's summing nodes, no charge amplifier delay
+     - 93.0
+     - 82.9
+     - 1.122
+   * - shaper amplifiers replaced by ideal ones
+     - 98.8
+     - 88.7
+     - 1.114
+
+With the oxide spread the other two crossings keep the window
+(ss_hot_rc_high 102.6 ns at code 0, ff_cold_rc_low 103.0 ns at code 7 in the
+same copies). The charge amplifier's delay adds about 3 % to X and the shaper
+amplifiers' about 4 %, and neither a faster charge amplifier nor ideal shaper
+amplifiers bring X to 1.105 once the oxide spread is counted. The two passive
+crossings are out of reach with the kit's passives and eight binary codes of
+at most 6 %, and they stay listed with their best figures.

@@ -290,6 +290,19 @@ with a fringe estimate (see the entry on the pole-zero ratio under the drawn
 core), and with this shaper the sign-off reads a tail of 0.09, 0.57 and 0.45 %
 at tt, ss_cold and ff_hot and at most 0.41 % over the 20 mismatch samples.
 
+Switch ends of τ3 turned to OTA2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The τ3 resistors have their switch ends on the output capacitor, which the
+rule for the trim switches allows because that capacitor is large. Turned to
+OTA2's output, they took the crossings to 107.5 ns at ff_hot_rc_high and
+94.3 ns at ss_cold_rc_low, X = 1.140 against 1.148 (``signoff sim
+crossings/crossings.toml trim`` at the five crossings, extracted core). The
+switches then load OTA2, and its margins at ss_cold_rc_low fell to 60.9°
+differential and 57.4° common mode (the shaper_loop bench in the same
+configuration) against 65.6° and 60.0°. The switch ends stay on the
+capacitor.
+
 Notes from the ENC working
 --------------------------
 
