@@ -190,9 +190,8 @@ poly-width corner, τ3 on a MOS capacitor behind OTA2, and C1 as a series pair
 of MOS capacitors. What is left of the spread comes from res_high_po
 (+13.8/−14.7 % at the passive extremes, 5.5 % more over −20 to 85 °C from its
 tc1) and from the CSA rise, which grows from 24.8 ns to 36.8 ns between the
-two passive crossings. The kit's models leave out the MOS oxide spread of
-±3.7 %, which would widen the spread by up to 7.5 % in the worst pairing and
-is not in the figures above.
+two passive crossings. The MOS oxide spread, which the kit's models leave out
+and which is not in the figures above, is worked in by hand below.
 
 Why the passive crossings miss
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

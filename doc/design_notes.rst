@@ -440,3 +440,32 @@ share model, size and nets into one device with ``m`` and ``mult``
 capacitor. The channel configuration simulates that netlist, and signoff
 checks that it matches the schematic. The pulse bench at tt gives the same
 13.608 mV/fC on both netlists, in 24 s instead of about 2 minutes.
+
+Operating-point bench lost its names on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make op`` stopped with "RHS invalid" once the core was extracted, because
+the bench read ``xdut.xcsa.xcore.xa.tail`` and the extraction names that net
+``xa_tail`` (a subcircuit path with ``/`` turned into ``_``). The bench now
+reads ``xa_tail``, ``xa_fn``, ``xcm_ta`` and ``xcm_tb``, which the layout
+labels, and the operating-point record was taken again on the drawn core.
+
+Noise bench refused the drawn reset stack
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``reset_stack`` drawn, the sign-off netlist holds its extraction first and
+its schematic again under ``csa_feedback``. The noise bench's netlist reader
+stopped on the two different definitions, so enc was not measured. ngspice
+keeps the first definition and ignores the later one, and the reader now does
+the same and reports each one it ignores. The noise bench at tt then read
+458 e on the drawn core (``signoff sim signoff/angcsa.toml noise --corner
+tt``, before the shaper attempts above were taken).
+
+Layout fault's build ran the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once ``make layout`` also extracted and merged the core, the planted layout
+fault ``pair_drains_crossed`` was no catch: its build stopped at the
+extraction, whose LVS refuses the crossed drains, and a failed build is not a
+catch. The fault now builds only the GDS (``make gds``), and the sign-off's own
+LVS catches it.

@@ -28,7 +28,7 @@ def main(wave_path, png_path):
     axis.plot(time_ns[window], vcsa[window] * 1e3, label="CSA output", linestyle="--")
     axis.set_xlabel("time after hit (ns)")
     axis.set_ylabel("differential voltage (mV)")
-    axis.set_title("10 fC at tt, mid code (schematic)")
+    axis.set_title("10 fC at tt, mid code (extracted CSA core)")
     axis.grid(True, alpha=0.3)
     axis.legend()
     figure.tight_layout()
