@@ -33,6 +33,7 @@ foreach c 0 3 7
   let base = -1e3
   let vmax = -1e3
   let vlate = -1e3
+  let csa_base = -1e3
   meas tran base avg vout from=0.8u to=0.99u
   meas tran vmax max vout from=1u to=1.5u
   meas tran vlate find vout at=2u
@@ -53,8 +54,13 @@ foreach c 0 3 7
 
   * DC offsets at mid code
   if $c = 3
-    let csa_offset = csa_base*1000
-    let out_offset = base*1000
+    if csa_base > -1e3
+      let csa_offset = csa_base*1000
+      let out_offset = base*1000
+    else
+      echo "tail: offset measurement failed"
+      let worst = 1e3
+    end
   end
 end
 
