@@ -117,9 +117,10 @@ def trim_procedure(measure, scale, mid_code=4, target_ns=100.0, window_ns=(95.0,
         return measured[code]
 
     tpeak_mid = take(mid_code)
-    predicted, _ = predict_code(tpeak_mid, scale, mid_code, target_ns, unscaled_ns)
+    predicted, estimates = predict_code(tpeak_mid, scale, mid_code, target_ns, unscaled_ns)
     if report:
-        report(f"predicted code {predicted} from mid code {mid_code}")
+        report(f"predicted code {predicted} at {estimates[predicted]:.3f} ns from mid code {mid_code} "
+               f"at {tpeak_mid:.3f} ns")
 
     # Confirm, walking at most the whole range
     for code in (predicted - 1, predicted, predicted + 1):
@@ -136,5 +137,8 @@ def trim_procedure(measure, scale, mid_code=4, target_ns=100.0, window_ns=(95.0,
     best = choose_code(measured.items(), target_ns, window_ns, sorted(measured), increasing)
     if report:
         report(f"chose code {best.code} at {best.tpeak_ns:.3f} ns from codes {sorted(measured)}")
+        neighbours = [f"code {code} at {measured[code]:.3f} ns" for code in (best.code - 1, best.code + 1)
+                      if code in measured]
+        report(f"confirmed: no neighbour is closer to {target_ns:g} ns ({', '.join(neighbours)})")
     return TrimResult(best.code, best.tpeak_ns, best.in_window, mid_code, tpeak_mid,
                       predicted, dict(sorted(measured.items())))
