@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_RUN := build/signoff/angcsa.sim.pulse/spec/pulse/tt
 
-.PHONY: all setup test pytest signoff pulse op crossings layout gds clean
+.PHONY: all setup test pytest signoff pulse op crossings trim-sweep layout gds clean
 
 all: test
 
@@ -69,6 +69,16 @@ crossings: setup layout
 	    > build/crossings/$$bench.txt 2>&1 || { tail -5 build/crossings/$$bench.txt; exit 1; }; \
 	  grep "^$$bench " build/crossings/$$bench.txt; \
 	done
+
+# peaking time of every code at the three corners, with its table and plot, outside CI
+TRIM_SWEEP_RUN := build/trim_sweep
+trim-sweep: setup
+	@test -s build/extracted/csa_core_merged.spice || { echo "trim-sweep: no extracted CSA core, run make layout"; exit 1; }
+	@mkdir -p build
+	signoff sim records/records.toml trim_sweep --corner tt,ss_cold,ff_hot --samples 0 -j 2 \
+	  --out $(TRIM_SWEEP_RUN) > $(TRIM_SWEEP_RUN).log 2>&1 || { tail -20 $(TRIM_SWEEP_RUN).log; exit 1; }
+	@grep "^trim_sweep " $(TRIM_SWEEP_RUN).log
+	$(PYTHON) doc/plot_trim_sweep.py $(TRIM_SWEEP_RUN) doc/trim_sweep.csv doc/trim_sweep.png
 
 clean:
 	rm -rf build spec

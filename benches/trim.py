@@ -113,7 +113,7 @@ class TrimRun:
 
 
 def trim_channel(bench, full_sweep=False):
-    """Trim one channel and return the run, its result and the code of a 27 C trim."""
+    """Trim one channel and return the run, its result and the result of a 27 C trim."""
     run = TrimRun(bench)
     if full_sweep:
         progress("step: simulate every code")
@@ -128,13 +128,13 @@ def trim_channel(bench, full_sweep=False):
         run.measure(code)
 
     # Trim at 27 C with the corner's process and supply, then apply that code here
-    room_code = result.code
+    room_result = result
     if bench.corner.temp != ROOM_TEMP:
         progress(f"step: trim at {ROOM_TEMP:g} C for the drift")
         room = TrimRun(bench.at_temperature(ROOM_TEMP, bench.corner.workdir / "room"))
-        room_code = room.trim().code
-        progress(f"step: apply the {ROOM_TEMP:g} C code {room_code} at {bench.corner.temp:g} C")
-        run.measure(room_code)
+        room_result = room.trim()
+        progress(f"step: apply the {ROOM_TEMP:g} C code {room_result.code} at {bench.corner.temp:g} C")
+        run.measure(room_result.code)
 
     progress("step: check the procedure against every measured code")
     sweep = check_sweep(run.sweep().items(), codes=sorted(run.peaks))
@@ -142,7 +142,7 @@ def trim_channel(bench, full_sweep=False):
     if check.code != result.code:
         raise TrimError(f"procedure chose code {result.code} but the measured codes give {check.code}")
     progress(f"the procedure agrees with codes {sorted(sweep)}")
-    return run, result, room_code
+    return run, result, room_result
 
 
 def largest_step_pct(sweep):
@@ -162,7 +162,7 @@ def main(argv=None):
     started = time.monotonic()
     try:
         bench = make_bench(arguments)
-        run, result, room_code = trim_channel(bench, arguments.sweep)
+        run, result, room = trim_channel(bench, arguments.sweep)
     except FAILURES as error:
         message = " ".join(str(error).split())
         progress(f"trim FAILED: {message}")
@@ -175,8 +175,10 @@ def main(argv=None):
     print(f"in_window = {int(result.in_window)}")
     for code in (CODES if arguments.sweep else (0, 7)):
         print(f"tpeak_code{code}_ns = {sweep[code]:.4f}")
-    print(f"code_27c = {room_code}")
-    print(f"tpeak_27c_code_ns = {sweep[room_code]:.4f}")
+    print(f"code_27c = {room.code}")
+    print(f"tpeak_27c_ns = {room.tpeak_ns:.4f}")
+    print(f"tpeak_27c_code_ns = {sweep[room.code]:.4f}")
+    print(f"drift_27c_ns = {sweep[room.code] - room.tpeak_ns:.4f}")
     if arguments.sweep:
         for code in CODES:
             print(f"peak_code{code}_mv = {run.peaks[code].value * 1e3:.3f}")

@@ -11,8 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from angcsa.spice import ChannelBench, Corner, RawFileError, SpiceError
-from angcsa.measure import WaveformError
+from angcsa.spice import ChannelBench, Corner, SpiceError
 from angcsa.trim import TrimError, check_sweep, choose_code, predict_code, trim_procedure
 
 # Legs of trim_res, 5.96 % of the code-0 resistance each lsb
@@ -327,6 +326,7 @@ def test_trim_of_known_plant(tmp_path, monkeypatch, capsys, start, code):
     assert figures["tpeak_code7_ns"] == pytest.approx(plant(7, 27.0), abs=0.05)
     assert figures["in_window"] == 1
     assert figures["code_27c"] == code
+    assert figures["drift_27c_ns"] == 0
     assert len(bench.calls) == len(set(bench.calls))
     for text in ("predicted code", "confirmed:", "TRIMMED", f"chose code {code}"):
         assert text in log
@@ -348,7 +348,9 @@ def test_sweep_prints_every_code(tmp_path, monkeypatch, capsys):
 
     # The 27 C trim picks code 2, which reads 107.52 ns at -20 C
     assert figures["code_27c"] == 2
+    assert figures["tpeak_27c_ns"] == pytest.approx(90.0 * 1.045 ** 2, abs=0.05)
     assert figures["tpeak_27c_code_ns"] == pytest.approx(90.0 * 1.094 * 1.045 ** 2, abs=0.05)
+    assert figures["drift_27c_ns"] == pytest.approx(90.0 * 0.094 * 1.045 ** 2, abs=0.05)
     assert sorted(code for temp, code in bench.calls if temp == -20.0) == list(range(8))
     assert len(bench.calls) == len(set(bench.calls))
     assert "step: trim at 27 C for the drift" in log
