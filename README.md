@@ -214,7 +214,8 @@ one of the crossings) and simulates the schematic of every block, the CSA core
 too. `--workdir` sets the local run folder, which is otherwise
 `build/local/CORNER_PID`.
 
-The command runs these steps, and simulates each code at most once:
+The command runs these steps, and simulates each code at most once at each
+temperature:
 
 1. Inject 10 fC through the 5 pF detector model at mid code 3 and measure the
    peaking time, from the centroid of the charge pulse to the interpolated
@@ -282,14 +283,16 @@ The exit code tells you the outcome:
 | 3 | with `--local` only: the best code misses the window, and its figures are printed |
 
 A window miss exits with 0 inside the sign-off, because the `peaking_time`
-row must receive the figure to judge it and signoff takes a non-zero exit for
-a failed simulation. Outside the sign-off the command itself is the verdict,
-so a miss exits with 3. A measurement fails, with exit code 1, when ngspice
+row must receive the figure to judge it, and signoff takes a non-zero exit
+for a failed simulation. Outside the sign-off the command itself is the verdict,
+so a miss exits with 3. For example, `python3 benches/trim.py --local
+--corner ff_hot_rc_high` (schematic) ends with `WINDOW MISSED: the best code 0
+gives 107.815 ns, outside 95 to 105 ns` and exits with 3. A measurement fails, with exit code 1, when ngspice
 exits non-zero or logs an error (for example a time step too small or an
 unknown subcircuit), when a raw file is missing, cut short or garbled, when
 the run's temperature is not the corner's, when the waveform is not finite,
-when the peak has the wrong sign (outp below outn), when the peak lies at the
-end of the 600 ns record, when the baseline drifts by more than 1 % of the
+when the peak has the wrong sign (outp below outn), when the peak lies at
+either end of the 600 ns record after the hit, when the baseline drifts by more than 1 % of the
 peak before the hit, or when the peaking time does not rise with the code.
 The trim alone sees the last fault only between the codes it simulates, and
 `--sweep` sees it between every pair of codes.
