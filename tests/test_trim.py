@@ -367,6 +367,7 @@ def test_room_trim_drift(tmp_path, monkeypatch, capsys, drift_per_kelvin, room_c
     assert figures["code"] == best
     assert figures["code_27c"] == room_code
     assert figures["tpeak_27c_code_ns"] == pytest.approx(hot[room_code], abs=0.05)
+    assert figures["drift_27c_ns"] == pytest.approx(hot[room_code] - plant(room_code, 27.0), abs=0.05)
     assert status == (0 if figures["in_window"] else 3)
 
 
