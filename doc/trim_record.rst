@@ -25,7 +25,7 @@ which runs ``signoff sim records/records.toml trim_sweep --corner
 tt,ss_cold,ff_hot --samples 0 -j 2``. The bench simulates each code once with
 a 10 fC hit from the 5 pF detector model, then runs the trim procedure on those
 codes, then the 27 °C trim. ``doc/plot_trim_sweep.py`` writes the table
-``doc/trim_sweep.csv`` and the plot below from that run. The run took 4 min 24 s
+``doc/trim_sweep.csv`` and the plot below from that run. The simulation took 4 min 24 s
 on two cores.
 
 .. figure:: trim_sweep.png
