@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_RUN := build/signoff/angcsa.sim.pulse/spec/pulse/tt
 
-.PHONY: all setup test pytest signoff pulse op crossings trim-sweep layout gds clean
+.PHONY: all setup test pytest signoff pulse op crossings trim-sweep layout gds model clean
 
 all: test
 
@@ -13,12 +13,19 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # unit tests, then the drawn core, then every configuration, then the open rows
-test: setup pytest layout signoff
+test: setup model pytest layout signoff
 
-pytest:
+pytest: model
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# behavioural model, compiled for ngspice
+model: build/model/angcsa.osdi
+
+build/model/angcsa.osdi: model/angcsa.va model/functions.vams
+	@mkdir -p build/model
+	openvaf model/angcsa.va -o $@
+
+signoff: model
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -192,6 +192,7 @@ class ChannelBench:
     noise_points_per_decade: int = 20
     noise_start: float = 1e3
     noise_stop: float = 1e9
+    strip: float = 5e-12
 
     @property
     def charge_time(self):
@@ -226,7 +227,7 @@ class ChannelBench:
             ".param tref=0",
             ".param vtp=0",
             ".param ttp=1",
-            ".param cstrip=5p",
+            f".param cstrip={self.strip:g}",
             f".include {self.fixture}",
             "",
             "* leakage shot noise",
