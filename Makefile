@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_RUN := build/signoff/angcsa.sim.pulse/spec/pulse/tt
 
-.PHONY: all setup test pytest signoff pulse op crossings trim-sweep layout gds model clean
+.PHONY: all setup test pytest signoff pulse op crossings trim-sweep model-records layout gds model clean
 
 all: test
 
@@ -86,6 +86,13 @@ trim-sweep: setup
 	  --out $(TRIM_SWEEP_RUN) > $(TRIM_SWEEP_RUN).log 2>&1 || { tail -20 $(TRIM_SWEEP_RUN).log; exit 1; }
 	@grep "^trim_sweep " $(TRIM_SWEEP_RUN).log
 	$(PYTHON) doc/plot_trim_sweep.py $(TRIM_SWEEP_RUN) doc/trim_sweep.csv doc/trim_sweep.png
+
+# model records: ENC, gain and peaking time against strip capacitance, pile-up against rate,
+# two hits 300 ns apart, each from the model bench's parameters at the three corners
+model-records: setup model layout
+	signoff sim signoff/angcsa.toml model --corner tt,ss_cold,ff_hot -j 3
+	$(PYTHON) records/model_records.py --corners tt,ss_cold,ff_hot
+	$(PYTHON) doc/plot_model.py doc
 
 clean:
 	rm -rf build spec

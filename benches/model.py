@@ -42,6 +42,11 @@ NOISE_BAND = (1e3, 300e6)
 # Mf stack swept by the voltage across it, centred on the CSA's input and output levels
 STACK_SWEEP = (-0.3, 0.9, 0.01)
 
+# Input currents for the operating points that find the CSA's input level limit, and the jump
+# of the differential level, over its slope at low current, that marks the broken loop
+INPUT_CURRENTS = tuple(k * 10e-9 for k in range(1, 10)) + tuple(k * 20e-9 for k in range(5, 16))
+BREAK_FACTOR = 3
+
 # Hits from the linear range well into the CSA's output limit, and the time kept after each
 SWING_CHARGES = (10e-15, 60e-15, 90e-15, 110e-15, 130e-15, 150e-15, 170e-15, 200e-15, 250e-15)
 SWING_RECORD = 0.3e-6
@@ -67,17 +72,16 @@ def output_noise(folder):
     return integrate_psd(np.real(plot["frequency"]), np.real(plot["onoise_spectrum"]) ** 2)
 
 
-def read_printed(log, names):
-    """Values that a print command wrote to the log as 'name = value'."""
-    values = {}
-    for line in log.splitlines():
-        key, separator, value = line.partition("=")
-        if separator and key.strip().lower() in names:
-            values[key.strip().lower()] = float(value.split()[0])
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise SpiceError(f"printed values missing from the log: {', '.join(missing)}")
-    return [values[name] for name in names]
+def read_op(path, names):
+    """Node voltages of an operating point that a deck wrote to an ASCII raw file."""
+    plot = find_plot(read_raw(path), "Operating Point")
+    values = []
+    for name in names:
+        vector = np.real(plot[name])
+        if vector.size != 1 or not np.isfinite(vector[0]):
+            raise SpiceError(f"{path}: {name} is not one finite value")
+        values.append(float(vector[0]))
+    return values
 
 
 class ModelBench:
@@ -111,7 +115,7 @@ class ModelBench:
         for strip in STRIPS:
             name = f"csa_ac_{strip * 1e12:g}p"
             folder, log = self.channel_run(name, [
-                "op", "print v(in) v(xdut.csa_ref) v(xdut.csa_p) v(xdut.csa_n) v(xdut.vcm) v(xdut.vgf)",
+                "op", "write op.raw v(in) v(xdut.csa_ref) v(xdut.csa_p) v(xdut.csa_n) v(xdut.vcm) v(xdut.vgf)",
                 f"ac {CSA_AC}",
                 "write csa_ac.raw v(in) v(xdut.csa_ref) v(xdut.csa_p) v(xdut.csa_n) "
                 "v(xdut.xshaper.o1p) v(xdut.xshaper.o1n)"], strip=strip)
@@ -121,9 +125,9 @@ class ModelBench:
                            "p": plot["v(xdut.csa_p)"], "n": plot["v(xdut.csa_n)"],
                            "o1": plot["v(xdut.xshaper.o1p)"] - plot["v(xdut.xshaper.o1n)"]}
             if strip == 5e-12:
-                printed = read_printed(log, ("v(in)", "v(xdut.csa_ref)", "v(xdut.csa_p)", "v(xdut.csa_n)",
-                                             "v(xdut.vcm)", "v(xdut.vgf)"))
-                self.dc = dict(zip(("in", "ref", "p", "n", "vcm", "vgf"), printed))
+                levels = read_op(folder / "op.raw", ("v(in)", "v(xdut.csa_ref)", "v(xdut.csa_p)",
+                                                     "v(xdut.csa_n)", "v(xdut.vcm)", "v(xdut.vgf)"))
+                self.dc = dict(zip(("in", "ref", "p", "n", "vcm", "vgf"), levels))
         self.csa_runs, self.csa_frequency = runs, frequency
         progress("CSA at 1 nA: in {in:.4f} V, dummy {ref:.4f} V, csap {p:.4f} V, csan {n:.4f} V".format(**self.dc))
 
@@ -186,6 +190,35 @@ class ModelBench:
                             csa_compression_fc=swing.compression_charge * 1e15)
         progress(f"CSA output limit {swing.limit * 1e3:.0f} mV differential with a {swing.knee * 1e3:.0f} mV knee; "
                  f"a hit falls 3 % short of linear at {swing.compression_charge * 1e15:.0f} fC")
+
+    def csa_input_limit(self):
+        """DC input current at which the CSA loop breaks, a figure that the model does not carry.
+
+        At DC the dummy input follows csa_p through its stack, and the input pair stops
+        working once that level passes its common-mode limit.
+        """
+        progress("CSA input level limit: operating points at rising input current")
+        control = []
+        for index, current in enumerate(INPUT_CURRENTS):
+            control += [f"alter Ileak dc = {current:g}", "op",
+                        f"write op_{index}.raw v(in) v(xdut.csa_p) v(xdut.csa_n)"]
+        folder, _ = self.channel_run("csa_input_limit", control)
+        points = {current: read_op(folder / f"op_{index}.raw", ("v(in)", "v(xdut.csa_p)", "v(xdut.csa_n)"))
+                  for index, current in enumerate(INPUT_CURRENTS)}
+        currents = sorted(points)
+        diff = [points[i][1] - points[i][2] for i in currents]
+
+        # The loop breaks where the differential level jumps past its slope below
+        slope = (diff[1] - diff[0]) / (currents[1] - currents[0])
+        broken = [k for k in range(1, len(currents))
+                  if diff[k] - diff[k - 1] > BREAK_FACTOR * slope * (currents[k] - currents[k - 1])]
+        if not broken:
+            raise FitError(f"the CSA loop holds up to {currents[-1] * 1e9:.0f} nA, so its input limit was not seen")
+        last = broken[0] - 1
+        vin_max = points[currents[last]][0]
+        self.figures.update(csa_input_limit_v=vin_max, csa_break_na=currents[broken[0]] * 1e9)
+        progress(f"the loop holds to {currents[last] * 1e9:.0f} nA with the input at {vin_max:.3f} V "
+                 f"and breaks by {currents[broken[0]] * 1e9:.0f} nA")
 
     def fit_csa_ac(self):
         fit = fit_csa(self.csa_frequency, self.csa_runs, self.mf_conductance)
@@ -558,17 +591,10 @@ class ModelBench:
         folder = self.folder("shaper_op")
         deck = folder / "shaper_op.sp"
         deck.write_text(self.shaper_deck("angcsa model bench, shaper output levels", [
-            "op", "print v(outp) v(outn)"]))
-        log = run_ngspice(deck)
-        levels = {}
-        for line in log.splitlines():
-            fields = line.replace("=", " ").split()
-            if len(fields) == 2 and fields[0] in ("v(outp)", "v(outn)"):
-                levels[fields[0]] = float(fields[1])
-        if len(levels) != 2:
-            raise SpiceError(f"shaper output levels missing from {folder}")
-        self.parameters.update(vcm_out=(levels["v(outp)"] + levels["v(outn)"]) / 2,
-                               vofs=levels["v(outp)"] - levels["v(outn)"])
+            "op", "write op.raw v(outp) v(outn)"]))
+        run_ngspice(deck)
+        outp, outn = read_op(folder / "op.raw", ("v(outp)", "v(outn)"))
+        self.parameters.update(vcm_out=(outp + outn) / 2, vofs=outp - outn)
 
     def write_parameters(self):
         path = self.model_netlist(self.corner.workdir / "model_parameters.spice")
@@ -588,6 +614,7 @@ def main(argv=None):
         bench.stack_sweep()
         bench.fit_csa_ac()
         bench.csa_swing()
+        bench.csa_input_limit()
         bench.shaper_ac()
         bench.output_levels()
         bench.shaper_noise()

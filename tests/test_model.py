@@ -192,11 +192,17 @@ def test_noise_fit_refuses_a_garbled_spectrum():
 
 # Bench helpers
 
-def test_printed_values_are_read_and_missing_ones_fail():
-    log = "v(in) = 6.22e-01\nv(xdut.csa_p) = 6.25e-01\n"
-    assert model_bench.read_printed(log, ("v(in)", "v(xdut.csa_p)")) == [0.622, 0.625]
-    with pytest.raises(model_bench.SpiceError):
-        model_bench.read_printed(log, ("v(in)", "v(xdut.csa_n)"))
+def test_operating_point_is_read_and_a_missing_node_fails(tmp_path):
+    raw = tmp_path / "op.raw"
+    raw.write_text("Title: t\nDate: d\nPlotname: Operating Point\nFlags: real\nNo. Variables: 2\n"
+                   "No. Points: 1\nVariables:\n\t0\tv(in)\tvoltage\n\t1\tv(x)\tvoltage\nValues:\n"
+                   " 0\t6.2e-01\n\t5.5e-01\n")
+    assert model_bench.read_op(raw, ("v(x)", "v(in)")) == [0.55, 0.62]
+    with pytest.raises(model_bench.RawFileError):
+        model_bench.read_op(raw, ("v(in)", "v(y)"))
+    raw.write_text(raw.read_text()[:-8])
+    with pytest.raises(model_bench.RawFileError):
+        model_bench.read_op(raw, ("v(in)",))
 
 
 # The compiled model against the fit's own equations
@@ -217,14 +223,14 @@ def test_compiled_csa_matches_the_fit_equations(tmp_path):
         f"pre_osdi {OSDI}",
         "set filetype=ascii",
         "op",
-        "print v(in) v(csan)",
+        "write op.raw v(in) v(csan)",
         "ac dec 10 1meg 30meg",
         "write csa.raw v(in) v(csap) v(csan)",
         ".endc",
         ".end", ""]))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    levels = model_bench.read_printed(result.stdout, ("v(in)", "v(csan)"))
+    levels = model_bench.read_op(tmp_path / "op.raw", ("v(in)", "v(csan)"))
     plot = find_plot(read_raw(tmp_path / "csa.raw"), "AC Analysis")
     frequency = np.real(plot["frequency"])
     gf = stack_conductance(_fit(1.5e-9, 0.74), levels[0], levels[1], UT)
@@ -235,3 +241,4 @@ def test_compiled_csa_matches_the_fit_equations(tmp_path):
 
 def _fit(specific, pinch):
     return StackFit(specific, pinch, 0.0)
+
