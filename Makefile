@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_RUN := build/signoff/angcsa.sim.pulse/spec/pulse/tt
 
-.PHONY: all setup test pytest signoff pulse op crossings layout gds clean
+.PHONY: all setup test pytest signoff pulse op crossings layout gds clean two-pulse
 
 all: test
 
@@ -69,6 +69,22 @@ crossings: setup layout
 	    > build/crossings/$$bench.txt 2>&1 || { tail -5 build/crossings/$$bench.txt; exit 1; }; \
 	  grep "^$$bench " build/crossings/$$bench.txt; \
 	done
+
+# transistor records outside CI, extracted CSA core and schematic shaper
+RECORDS := records/records.toml
+RECORD_RUNS := build/records
+SIM := signoff sim $(RECORDS)
+
+# two hits 300 ns apart: 20 fC and a small linear reference at the three corners, then over the charge at tt
+TWO_PULSE_CHARGES := 5,20,40,60,65,70,75,80
+two-pulse: setup
+	$(SIM) two_pulse --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at qfc=5,20 --out $(RECORD_RUNS)/two_pulse
+	$(SIM) two_pulse --corner tt --samples 0 -j 2 --at qfc=$(TWO_PULSE_CHARGES) --out $(RECORD_RUNS)/two_pulse_charge
+	$(PYTHON) records/two_pulse.py $(RECORD_RUNS)/two_pulse $(RECORD_RUNS)/two_pulse_charge \
+	  --corner-charges 5,20 --charges $(TWO_PULSE_CHARGES) > $(RECORD_RUNS)/two_pulse.txt || { cat $(RECORD_RUNS)/two_pulse.txt; exit 1; }
+	@cat $(RECORD_RUNS)/two_pulse.txt
+	$(PYTHON) doc/plot_two_pulse.py $(RECORD_RUNS)/two_pulse/spec/two_pulse/tt_qfc_20.0/two_pulse_wave.txt doc/two_pulse.png \
+	  "Two 20 fC hits 300 ns apart, tt, mid code (extracted CSA core)"
 
 clean:
 	rm -rf build spec

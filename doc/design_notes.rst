@@ -469,3 +469,25 @@ fault ``pair_drains_crossed`` was no catch: its build stopped at the
 extraction, whose LVS refuses the crossed drains, and a failed build is not a
 catch. The fault now builds only the GDS (``make gds``), and the sign-off's own
 LVS catches it.
+
+Transistor records
+------------------
+
+Second 20 fC hit clipped at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two 20 fC hits 300 ns apart at mid code give a second channel peak 4.3 %
+short of four times a 5 fC run at ss_cold, and the CSA's second step is 3.8 %
+below the 5 fC ratio (``make two-pulse``, ``signoff sim records/records.toml
+two_pulse --corner tt,ss_cold,ff_hot --at qfc=5,20``, extracted CSA core). The
+cause is the CSA's output common mode at about one third of the supply. A
+positive hit pulls ``csa_n`` down onto its nfet cascode (XNC1 of
+``csa_ota``), whose drain-source voltage is 0.158 V at rest at ss_cold and
+0.033 V after the second hit (0.221 and 0.081 V at tt, 0.284 and 0.152 V at
+ff_hot), while the rising ``csa_p`` keeps at least 0.45 V on its pfet cascode.
+At tt and ff_hot the loop moves the step onto ``csa_p`` and the second peak
+stays within 1.2 % of linear. The fix is a higher CSA output common mode, or
+a lower folding node, so that the falling side gets the room that the rising
+side does not use. It is not applied in the committed netlists. Once it is,
+the pulse, tail and loop benches must be run again, because the pole-zero
+networks carry the CSA's common mode into the shaper's input.

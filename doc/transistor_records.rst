@@ -1,0 +1,209 @@
+Transistor records
+==================
+
+The records below are transistor runs of the whole channel for the
+datasheet. Each run simulates the extracted CSA core (Magic, capacitance
+only, parallel fingers merged, as in the sign-off) with the schematic
+netlists of the bias, the pole-zero networks, the shaper amplifiers, the trim
+resistors and the ladder. They run outside CI and outside the sign-off, with
+``signoff sim records/records.toml BENCH``, whose configuration holds the
+specification's three corners, the drawn core and the record benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (°C)
+     - Res and cap
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.71
+     - −20
+     - high
+   * - ff_hot
+     - ff
+     - 1.89
+     - 85
+     - low
+
+Every run is at nominal, without mismatch (``--samples 0``). Unless a record
+says otherwise, the channel sits at mid code 3 on a 5 pF strip with 1 nA of
+leakage and 200 fF on each output, as in the sign-off benches
+(``benches/fixture.sp``). You need the extracted core in ``build/extracted``
+(``make layout``) before you run a record. Each record has its own make
+target, which writes its runs under ``build/records``, prints its table and
+stops with an error when a run or a figure is missing.
+
+Two hits 300 ns apart
+---------------------
+
+You get the pile-up and clipping record with::
+
+    make two-pulse
+
+The bench ``benches/two_pulse.sp`` sends two equal hits 300 ns apart into the
+channel (parameters ``qfc`` and ``tgap``). The first hit is the fixture's own
+source and the second is a copy in the deck, so the other benches are not
+changed. The bench prints each CSA output (``csa_p`` and ``csa_n`` of the
+channel, to vss) at its extreme after each hit, the drain-source voltage of
+the output cascode that each side swings towards, the CSA's differential step
+for each hit, the channel's differential peak for each hit (both from the
+baseline before the first hit) and the ratio of the second peak to the first.
+The target runs 5 fC and 20 fC hits at the three corners, then 5 to 80 fC at
+tt, and takes the 5 fC run as the linear reference.
+
+A positive hit pulls ``csa_n``, the output fed back to the strip, down
+towards its nfet cascode (XNC1 of ``csa_ota``, source on the folding node),
+while ``csa_p`` rises away from its own. With the CSA output common mode at
+about one third of the supply, the falling side has only 0.16 to 0.28 V of
+cascode drain-source voltage at rest.
+
+.. list-table:: Two 20 fC hits 300 ns apart, mid code (``make two-pulse``, extracted CSA core, schematic shaper)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``csa_p`` / ``csa_n`` at rest (V)
+     - 0.622 / 0.614
+     - 0.558 / 0.553
+     - 0.686 / 0.675
+   * - after hit 1 (V)
+     - 0.719 / 0.527
+     - 0.637 / 0.463
+     - 0.800 / 0.590
+   * - after hit 2 (V)
+     - 0.832 / 0.468
+     - 0.723 / 0.406
+     - 0.950 / 0.541
+   * - ``csa_n`` cascode VDS at rest / least (V)
+     - 0.221 / 0.081
+     - 0.158 / 0.033
+     - 0.284 / 0.152
+   * - ``csa_p`` cascode VSD at rest / least (V)
+     - 0.768 / 0.561
+     - 0.843 / 0.680
+     - 0.707 / 0.447
+   * - CSA step, hit 1 / hit 2 (mV)
+     - 183.7 / 176.1
+     - 167.0 / 149.6
+     - 198.1 / 192.2
+   * - CSA step 2 / step 1 (5 fC)
+     - 0.959 (0.954)
+     - 0.896 (0.931)
+     - 0.971 (0.968)
+   * - channel peak, hit 1 / hit 2 (mV)
+     - 302.0 / 307.6
+     - 322.1 / 315.1
+     - 274.5 / 279.9
+   * - peak 2 / peak 1 (5 fC)
+     - 1.0186 (1.0134)
+     - 0.9783 (1.0152)
+     - 1.0198 (1.0082)
+   * - peak 2 short of four times its 5 fC value (%)
+     - −0.7
+     - 4.3
+     - −1.2
+
+At tt and ff_hot the second 20 fC hit is not clipped. Its peak lies within
+1.2 % of four times the 5 fC run and its CSA step keeps the ratio of the 5 fC
+run. The falling output is close to its limit all the same (81 mV and 152 mV
+left on the cascode), and ``csa_p`` takes more of the second step, so the
+CSA's output common mode rises by about 30 mV. At ss_cold the cascode is left
+with 33 mV and the second hit is clipped. Its CSA step is
+3.8 % below the 5 fC ratio and its channel peak is 4.3 % short of linear. The
+rising output is far from its limit at every corner (at least 0.45 V).
+
+.. list-table:: Two hits 300 ns apart at tt, mid code, over the charge (``make two-pulse``, extracted CSA core, schematic shaper)
+   :header-rows: 1
+
+   * - Hit (fC)
+     - ``csa_p`` / ``csa_n`` after hit 2 (V)
+     - least cascode VSD p / VDS n (V)
+     - CSA step 2 / step 1
+     - peak 1 / peak 2 (mV)
+     - peak 2 / peak 1
+     - peak 2 short of linear (%)
+   * - 5
+     - 0.667 / 0.571
+     - 0.723 / 0.178
+     - 0.954
+     - 75 / 76
+     - 1.0134
+     - 0.0
+   * - 20
+     - 0.832 / 0.468
+     - 0.561 / 0.081
+     - 0.959
+     - 302 / 308
+     - 1.0186
+     - −0.7
+   * - 40
+     - 1.156 / 0.420
+     - 0.244 / 0.045
+     - 0.979
+     - 607 / 629
+     - 1.0352
+     - −2.9
+   * - 60
+     - 1.489 / 0.392
+     - 0.070 / 0.032
+     - 0.960
+     - 890 / 901
+     - 1.0119
+     - 1.7
+   * - 65
+     - 1.561 / 0.386
+     - 0.057 / 0.030
+     - 0.941
+     - 941 / 941
+     - 1.0003
+     - 5.2
+   * - 70
+     - 1.612 / 0.380
+     - 0.049 / 0.028
+     - 0.901
+     - 985 / 960
+     - 0.9747
+     - 10.2
+   * - 75
+     - 1.646 / 0.374
+     - 0.043 / 0.025
+     - 0.840
+     - 1023 / 959
+     - 0.9369
+     - 16.3
+   * - 80
+     - 1.669 / 0.363
+     - 0.039 / 0.023
+     - 0.773
+     - 1058 / 947
+     - 0.8955
+     - 22.5
+
+At tt the cascode under the falling output is left with 45 mV at 40 fC, but
+the differential loop moves the step onto ``csa_p`` and the second peak stays
+within 3 % of linear. The clip comes when the cascode above ``csa_p`` is also
+left with less than about 70 mV, at 60 fC and above, where ``csa_p`` passes
+1.5 V. The second peak falls 3 % short of linear at 61.8 fC per hit (by linear
+interpolation between the 60 and 65 fC runs). The ratio of the second peak to
+the first falls 3 % below its 5 fC value at 68.4 fC, because the first peak is
+itself compressed above 60 fC (890 mV against 905 mV for linear). Below 60 fC
+the second peak lies up to 2.9 % above linear (40 fC) and the first up to
+0.7 %.
+
+.. figure:: two_pulse.png
+
+   Two 20 fC hits 300 ns apart at tt, mid code, from ``make two-pulse``
+   (``signoff sim records/records.toml two_pulse --corner tt --at qfc=20``)
+   on the extracted CSA core with the schematic shaper. The upper panel holds
+   the channel's and the CSA's differential outputs from their level before
+   the first hit, and the lower panel the single-ended CSA outputs.
