@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_RUN := build/signoff/angcsa.sim.pulse/spec/pulse/tt
 
-.PHONY: all setup test pytest signoff pulse op crossings layout gds clean two-pulse
+.PHONY: all setup test pytest signoff pulse op crossings layout gds clean two-pulse pulse-corners
 
 all: test
 
@@ -85,6 +85,16 @@ two-pulse: setup
 	@cat $(RECORD_RUNS)/two_pulse.txt
 	$(PYTHON) doc/plot_two_pulse.py $(RECORD_RUNS)/two_pulse/spec/two_pulse/tt_qfc_20.0/two_pulse_wave.txt doc/two_pulse.png \
 	  "Two 20 fC hits 300 ns apart, tt, mid code (extracted CSA core)"
+
+# one 10 fC hit at the three corners, and its plot
+PULSE_CORNERS := $(RECORD_RUNS)/pulse/spec/pulse
+pulse-corners: setup
+	$(SIM) pulse --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(RECORD_RUNS)/pulse
+	$(PYTHON) records/pulse_corners.py $(RECORD_RUNS)/pulse
+	$(PYTHON) doc/plot_pulse_corners.py doc/pulse_corners.png \
+	  "10 fC at mid code, three corners (extracted CSA core)" \
+	  tt=$(PULSE_CORNERS)/tt/pulse_wave.txt ss_cold=$(PULSE_CORNERS)/ss_cold/pulse_wave.txt \
+	  ff_hot=$(PULSE_CORNERS)/ff_hot/pulse_wave.txt
 
 clean:
 	rm -rf build spec

@@ -41,6 +41,50 @@ leakage and 200 fF on each output, as in the sign-off benches
 target, which writes its runs under ``build/records``, prints its table and
 stops with an error when a run or a figure is missing.
 
+10 fC pulse at the three corners
+--------------------------------
+
+You get the pulse at every corner with::
+
+    make pulse-corners
+
+It runs the sign-off's pulse bench (``benches/pulse.sp``) at the three
+corners, prints the table below and draws the differential output. The
+peaking time is taken from the middle of the hit's 1 ns rise, and the test
+charge is 0.2 V on the 50 fF Cinj, 1.2 µs after the hit. The trim is not run
+here, so ss_cold and ff_hot show the spread that the trim takes out.
+
+.. list-table:: 10 fC at mid code (``make pulse-corners``, extracted CSA core, schematic shaper)
+   :header-rows: 1
+
+   * - Corner
+     - Peak (mV)
+     - Peaking time (ns)
+     - CSA 10 to 90 % rise (ns)
+     - Test-charge peak (mV)
+   * - tt
+     - 150.8
+     - 100.7
+     - 29.0
+     - 150.5
+   * - ss_cold
+     - 161.8
+     - 105.7
+     - 25.2
+     - 187.0
+   * - ff_hot
+     - 137.2
+     - 95.7
+     - 34.5
+     - 117.1
+
+.. figure:: pulse_corners.png
+
+   Differential output for a 10 fC hit at mid code at tt, ss_cold and ff_hot,
+   from ``make pulse-corners`` (``signoff sim records/records.toml pulse
+   --corner tt,ss_cold,ff_hot --samples 0``) on the extracted CSA core with the
+   schematic shaper. Each trace is taken from its level before the hit.
+
 Two hits 300 ns apart
 ---------------------
 
