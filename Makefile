@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_RUN := build/signoff/angcsa.sim.pulse/spec/pulse/tt
 
-.PHONY: all setup test pytest signoff pulse op crossings layout gds clean two-pulse pulse-corners
+.PHONY: all setup test pytest signoff pulse op crossings layout gds clean two-pulse pulse-corners load-sweep
 
 all: test
 
@@ -95,6 +95,18 @@ pulse-corners: setup
 	  "10 fC at mid code, three corners (extracted CSA core)" \
 	  tt=$(PULSE_CORNERS)/tt/pulse_wave.txt ss_cold=$(PULSE_CORNERS)/ss_cold/pulse_wave.txt \
 	  ff_hot=$(PULSE_CORNERS)/ff_hot/pulse_wave.txt
+
+# peaking time, peak and trim against the output load, the trim also beyond 2 pF to find its edge
+LOADS := 100f,200f,500f,1p,2p
+MORE_TRIM_LOADS := 2.5p,3p
+load-sweep: setup
+	$(SIM) pulse --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at cload=$(LOADS) --out $(RECORD_RUNS)/load_pulse
+	$(SIM) trim --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at cload=$(LOADS) --out $(RECORD_RUNS)/load_trim
+	$(SIM) trim --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at cload=$(MORE_TRIM_LOADS) --out $(RECORD_RUNS)/load_trim_more
+	$(PYTHON) records/load_sweep.py $(RECORD_RUNS)/load_pulse --loads $(LOADS) \
+	  --trim $(RECORD_RUNS)/load_trim=$(LOADS) --trim $(RECORD_RUNS)/load_trim_more=$(MORE_TRIM_LOADS) \
+	  > $(RECORD_RUNS)/load_sweep.txt || { cat $(RECORD_RUNS)/load_sweep.txt; exit 1; }
+	@cat $(RECORD_RUNS)/load_sweep.txt
 
 clean:
 	rm -rf build spec

@@ -29,6 +29,11 @@ FAILURE_PATTERNS = (
 )
 
 
+# Fixture parameters that signoff sim --at can set, with the deck benches' values
+FIXTURE_PARAMETERS = {"cstrip": "5p", "cload": "200f"}
+SPICE_NUMBER = re.compile(r"^[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?(meg|[fpnumk])?$", re.IGNORECASE)
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -192,6 +197,7 @@ class ChannelBench:
     noise_points_per_decade: int = 20
     noise_start: float = 1e3
     noise_stop: float = 1e9
+    parameters: dict = field(default_factory=lambda: dict(FIXTURE_PARAMETERS))
 
     @property
     def charge_time(self):
@@ -226,7 +232,7 @@ class ChannelBench:
             ".param tref=0",
             ".param vtp=0",
             ".param ttp=1",
-            ".param cstrip=5p",
+            *[f".param {name}={value}" for name, value in self.parameters.items()],
             f".include {self.fixture}",
             "",
             "* leakage shot noise",
@@ -345,6 +351,17 @@ def corner_from_environment(root, environ, local, stub=None, local_corner="tt", 
     if not header.is_file() or not netlist.is_file():
         raise SpiceError(f"local header {header} or netlist {netlist} missing")
     return Corner(local_corner, header, netlist, workdir, vdd, temp, set_temp=True)
+
+
+def fixture_parameters(environ):
+    """Fixture parameters from signoff's SIGNOFF_<NAME> variables, the deck benches' values otherwise."""
+    parameters = {}
+    for name, default in FIXTURE_PARAMETERS.items():
+        value = environ.get(f"SIGNOFF_{name.upper()}") or default
+        if not SPICE_NUMBER.match(value):
+            raise SpiceError(f"SIGNOFF_{name.upper()} = {value} is not a SPICE number")
+        parameters[name] = value
+    return parameters
 
 
 def model_header(environ, process, passives, rescap):

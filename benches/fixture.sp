@@ -1,5 +1,5 @@
 * Channel fixture
-* expects params code, qfc, thit, ramp, tref, vtp, ttp and cstrip
+* expects params code, qfc, thit, ramp, tref, vtp, ttp, cstrip and cload
 
 * channel
 Xdut in tp ibias trim0 trim1 trim2 outp outn vdd vss angcsa
@@ -34,5 +34,5 @@ Rt1 t1x trim1 10k
 Rt2 t2x trim2 10k
 
 * next-stage load
-Cloadp outp vss 200f
-Cloadn outn vss 200f
+Cloadp outp vss {cload}
+Cloadn outn vss {cload}

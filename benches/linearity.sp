@@ -10,6 +10,7 @@ angcsa linearity, 0.5 to 20 fC
 .param vtp=0
 .param ttp=1
 .param cstrip=5p
+.param cload=200f
 .include fixture.sp
 
 .control

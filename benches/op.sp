@@ -10,6 +10,7 @@ angcsa operating point, headroom of tails and ladder capacitors
 .param vtp=0
 .param ttp=1
 .param cstrip=5p
+.param cload=200f
 .include fixture.sp
 
 .control

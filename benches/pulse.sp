@@ -10,6 +10,7 @@ angcsa pulse, 10 fC at mid code from the detector and from the test-charge input
 .param vtp=0.2
 .param ttp=2.2u
 .param cstrip=5p
+.param cload=200f
 
 .include fixture.sp
 

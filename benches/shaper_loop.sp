@@ -22,8 +22,9 @@ vinp inp 0 {vdd/3}
 vinn inn 0 {vdd/3}
 
 x1 inp inn outp outn t0 t1 t2 vcm vcm vgf ib1 ib2 vdd 0 shaper
-cl1 outp 0 200f
-cl2 outn 0 200f
+.param cload=200f
+cl1 outp 0 {cload}
+cl2 outn 0 {cload}
 
 * injection across each amplifier's output resistor, load side positive
 vi1p x1.o1p x1.xa1.dp dc 0 ac 0

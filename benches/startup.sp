@@ -10,6 +10,7 @@ angcsa start-up, 10 us supply and reference ramp
 .param vtp=0
 .param ttp=1
 .param cstrip=5p
+.param cload=200f
 .include fixture.sp
 
 .control

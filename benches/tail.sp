@@ -10,6 +10,7 @@ angcsa tail, 20 fC with 1 nA leakage at the end and mid trim codes
 .param vtp=0
 .param ttp=1
 .param cstrip=5p
+.param cload=200f
 .include fixture.sp
 
 .control

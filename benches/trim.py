@@ -11,8 +11,9 @@ sys.path.insert(0, str(ROOT))
 
 from angcsa.measure import WaveformError, find_peak  # noqa: E402
 from angcsa.noise import NoiseError  # noqa: E402
-from angcsa.spice import (LOCAL_CORNERS, ChannelBench, RawFileError, SpiceError,  # noqa: E402
-                          corner_from_environment, parent_netlists, progress)
+from angcsa.spice import (FIXTURE_PARAMETERS, LOCAL_CORNERS, ChannelBench, RawFileError,  # noqa: E402
+                          SpiceError, corner_from_environment, fixture_parameters, parent_netlists,
+                          progress)
 from angcsa.trim import TrimError, choose_code, trim_procedure  # noqa: E402
 
 TARGET_NS = 100.0
@@ -51,8 +52,12 @@ def parse_arguments(argv=None):
 def make_bench(arguments):
     corner = corner_from_environment(ROOT, os.environ, arguments.local, arguments.stub,
                                      arguments.corner, arguments.workdir)
-    progress(f"corner {corner.name}: vdd {corner.vdd:g} V, {corner.temp:g} C, work in {corner.workdir}")
-    return ChannelBench(corner, parent_netlists(ROOT, arguments.stub), ROOT / "benches" / "fixture.sp")
+    parameters = dict(FIXTURE_PARAMETERS) if arguments.local else fixture_parameters(os.environ)
+    progress(f"corner {corner.name}: vdd {corner.vdd:g} V, {corner.temp:g} C, "
+             + ", ".join(f"{name} {value}" for name, value in parameters.items())
+             + f", work in {corner.workdir}")
+    return ChannelBench(corner, parent_netlists(ROOT, arguments.stub), ROOT / "benches" / "fixture.sp",
+                        parameters=parameters)
 
 
 def measure_pulse(bench, code, kind="trim", noise=False):

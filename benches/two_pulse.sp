@@ -11,6 +11,7 @@ angcsa two hits 300 ns apart, CSA swing and pile-up
 .param vtp=0
 .param ttp=1
 .param cstrip=5p
+.param cload=200f
 .include fixture.sp
 
 * second hit, same charge and shape as the fixture's

@@ -491,3 +491,19 @@ a lower folding node, so that the falling side gets the room that the rising
 side does not use. It is not applied in the committed netlists. Once it is,
 the pulse, tail and loop benches must be run again, because the pole-zero
 networks carry the CSA's common mode into the shaper's input.
+
+Trim bench ignored the deck parameters
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench (and the noise bench, which uses its deck) wrote the strip as
+a fixed ``.param cstrip=5p`` into its own deck, and the output load was a
+fixed 200 fF in ``benches/fixture.sp``. signoff passes ``--at`` values to a
+command bench only as ``SIGNOFF_<NAME>`` variables, and does not check that a
+command reads them, so ``--at cstrip=4p`` on the trim bench would have
+printed the 5 pF figures under the 4 pF label. The load is now the fixture
+parameter ``cload`` (200 fF in every deck), and the channel testbench writes
+``cstrip`` and ``cload`` from ``SIGNOFF_CSTRIP`` and ``SIGNOFF_CLOAD``, which
+the trim bench prints in its first line. The pulse, tail, linearity, op,
+start-up, shaper loop and trim benches at tt print the same figures as before
+the change (``signoff sim signoff/angcsa.toml BENCH --corner tt
+--samples 0``).

@@ -251,3 +251,107 @@ the second peak lies up to 2.9 % above linear (40 fC) and the first up to
    on the extracted CSA core with the schematic shaper. The upper panel holds
    the channel's and the CSA's differential outputs from their level before
    the first hit, and the lower panel the single-ended CSA outputs.
+
+Output load
+-----------
+
+Each output sits behind R3 (10 kΩ at mid code) on the 3.6 pF of τ3, so any
+load capacitance adds to τ3 and slows the pulse. The load on each output is
+the deck parameter ``cload`` of ``benches/fixture.sp``, 200 fF in every bench
+unless you set it, for example with ``--at cload=1p``. The trim and noise
+benches build their own decks from the fixture and take ``cload`` and
+``cstrip`` from signoff's ``SIGNOFF_CLOAD`` and ``SIGNOFF_CSTRIP``, so
+``--at`` reaches them too. You get the record with::
+
+    make load-sweep
+
+It runs the pulse bench over the load at the three corners, then the trim
+bench (``signoff sim records/records.toml trim --at cload=...``) at the same
+loads and at 2.5 and 3 pF. The peaking time in the first table is found from
+the pulse bench's waveform with the trim bench's own peak search, which fits
+a parabola between the simulator's time points. The pulse bench's
+``tpeak_ns`` reads the nearest time point, about 1 ns apart.
+
+.. list-table:: Peaking time and peak for 10 fC at mid code against the load on each output (``make load-sweep``, extracted CSA core, schematic shaper)
+   :header-rows: 1
+
+   * - Load (pF)
+     - tt (ns / mV)
+     - ss_cold (ns / mV)
+     - ff_hot (ns / mV)
+   * - 0.1
+     - 100.2 / 152.1
+     - 105.5 / 163.3
+     - 94.9 / 138.3
+   * - 0.2
+     - 100.9 / 150.8
+     - 106.2 / 161.8
+     - 95.5 / 137.2
+   * - 0.5
+     - 102.8 / 147.0
+     - 108.2 / 157.7
+     - 97.2 / 133.8
+   * - 1
+     - 105.7 / 141.1
+     - 111.4 / 151.2
+     - 99.9 / 128.5
+   * - 2
+     - 111.0 / 130.6
+     - 117.1 / 139.8
+     - 104.8 / 119.0
+
+Each picofarad adds about 5 to 6 ns of peaking time at mid code and takes
+about 7 % off the peak. At 2 pF the peak at ff_hot is 119.0 mV, which is
+11.9 mV/fC against the specification's 12 mV/fC at mid code, so the charge
+gain holds up to 1 pF at every corner and not at 2 pF.
+
+.. list-table:: Trim against the load on each output, chosen code and its peaking time, with codes 0 and 7 (``make load-sweep``, extracted CSA core, schematic shaper)
+   :header-rows: 1
+
+   * - Load (pF)
+     - tt (ns)
+     - ss_cold (ns)
+     - ff_hot (ns)
+     - 95 to 105 ns at every corner
+   * - 0.1
+     - 3, 100.2 (89.0 to 115.7)
+     - 2, 101.5 (93.3 to 122.3)
+     - 4, 98.8 (84.7 to 108.8)
+     - yes
+   * - 0.2
+     - 3, 100.9 (89.5 to 116.5)
+     - 1, 97.9 (93.9 to 123.1)
+     - 4, 99.4 (85.2 to 109.6)
+     - yes
+   * - 0.5
+     - 2, 99.0 (91.1 to 118.7)
+     - 1, 99.7 (95.6 to 125.6)
+     - 4, 101.2 (86.7 to 111.6)
+     - yes
+   * - 1
+     - 2, 101.8 (93.6 to 122.2)
+     - 0, 98.3 (98.3 to 129.4)
+     - 3, 100.0 (89.0 to 114.8)
+     - yes
+   * - 2
+     - 0, 98.1 (98.1 to 128.6)
+     - 0, 103.1 (103.1 to 136.3)
+     - 2, 101.0 (93.1 to 120.6)
+     - yes
+   * - 2.5
+     - 0, 100.1 (100.1 to 131.5)
+     - 0, 105.3 (105.3 to 139.4)
+     - 1, 98.9 (95.0 to 123.2)
+     - no
+   * - 3
+     - 0, 102.0 (102.0 to 134.1)
+     - 0, 107.3 (107.3 to 142.4)
+     - 1, 100.8 (96.8 to 125.7)
+     - no
+
+The trim lands in the window at every corner up to 2 pF, the largest load
+run that passes. At 2.5 pF ss_cold is already at code 0, the fastest, and
+reads 105.3 ns. Interpolated between the 2 and 2.5 pF runs, ss_cold leaves the
+window at about 2.4 pF. Note that a load of 1 pF or more already takes
+ss_cold to code 0, so the trim has no room left at that corner against other
+slow spreads (see the crossings).

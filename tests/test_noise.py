@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from angcsa.noise import NoiseError, enc_breakdown, enc_electrons, integrate_psd, read_noise
-from angcsa.spice import CHARGE, ChannelBench, Corner, RawFileError, SpiceError, corner_from_environment
+from angcsa.spice import (CHARGE, FIXTURE_PARAMETERS, ChannelBench, Corner, RawFileError, SpiceError,
+                          corner_from_environment, fixture_parameters)
 
 TAU = 40e-9
 FEEDBACK_CAP = 100e-15
@@ -255,3 +256,31 @@ def test_fixture_trim_levels_spell_the_code(code):
 def test_no_silent_fallback_outside_signoff():
     with pytest.raises(SpiceError):
         corner_from_environment(Path("/work/main"), {}, local=False)
+
+
+def test_fixture_parameters_follow_signoff():
+    parameters = fixture_parameters({"SIGNOFF_CLOAD": "1p", "SIGNOFF_CSTRIP": "4.5p"})
+    assert parameters == {"cstrip": "4.5p", "cload": "1p"}
+    assert fixture_parameters({}) == FIXTURE_PARAMETERS
+    corner = Corner("tt", Path("/m"), Path("/l"), Path("/r"), 1.8, 27.0)
+    deck = ChannelBench(corner, [], FIXTURE, parameters=parameters).deck(3, "load check", [])
+    assert ".param cload=1p" in deck.splitlines()
+    assert ".param cstrip=4.5p" in deck.splitlines()
+
+
+def test_fixture_parameters_refuse_a_garbled_value():
+    with pytest.raises(SpiceError):
+        fixture_parameters({"SIGNOFF_CLOAD": "1 pF"})
+
+
+def test_every_fixture_deck_sets_the_fixture_parameters():
+    used = set(re.findall(r"\b[a-z_]\w*\b", " ".join(re.findall(r"{([^}]*)}", FIXTURE.read_text()))))
+    used -= {"floor", "vdd"}
+    decks = [path for path in (ROOT / "benches").glob("*.sp") if ".include fixture.sp" in path.read_text()]
+    assert decks
+    for deck in decks:
+        params = set(re.findall(r"^\.param (\w+)=", deck.read_text(), re.MULTILINE))
+        print(f"{deck.name}: sets {', '.join(sorted(params & used))}")
+        assert used <= params, f"{deck.name} lacks {', '.join(sorted(used - params))}"
+    bench_params = set(re.findall(r"^\.param (\w+)=", fixture_deck(27.0), re.MULTILINE))
+    assert used <= bench_params

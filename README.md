@@ -195,6 +195,12 @@ temperature and passives outside CI. The trim and noise benches can also run
 outside the sign-off on the kit's models, for example
 `python3 benches/trim.py --local --corner ff_hot`.
 
+The transistor records for the datasheet run outside CI on the extracted CSA
+core: `make pulse-corners` (10 fC at the three corners), `make two-pulse`
+(pile-up and clipping), `make load-sweep` (output load) and `make
+strip-sweep` (strip capacitance for the tail). Each prints its table, and
+`doc/transistor_records.rst` holds the results.
+
 ![10 fC pulse at tt, mid code, from `make pulse` on the extracted CSA core and the schematic shaper](doc/pulse.png)
 
 ## Documents
@@ -204,4 +210,5 @@ outside the sign-off on the kit's models, for example
 - `doc/operating_point.rst`: the recorded operating point at ss_cold.
 - `doc/noise_working.rst`: the ENC formula worked from the operating point, against ngspice.
 - `doc/crossings.rst`: every bench at the five crossings, and the trim that misses the window at one of them.
+- `doc/transistor_records.rst`: pulse at the three corners, two-pulse clipping, output load and strip capacitance, on the extracted CSA core.
 - `signoff/pending`: every figure and part that is not met or not built yet.
