@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_RUN := build/signoff/angcsa.sim.pulse/spec/pulse/tt
 
-.PHONY: all setup test pytest signoff pulse op crossings layout gds clean two-pulse pulse-corners load-sweep
+.PHONY: all setup test pytest signoff pulse op crossings layout gds clean two-pulse pulse-corners load-sweep strip-sweep
 
 all: test
 
@@ -107,6 +107,16 @@ load-sweep: setup
 	  --trim $(RECORD_RUNS)/load_trim=$(LOADS) --trim $(RECORD_RUNS)/load_trim_more=$(MORE_TRIM_LOADS) \
 	  > $(RECORD_RUNS)/load_sweep.txt || { cat $(RECORD_RUNS)/load_sweep.txt; exit 1; }
 	@cat $(RECORD_RUNS)/load_sweep.txt
+
+# tail against the strip capacitance, then finer near the edges that the first run found
+STRIPS := 3p,3.5p,4p,5p,6p,6.25p,6.5p,7p
+EDGE_STRIPS := 3.25p,6.125p
+strip-sweep: setup
+	$(SIM) tail --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at cstrip=$(STRIPS) --out $(RECORD_RUNS)/strip
+	$(SIM) tail --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at cstrip=$(EDGE_STRIPS) --out $(RECORD_RUNS)/strip_edges
+	$(PYTHON) records/strip_sweep.py --runs $(RECORD_RUNS)/strip=$(STRIPS) --runs $(RECORD_RUNS)/strip_edges=$(EDGE_STRIPS) \
+	  > $(RECORD_RUNS)/strip_sweep.txt || { cat $(RECORD_RUNS)/strip_sweep.txt; exit 1; }
+	@cat $(RECORD_RUNS)/strip_sweep.txt
 
 clean:
 	rm -rf build spec

@@ -355,3 +355,85 @@ reads 105.3 ns. Interpolated between the 2 and 2.5 pF runs, ss_cold leaves the
 window at about 2.4 pF. Note that a load of 1 pF or more already takes
 ss_cold to code 0, so the trim has no room left at that corner against other
 slow spreads (see the crossings).
+
+Strip capacitance for the tail
+------------------------------
+
+The tail (the output 1 µs after a 20 fC hit, in % of its peak, worst of codes
+0, 3 and 7, limit 1 %) rests on how well the strip matches the 5 pF dummy on
+the CSA's other input. You get the record with::
+
+    make strip-sweep
+
+It runs the sign-off's tail bench (``benches/tail.sp``) over ``cstrip`` at the
+three corners, first from 3 to 7 pF and then at 3.25 and 6.125 pF, next to
+the edges that the first run found. Each edge below is interpolated linearly
+between the last strip that holds and the first that does not, on the worst
+corner at each strip.
+
+.. list-table:: Tail 1 µs after 20 fC in % of peak, worst of codes 0, 3 and 7 with the worst code in parentheses (``make strip-sweep``, extracted CSA core, schematic shaper)
+   :header-rows: 1
+
+   * - Strip (pF)
+     - tt
+     - ss_cold
+     - ff_hot
+     - 1 % held at every corner
+   * - 3
+     - 1.06 (7)
+     - 0.68 (7)
+     - 1.07 (7)
+     - no
+   * - 3.25
+     - 0.92 (7)
+     - 0.67 (7)
+     - 0.83 (7)
+     - yes
+   * - 3.5
+     - 0.79 (7)
+     - 0.66 (7)
+     - 0.60 (7)
+     - yes
+   * - 4
+     - 0.53 (7)
+     - 0.63 (7)
+     - 0.20 (7)
+     - yes
+   * - 5
+     - 0.09 (0)
+     - 0.57 (7)
+     - 0.45 (7)
+     - yes
+   * - 6
+     - 0.30 (7)
+     - 0.50 (7)
+     - 0.94 (7)
+     - yes
+   * - 6.125
+     - 0.34 (7)
+     - 0.49 (7)
+     - 0.99 (7)
+     - yes
+   * - 6.25
+     - 0.38 (7)
+     - 0.48 (7)
+     - 1.04 (7)
+     - no
+   * - 6.5
+     - 0.46 (7)
+     - 0.46 (7)
+     - 1.13 (7)
+     - no
+   * - 7
+     - 0.60 (7)
+     - 0.43 (7)
+     - 1.30 (7)
+     - no
+
+The tail holds at every corner for strips from about 3.1 pF to about
+6.2 pF (3.12 and 6.16 pF by interpolation). tt and ff_hot set the lower edge
+and ff_hot the upper one, while ss_cold stays between 0.43 and 0.68 % over the
+whole sweep. These runs have no mismatch. The sign-off's mismatch row
+(tail_mismatch, 20 samples at tt) reads up to 0.41 % at 5 pF against 0.09 %
+at nominal, so the range with mismatch can be narrower than this table
+shows. The sweep was not run with mismatch.
