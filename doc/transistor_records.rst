@@ -50,9 +50,13 @@ You get the pulse at every corner with::
 
 It runs the sign-off's pulse bench (``benches/pulse.sp``) at the three
 corners, prints the table below and draws the differential output. The
-peaking time is taken from the middle of the hit's 1 ns rise, and the test
-charge is 0.2 V on the 50 fF Cinj, 1.2 µs after the hit. The trim is not run
-here, so ss_cold and ff_hot show the spread that the trim takes out.
+peaking time is taken from the middle of the hit's 1 ns rise and found in the
+bench's waveform with the trim bench's own peak search, which fits a parabola
+between the simulator's time points. (The pulse bench's ``tpeak_ns`` reads
+the nearest time point, about 1 ns apart, and gives 100.7, 105.7 and
+95.7 ns.) The test charge is 0.2 V on the 50 fF Cinj, 1.2 µs after the hit.
+The trim is not run here, so ss_cold and ff_hot show the spread that the trim
+takes out.
 
 .. list-table:: 10 fC at mid code (``make pulse-corners``, extracted CSA core, schematic shaper)
    :header-rows: 1
@@ -64,17 +68,17 @@ here, so ss_cold and ff_hot show the spread that the trim takes out.
      - Test-charge peak (mV)
    * - tt
      - 150.8
-     - 100.7
+     - 100.9
      - 29.0
      - 150.5
    * - ss_cold
      - 161.8
-     - 105.7
+     - 106.2
      - 25.2
      - 187.0
    * - ff_hot
      - 137.2
-     - 95.7
+     - 95.5
      - 34.5
      - 117.1
 
@@ -267,10 +271,8 @@ benches build their own decks from the fixture and take ``cload`` and
 
 It runs the pulse bench over the load at the three corners, then the trim
 bench (``signoff sim records/records.toml trim --at cload=...``) at the same
-loads and at 2.5 and 3 pF. The peaking time in the first table is found from
-the pulse bench's waveform with the trim bench's own peak search, which fits
-a parabola between the simulator's time points. The pulse bench's
-``tpeak_ns`` reads the nearest time point, about 1 ns apart.
+loads and at 2.5 and 3 pF. The peaking time in the first table is found in
+the pulse bench's waveform as in the pulse record above.
 
 .. list-table:: Peaking time and peak for 10 fC at mid code against the load on each output (``make load-sweep``, extracted CSA core, schematic shaper)
    :header-rows: 1
@@ -354,7 +356,8 @@ run that passes. At 2.5 pF ss_cold is already at code 0, the fastest, and
 reads 105.3 ns. Interpolated between the 2 and 2.5 pF runs, ss_cold leaves the
 window at about 2.4 pF. Note that a load of 1 pF or more already takes
 ss_cold to code 0, so the trim has no room left at that corner against other
-slow spreads (see the crossings).
+slow spreads. The document Crossings records such a miss at 200 fF, where
+high res and cap at ff and 85 °C leave code 0 at 109.2 ns.
 
 Strip capacitance for the tail
 ------------------------------

@@ -3,44 +3,21 @@
 
 import argparse
 import sys
-from pathlib import Path
 
-import numpy as np
-
-from runs import RunError, progress, read_figures, rst_table, run_folder, spice_value
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from angcsa.measure import WaveformError, find_peak  # noqa: E402
+from runs import (RunError, interpolated_peak, progress, read_figures, rst_table, run_folder,
+                  spice_value)
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 PULSE = ("peak_mv", "tpeak_ns")
 TRIM = ("tpeak_ns", "code", "tpeak_mid_ns", "tpeak_code0_ns", "tpeak_code7_ns")
 WINDOW_NS = (95.0, 105.0)
 
-# Hit of the pulse bench: centre of the 1 ns rise at 1 us, and the window before its test charge
-HIT_CENTRE = 1e-6 + 1.5e-9
-PULSE_END = 1.5e-6
-BASELINE_SPAN = 0.2e-6
-
-
-def interpolated_peak(folder):
-    """Peaking time between the simulator's time points, as the trim bench finds it."""
-    try:
-        data = np.loadtxt(folder / "pulse_wave.txt")
-        if data.ndim != 2 or data.shape[1] < 2:
-            raise RunError(f"{folder / 'pulse_wave.txt'} does not hold the pulse waveform")
-        window = data[:, 0] < PULSE_END
-        peak = find_peak(data[window, 0], data[window, 1], HIT_CENTRE, polarity=1,
-                         baseline_span=BASELINE_SPAN)
-    except (OSError, ValueError, WaveformError) as error:
-        raise RunError(f"{folder}: {error}") from None
-    return peak.peaking_time * 1e9
-
 
 def parse_arguments(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("pulse_out", help="signoff sim --out of the pulse bench over cload")
-    parser.add_argument("--loads", required=True, help="comma-separated cload values of the pulse run, as given to --at")
+    parser.add_argument("--loads", required=True,
+                        help="comma-separated cload values of the pulse run, as given to --at")
     parser.add_argument("--trim", action="append", required=True, metavar="OUT=LOADS",
                         help="signoff sim --out of a trim run and its cload values")
     return parser.parse_args(argv)

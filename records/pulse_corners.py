@@ -3,7 +3,7 @@
 
 import sys
 
-from runs import RunError, progress, read_figures, rst_table, run_folder
+from runs import RunError, interpolated_peak, progress, read_figures, rst_table, run_folder
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FIGURES = ("peak_mv", "tpeak_ns", "csa_rise_ns", "tp_peak_mv")
@@ -17,7 +17,9 @@ def main(argv):
     try:
         for corner in CORNERS:
             progress(f"reading pulse at {corner}")
-            figures = read_figures(run_folder(argv[0], "pulse", corner), FIGURES)
+            folder = run_folder(argv[0], "pulse", corner)
+            figures = read_figures(folder, FIGURES)
+            figures["tpeak_ns"] = interpolated_peak(folder)
             rows.append([corner] + [f"{figures[name]:.1f}" for name in FIGURES])
     except RunError as error:
         progress(f"pulse record failed: {error}")

@@ -4,8 +4,12 @@ import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from angcsa.measure import WaveformError, find_peak  # noqa: E402
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 class RunError(RuntimeError):
     pass
@@ -68,6 +72,26 @@ def read_figures(folder, names, log="run.log"):
         except ValueError:
             raise RunError(f"{path}: {name} = {values[name]} is not a number") from None
     return figures
+
+
+# Hit of the pulse bench: centre of the 1 ns rise at 1 us, and the window before its test charge
+HIT_CENTRE = 1e-6 + 1.5e-9
+PULSE_END = 1.5e-6
+BASELINE_SPAN = 0.2e-6
+
+
+def interpolated_peak(folder):
+    """Peaking time between the simulator's time points, as the trim bench finds it."""
+    try:
+        data = np.loadtxt(folder / "pulse_wave.txt")
+        if data.ndim != 2 or data.shape[1] < 2:
+            raise RunError(f"{folder / 'pulse_wave.txt'} does not hold the pulse waveform")
+        window = data[:, 0] < PULSE_END
+        peak = find_peak(data[window, 0], data[window, 1], HIT_CENTRE, polarity=1,
+                         baseline_span=BASELINE_SPAN)
+    except (OSError, ValueError, WaveformError) as error:
+        raise RunError(f"{folder}: {error}") from None
+    return peak.peaking_time * 1e9
 
 
 def rst_table(header, rows):
