@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_RUN := build/signoff/angcsa.sim.pulse/spec/pulse/tt
 
-.PHONY: all setup test pytest signoff pulse op crossings trim-sweep model-records layout gds model clean
+.PHONY: all setup test pytest signoff pulse op crossings trim-sweep model-records two-pulse pulse-corners load-sweep strip-sweep layout gds model clean
 
 all: test
 
@@ -93,6 +93,54 @@ model-records: setup model layout
 	signoff sim signoff/angcsa.toml model --corner tt,ss_cold,ff_hot -j 3
 	$(PYTHON) records/model_records.py --corners tt,ss_cold,ff_hot
 	$(PYTHON) doc/plot_model.py doc
+
+# transistor records outside CI, extracted CSA core and schematic shaper
+RECORDS := records/records.toml
+RECORD_RUNS := build/records
+SIM := signoff sim $(RECORDS)
+
+# two hits 300 ns apart: 20 fC and a small linear reference at the three corners, then over the charge at tt
+TWO_PULSE_CHARGES := 5,20,40,60,65,70,75,80
+two-pulse: setup
+	$(SIM) two_pulse --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at qfc=5,20 --out $(RECORD_RUNS)/two_pulse
+	$(SIM) two_pulse --corner tt --samples 0 -j 2 --at qfc=$(TWO_PULSE_CHARGES) --out $(RECORD_RUNS)/two_pulse_charge
+	$(PYTHON) records/two_pulse.py $(RECORD_RUNS)/two_pulse $(RECORD_RUNS)/two_pulse_charge \
+	  --corner-charges 5,20 --charges $(TWO_PULSE_CHARGES) > $(RECORD_RUNS)/two_pulse.txt || { cat $(RECORD_RUNS)/two_pulse.txt; exit 1; }
+	@cat $(RECORD_RUNS)/two_pulse.txt
+	$(PYTHON) doc/plot_two_pulse.py $(RECORD_RUNS)/two_pulse/spec/two_pulse/tt_qfc_20.0/two_pulse_wave.txt doc/two_pulse.png \
+	  "Two 20 fC hits 300 ns apart, tt, mid code (extracted CSA core)"
+
+# one 10 fC hit at the three corners, and its plot
+PULSE_CORNERS := $(RECORD_RUNS)/pulse/spec/pulse
+pulse-corners: setup
+	$(SIM) pulse --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(RECORD_RUNS)/pulse
+	$(PYTHON) records/pulse_corners.py $(RECORD_RUNS)/pulse
+	$(PYTHON) doc/plot_pulse_corners.py doc/pulse_corners.png \
+	  "10 fC at mid code, three corners (extracted CSA core)" \
+	  tt=$(PULSE_CORNERS)/tt/pulse_wave.txt ss_cold=$(PULSE_CORNERS)/ss_cold/pulse_wave.txt \
+	  ff_hot=$(PULSE_CORNERS)/ff_hot/pulse_wave.txt
+
+# peaking time, peak and trim against the output load, the trim also beyond 2 pF to find its edge
+LOADS := 100f,200f,500f,1p,2p
+MORE_TRIM_LOADS := 2.5p,3p
+load-sweep: setup
+	$(SIM) pulse --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at cload=$(LOADS) --out $(RECORD_RUNS)/load_pulse
+	$(SIM) trim --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at cload=$(LOADS) --out $(RECORD_RUNS)/load_trim
+	$(SIM) trim --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at cload=$(MORE_TRIM_LOADS) --out $(RECORD_RUNS)/load_trim_more
+	$(PYTHON) records/load_sweep.py $(RECORD_RUNS)/load_pulse --loads $(LOADS) \
+	  --trim $(RECORD_RUNS)/load_trim=$(LOADS) --trim $(RECORD_RUNS)/load_trim_more=$(MORE_TRIM_LOADS) \
+	  > $(RECORD_RUNS)/load_sweep.txt || { cat $(RECORD_RUNS)/load_sweep.txt; exit 1; }
+	@cat $(RECORD_RUNS)/load_sweep.txt
+
+# tail against the strip capacitance, then finer near the edges that the first run found
+STRIPS := 3p,3.5p,4p,5p,6p,6.25p,6.5p,7p
+EDGE_STRIPS := 3.25p,6.125p
+strip-sweep: setup
+	$(SIM) tail --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at cstrip=$(STRIPS) --out $(RECORD_RUNS)/strip
+	$(SIM) tail --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at cstrip=$(EDGE_STRIPS) --out $(RECORD_RUNS)/strip_edges
+	$(PYTHON) records/strip_sweep.py --runs $(RECORD_RUNS)/strip=$(STRIPS) --runs $(RECORD_RUNS)/strip_edges=$(EDGE_STRIPS) \
+	  > $(RECORD_RUNS)/strip_sweep.txt || { cat $(RECORD_RUNS)/strip_sweep.txt; exit 1; }
+	@cat $(RECORD_RUNS)/strip_sweep.txt
 
 clean:
 	rm -rf build spec

@@ -29,6 +29,11 @@ FAILURE_PATTERNS = (
 )
 
 
+# Fixture parameters that signoff sim --at can set, with the deck benches' values
+FIXTURE_PARAMETERS = {"cstrip": "5p", "cload": "200f"}
+SPICE_NUMBER = re.compile(r"^[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?(meg|[fpnumk])?$", re.IGNORECASE)
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -192,7 +197,7 @@ class ChannelBench:
     noise_points_per_decade: int = 20
     noise_start: float = 1e3
     noise_stop: float = 1e9
-    strip: float = 5e-12
+    parameters: dict = field(default_factory=lambda: dict(FIXTURE_PARAMETERS))
 
     @property
     def charge_time(self):
@@ -227,7 +232,7 @@ class ChannelBench:
             ".param tref=0",
             ".param vtp=0",
             ".param ttp=1",
-            f".param cstrip={self.strip:g}",
+            *[f".param {name}={value}" for name, value in self.parameters.items()],
             f".include {self.fixture}",
             "",
             "* leakage shot noise",
@@ -288,6 +293,10 @@ class ChannelBench:
             raise SpiceError(f"{folder} ran at {simulated[0]:g} C, not the corner's {self.corner.temp:g} C")
         return time, differential
 
+    def with_strip(self, strip):
+        """Same bench on another strip capacitance (farad)."""
+        return replace(self, parameters=dict(self.parameters, cstrip=f"{strip:g}"))
+
     def at_temperature(self, temp, workdir):
         """Same process and supply at another temperature, set by a .temp after the header."""
         corner = replace(self.corner, temp=float(temp), set_temp=True, workdir=Path(workdir))
@@ -346,6 +355,17 @@ def corner_from_environment(root, environ, local, stub=None, local_corner="tt", 
     if not header.is_file() or not netlist.is_file():
         raise SpiceError(f"local header {header} or netlist {netlist} missing")
     return Corner(local_corner, header, netlist, workdir, vdd, temp, set_temp=True)
+
+
+def fixture_parameters(environ):
+    """Fixture parameters from signoff's SIGNOFF_<NAME> variables, the deck benches' values otherwise."""
+    parameters = {}
+    for name, default in FIXTURE_PARAMETERS.items():
+        value = environ.get(f"SIGNOFF_{name.upper()}") or default
+        if not SPICE_NUMBER.match(value):
+            raise SpiceError(f"SIGNOFF_{name.upper()} = {value} is not a SPICE number")
+        parameters[name] = value
+    return parameters
 
 
 def model_header(environ, process, passives, rescap):

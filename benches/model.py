@@ -101,7 +101,7 @@ class ModelBench:
 
     def channel_run(self, name, control, strip=5e-12, code=MID_CODE):
         folder = self.folder(name)
-        bench = replace(self.channel, strip=strip)
+        bench = self.channel.with_strip(strip)
         deck = folder / f"{name}.sp"
         deck.write_text(bench.deck(code, f"angcsa model bench, {name}", control))
         log = run_ngspice(deck)
@@ -500,7 +500,7 @@ class ModelBench:
 
     def model_bench(self, netlist, strip=5e-12):
         corner = replace(self.corner, netlist=netlist)
-        return replace(ChannelBench(corner, [], ROOT / "benches" / "fixture.sp"), strip=strip)
+        return ChannelBench(corner, [], ROOT / "benches" / "fixture.sp").with_strip(strip)
 
     def model_run(self, name, control, strip=5e-12, code=MID_CODE, **overrides):
         folder = self.folder(name)

@@ -84,7 +84,7 @@ def strip_record(corner):
     """ENC, gain and peaking time at mid code for each strip capacitance."""
     rows = []
     for strip_pf in STRIPS_PF:
-        bench = replace(ChannelBench(corner, [], ROOT / "benches" / "fixture.sp"), strip=strip_pf * 1e-12)
+        bench = ChannelBench(corner, [], ROOT / "benches" / "fixture.sp").with_strip(strip_pf * 1e-12)
         folder = run(bench, f"strip_{strip_pf}p", [*bench.transient_control(),
                                                    f"noise v(outp,outn) Ihit {NOISE_SWEEP} 1", "setplot noise1",
                                                    "write noise.raw frequency onoise_spectrum"])
