@@ -42,10 +42,10 @@ NOISE_BAND = (1e3, 300e6)
 # Mf stack swept by the voltage across it, centred on the CSA's input and output levels
 STACK_SWEEP = (-0.3, 0.9, 0.01)
 
-# Input currents for the operating points that find the CSA's input level limit, and the jump
-# of the differential level, over its slope at low current, that marks the broken loop
+# Input currents for the operating points that find the CSA's input level limit, and the
+# split between the input and csa_p that marks the broken loop
 INPUT_CURRENTS = tuple(k * 10e-9 for k in range(1, 10)) + tuple(k * 20e-9 for k in range(5, 16))
-BREAK_FACTOR = 3
+INPUT_SPLIT = 20e-3
 
 # Hits from the linear range well into the CSA's output limit, and the time kept after each
 SWING_CHARGES = (10e-15, 60e-15, 90e-15, 110e-15, 130e-15, 150e-15, 170e-15, 200e-15, 250e-15)
@@ -206,17 +206,17 @@ class ModelBench:
         points = {current: read_op(folder / f"op_{index}.raw", ("v(in)", "v(xdut.csa_p)", "v(xdut.csa_n)"))
                   for index, current in enumerate(INPUT_CURRENTS)}
         currents = sorted(points)
-        diff = [points[i][1] - points[i][2] for i in currents]
 
-        # The loop breaks where the differential level jumps past its slope below
-        slope = (diff[1] - diff[0]) / (currents[1] - currents[0])
-        broken = [k for k in range(1, len(currents))
-                  if diff[k] - diff[k - 1] > BREAK_FACTOR * slope * (currents[k] - currents[k - 1])]
-        if not broken:
-            raise FitError(f"the CSA loop holds up to {currents[-1] * 1e9:.0f} nA, so its input limit was not seen")
+        # The loop holds while the input follows the dummy input, which sits at csa_p at DC
+        broken = [k for k, current in enumerate(currents)
+                  if abs(points[current][0] - points[current][1]) > INPUT_SPLIT]
+        if not broken or broken[0] == 0:
+            raise FitError("the CSA input limit lies outside the operating points "
+                           f"({currents[0] * 1e9:.0f} to {currents[-1] * 1e9:.0f} nA)")
         last = broken[0] - 1
         vin_max = points[currents[last]][0]
-        self.figures.update(csa_input_limit_v=vin_max, csa_break_na=currents[broken[0]] * 1e9)
+        self.figures.update(csa_input_limit_v=vin_max, csa_hold_na=currents[last] * 1e9,
+                            csa_break_na=currents[broken[0]] * 1e9)
         progress(f"the loop holds to {currents[last] * 1e9:.0f} nA with the input at {vin_max:.3f} V "
                  f"and breaks by {currents[broken[0]] * 1e9:.0f} nA")
 
@@ -440,12 +440,13 @@ class ModelBench:
         density = np.real(plot["inoise_spectrum"]) ** 2
         transfer = (np.real(plot["onoise_spectrum"]) / np.real(plot["inoise_spectrum"])) ** 2
 
-        # Match the output noise power, each point weighted by its share of the log sweep
-        coefficients, error = fit_noise(density, [np.ones_like(frequency), 1 / frequency], frequency,
-                                        band=NOISE_BAND, weight=transfer * frequency)
-        self.parameters.update(esh_white=math.sqrt(coefficients[0]), esh_flicker=math.sqrt(coefficients[1]))
-        self.figures.update(shaper_noise_nv=1e9 * math.sqrt(coefficients[0]), shaper_noise_fit_pct=100 * error)
-        progress(f"shaper: {1e9 * math.sqrt(coefficients[0]):.2f} nV/rtHz white, output power within {100 * error:.1f} %")
+        # One white source at the input with the shaper's own output noise power. The shaper's
+        # noise does not depend on the strip, so its total at the output is what the ENC needs.
+        power = integrate_psd(frequency, density * transfer)
+        white = math.sqrt(power / integrate_psd(frequency, transfer))
+        self.parameters.update(esh_white=white)
+        self.figures.update(shaper_noise_nv=1e9 * white)
+        progress(f"shaper: {1e9 * white:.2f} nV/rtHz white at its input gives its output noise")
 
     def csa_noise(self):
         progress("CSA noise at strips of " + ", ".join(f"{s * 1e12:g} pF" for s in NOISE_STRIPS))
@@ -478,7 +479,7 @@ class ModelBench:
         csa_keys = ("cf", "cin", "cdum", "wu", "vcm_o", "vd_max", "vd_knee", "mf_is", "mf_vp",
                     "en_white", "en_flicker", "in_white")
         shaper_keys = ("cpz", "mf_is", "mf_vp", "c1", "r1", "tau2", "a2", "g2", "r3", "c3", "ta1", "ta2",
-                       "step0", "step1", "step2", "vcm_out", "vofs", "esh_white", "esh_flicker")
+                       "step0", "step1", "step2", "vcm_out", "vofs", "esh_white")
         missing = [key for key in csa_keys + shaper_keys if key not in values]
         if missing:
             raise FitError(f"model parameters missing: {', '.join(missing)}")
@@ -518,7 +519,7 @@ class ModelBench:
         for strip, (frequency, density) in spectra.items():
             runs = []
             for index, source in enumerate(sources):
-                values = dict(en_white=0.0, en_flicker=0.0, in_white=0.0, esh_white=0.0, esh_flicker=0.0)
+                values = dict(en_white=0.0, en_flicker=0.0, in_white=0.0, esh_white=0.0)
                 values.update(source)
                 folder, _ = self.model_run(f"model_noise_{strip * 1e12:g}p_{index}", [
                     f"noise v(outp,outn) Ihit {NOISE_SWEEP} 1", "setplot noise1",

@@ -121,7 +121,6 @@ module angcsa_shaper(inp, inn, cmref, outp, outn, trim0, trim1, trim2, vdd, vss)
 
     // input-referred shaper noise
     parameter real esh_white = 0 from [0:inf);
-    parameter real esh_flicker = 0 from [0:inf);
 
     real ut, half, scale, g0, ipz_p, ipz_n;
     integer b0, b1, b2;
@@ -140,8 +139,7 @@ module angcsa_shaper(inp, inn, cmref, outp, outn, trim0, trim1, trim2, vdd, vss)
         scale = 1 + step0 * b0 + step1 * b1 + step2 * b2;
 
         // input-referred noise on the positive input
-        V(esh_branch) <+ white_noise(esh_white * esh_white, "esh")
-                        + flicker_noise(esh_flicker * esh_flicker, 1.0, "esh_flicker");
+        V(esh_branch) <+ white_noise(esh_white * esh_white, "esh");
 
         // pole-zero networks into summing nodes at the dummy input's level
         ipz_p = ddt(cpz * V(inpn, cmref)) + npz * stack_current(V(inpn, vss), V(cmref, vss), mf_is, mf_vp, ut);

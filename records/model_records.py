@@ -184,7 +184,7 @@ def write_table(path, header, rows, note):
 def main(argv=None):
     arguments = parse_arguments(argv)
     doc = ROOT / "doc"
-    strips, pileups, pairs = {}, {}, {}
+    strips, pileups, pairs, bench_figures = {}, {}, {}, {}
     try:
         if not OSDI.is_file():
             raise SpiceError(f"{OSDI} is missing; build it with make model")
@@ -194,8 +194,8 @@ def main(argv=None):
             isolated = next(row for row in strips[name] if row[0] == 5)[2] * 1e12 * PILEUP_CHARGE
             progress(f"{name}: an isolated 20 fC hit at 5 pF peaks at {isolated * 1e3:.1f} mV")
             pileups[name] = pileup_record(corner, isolated)
-            if name == "tt":
-                pairs[name] = pair_record(corner)
+            pairs[name] = pair_record(corner)
+            bench_figures[name] = read_bench_figures(name)
     except FAILURES as error:
         progress(f"model records failed: {error}")
         return 1
@@ -206,15 +206,48 @@ def main(argv=None):
                 [(name, *row) for name in strips for row in strips[name]], note)
     write_table(doc / "model_pileup.csv", ("corner", "rate_khz", "peak_ratio", "csa_top_v", "csa_top_of_limit"),
                 [(name, *row) for name in pileups for row in pileups[name]], note)
-    if pairs:
-        write_table(doc / "model_two_pulse.csv", ("charge_fc", "first_peak_mv", "second_peak_mv", "csa_top_mv"),
-                    pairs["tt"], note + " (tt)")
+    write_table(doc / "model_two_pulse.csv", ("corner", "charge_fc", "first_peak_mv", "second_peak_mv", "csa_top_mv"),
+                [(name, *row) for name in pairs for row in pairs[name]], note)
 
-    # Rate limit: the lowest rate whose periodic 20 fC peak moves by more than 3 %
-    for name, rows in pileups.items():
-        over = [row[0] for row in rows if abs(row[1] - 1) > PILEUP_LIMIT]
-        print(f"{name}: rate_limit_khz = {min(over) if over else float('nan'):g}")
+    # Rates at which each effect sets in, for 20 fC hits on 1 nA of leakage
+    rows = []
+    for name, pileup in pileups.items():
+        figures = bench_figures[name]
+        over = [row[0] for row in pileup if abs(row[1] - 1) > PILEUP_LIMIT]
+        pileup_khz = interpolate_rate(pileup) if over else float("nan")
+        mf_khz = (figures["mf_isat_na"] - 1) * 1e-9 / PILEUP_CHARGE * 1e-3
+        input_khz = (figures["csa_hold_na"] - 1) * 1e-9 / PILEUP_CHARGE * 1e-3
+        rows.append((name, pileup_khz, mf_khz, input_khz))
+        print(f"{name}: pileup_3pct_khz = {pileup_khz:.0f}, mf_isat_khz = {mf_khz:.0f}, "
+              f"input_limit_khz = {input_khz:.0f}")
+    write_table(doc / "model_rates.csv", ("corner", "pileup_3pct_khz", "mf_isat_khz", "input_limit_khz"), rows, note)
     return 0
+
+
+def interpolate_rate(rows):
+    """Rate where the periodic peak first moves by 3 %, on a log scale between the sweep's points."""
+    for (rate_a, ratio_a, *_), (rate_b, ratio_b, *_) in zip(rows, rows[1:]):
+        error_a, error_b = abs(ratio_a - 1), abs(ratio_b - 1)
+        if error_a <= PILEUP_LIMIT < error_b:
+            share = (PILEUP_LIMIT - error_a) / (error_b - error_a)
+            return float(math.exp(math.log(rate_a) + share * (math.log(rate_b) - math.log(rate_a))))
+    raise SpiceError("the periodic peak moves by 3 % already at the lowest rate")
+
+
+def read_bench_figures(name):
+    """Figures that the model bench printed at a corner, as name = value."""
+    log = RUNS / name / "command.log"
+    if not log.is_file():
+        raise SpiceError(f"{log} is missing")
+    figures = {}
+    for line in log.read_text().splitlines():
+        key, separator, value = line.partition(" = ")
+        if separator and re.fullmatch(r"[a-z0-9_]+", key):
+            figures[key] = float(value)
+    for needed in ("mf_isat_na", "csa_hold_na"):
+        if needed not in figures:
+            raise SpiceError(f"{needed} missing from {log}")
+    return figures
 
 
 if __name__ == "__main__":

@@ -1,0 +1,126 @@
+Behavioural model
+=================
+
+``model/angcsa.va`` holds a Verilog-A model of the channel in two modules,
+``angcsa_csa`` and ``angcsa_shaper``, which OpenVAF compiles to
+``build/model/angcsa.osdi`` (``make model``). ngspice loads it through the
+``[spice] osdi`` key of ``signoff/angcsa.toml``. The model is written in
+continuous time only, because OpenVAF compiles ``cross``, ``timer``,
+``transition``, ``idtmod`` and ``absdelay`` but gets them wrong.
+The model bench (``benches/model.py``) fits every parameter from block runs
+at the corner, writes the model's netlist with those parameters under the
+macro's own pins, and runs the model and the transistor channel on the same
+10 fC hit. The sign-off judges its ``model.peak_error_pct`` against the
+specification's 3 % at tt.
+
+You use the model like the macro: the netlist
+``model_parameters.spice`` that the bench writes into its run folder
+(``build/signoff/angcsa.sim.model/spec/model/CORNER`` after ``signoff sim
+signoff/angcsa.toml model --corner CORNER``) holds the two ``.model`` cards
+and a subcircuit ``angcsa`` with the macro's ports, so a testbench for the
+transistor channel runs the model unchanged. Load the compiled model first
+(``pre_osdi build/model/angcsa.osdi``).
+
+Equations
+---------
+
+The CSA is pseudo-differential. The strip's charge lands on ``in``, whose
+feedback (Cf and the stack Mf) goes to ``csan``, and the dummy input
+``cmref`` has the same feedback to ``csap``. The outputs sit at
+``vcm_o ± vo/2``, where ``vo`` follows a differential integrator:
+
+.. math::
+
+   \frac{dv_d}{dt} = \omega_u\,(v_{in} + e_n - v_{cmref}), \qquad
+   v_o = \mathrm{softlimit}(v_d;\ v_{d,max},\ v_{knee})
+
+The charge gain, the rise and its growth with the strip all follow from Cf,
+the input node's own capacitance ``cin``, the dummy node's ``cdum`` and
+``wu``. Each stack carries the long-channel EKV current
+
+.. math::
+
+   I = I_S\left[\ln^2\!\left(1+e^{(V_P-V_b)/2U_T}\right)
+        - \ln^2\!\left(1+e^{(V_P-V_a)/2U_T}\right)\right]
+
+from ``a`` to ``b``. Its small-signal resistance at 1 nA gives Rf and τf =
+Cf·Rf, and with the drain far above pinch-off it gives Mf's saturating
+current at the CSA output's level. The source of Mf is the falling CSA output,
+so the current Mf can carry keeps rising as that output falls.
+
+The shaper takes each CSA output through a pole-zero network of ``cpz`` and
+``npz`` = 5 copies of the stack law into a summing node held at the dummy
+input's level. The first stage is R1 ∥ C1 (τ1), followed by the first
+amplifier's pole ``ta1``, the ladder (gain ``a2``, τ2), the gain stage
+(``g2``) with the second amplifier's pole ``ta2``, and R3 onto C3 at each
+output, so a load adds to τ3 as it does in the macro. The code on
+``trim0`` to ``trim2`` scales R1, τ2 and R3 by ``1 + step0·b0 + step1·b1 +
+step2·b2``, and the amplifier poles stay where they are. ``en`` (white and
+1/f) sits in series with the input, ``in`` is a white current at the input,
+and ``esh`` is a white voltage at the shaper's input.
+
+Fitting
+-------
+
+The bench makes these runs at the corner, through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, so the CSA core is the extracted one in the sign-off:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Gives
+   * - CSA ac at strips of 2, 5 and 10 pF, channel deck with its shaper as load
+     - ``cf``, ``cin``, ``cdum`` and ``wu``, fitted to the differential transimpedance and the input node's voltage from 1.5 to 30 MHz
+   * - Mf stack alone, swept across about the CSA's levels, on the bias block's VGF
+     - ``mf_is`` and ``mf_vp``
+   * - hits of 10 to 250 fC into the channel
+     - ``vd_max`` and ``vd_knee`` of the output limit
+   * - operating points at 10 to 300 nA of input current
+     - the DC current at which the CSA loop breaks (a figure, not a parameter)
+   * - shaper ac at every code and two loads, driven at the CSA's DC levels
+     - τ1, τ2, R3, C3, ``a2``, ``g2``, ``ta2`` per code, then the common bit steps
+   * - first stage in the channel, behind the model's own CSA, 0.5 to 10 MHz
+     - R1, C1 and ``ta1``
+   * - shaper .noise with noiseless bias stand-ins
+     - ``esh``, the shaper's output noise power
+   * - CSA .noise at 5 and 10 pF, carried to the output by the channel's ac gain
+     - ``en`` (white and 1/f), fitted in output power on the model's own noise runs
+   * - 10 fC hit, transistor channel and model; noise of both at 5 pF
+     - ``peak_error_pct``, ``enc_error_pct``
+
+The pole-zero network takes Cpz = 5·Cf and five copies of Mf, as the macro
+does, so it cancels the model's own τf. The input's current noise ``in`` is
+set to the thermal noise of the two stacks, 2·4kT/Rf, because the output
+power of the two strips cannot tell it from the 1/f part of ``en``.
+
+Agreement
+---------
+
+From ``signoff sim signoff/angcsa.toml model --corner tt,ss_cold,ff_hot``
+(the bench that the sign-off runs), model against the transistor channel
+with the extracted CSA core, 10 fC, 5 pF, 1 nA, mid code:
+
+.. include:: model_agreement.inc
+
+Limits of the model
+-------------------
+
+- The stacks are lumped. In the macro the reset and pole-zero stacks are RC
+  lines that share the VGF line, and the CSA's transfer between 0.2 and
+  2 MHz differs from the model's by up to 40 % at 0.3 MHz and 11 % at 1 MHz.
+  The pole-zero network cancels this in both, and the first stage is fitted
+  behind the model's CSA, so the channel agrees, but the model's CSA output
+  alone should not be read below 2 MHz.
+- The CSA's outputs move symmetrically about ``vcm_o``. In the macro the
+  falling output ``csa_n`` runs into its nfet cascode first and ``csa_p``
+  takes over the swing. Single hits clip in the model where they clip in the
+  macro (the fit holds within 1 % up to the 3 % compression point), but deep
+  clipping reads up to 10 % low, and the handover that clips a second 20 fC
+  hit 300 ns after the first at ss_cold (Transistor records, section Two hits
+  300 ns apart) is not in the model.
+- At DC the dummy input follows ``csa_p``, and the macro's loop breaks when
+  the input pair's common mode passes its limit. The bench reports the
+  current at which this happens, and the model does not carry it.
+- The model's ENC at 5 pF lies 3 to 5 % above the transistor channel's
+  (table above). Its ENC against strip capacitance carries that offset.
