@@ -507,3 +507,91 @@ the trim bench prints in its first line. The pulse, tail, linearity, op,
 start-up, shaper loop and trim benches at tt print the same figures as before
 the change (``signoff sim signoff/angcsa.toml BENCH --corner tt
 --samples 0``).
+
+Behavioural model
+-----------------
+
+Every figure in this section comes from the model bench at the corner named,
+``signoff sim signoff/angcsa.toml model --corner CORNER`` or the sign-off run,
+on the extracted CSA core, unless the entry says that it ran locally on the
+schematic (``python3 benches/model.py --local``).
+
+Mf's resistance read half its value
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first fit gave Mf 3.9 MΩ at 1 nA, where the slope of the CSA's DC sweep
+reads 7.97 MΩ (local, tt). The small-signal function moved both ends of the
+stack by half a step each and divided by one step, so the voltage across the
+stack moved by twice the step it divided by. It now divides by the whole
+change, reads 7.75 MΩ, and a test compares it with the slope across the
+stack.
+
+DC sweeps of the extracted core took minutes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A DC sweep of the input current from 0 to 200 nA, to find Mf's law and the
+CSA's limits in one run, took 9 min 52 s at tt in the sign-off and failed on
+a gmin-stepping warning past the loop's break. Under the HSPICE
+compatibility that the sign-off sets for ngspice, every point of the sweep
+started a gmin-stepping search on the extracted core (91 searches, 3 min 37 s
+for the same deck that ran in 10 s without it). A transient ramp in place of
+the sweep was not quasi-static, because the dummy input follows ``csa_p``
+only through its stack and 5 pF, about 33 µs. The bench now sweeps one reset
+stack alone on the bias block's VGF for Mf's law (a few seconds), and takes
+the loop's DC limit from 20 operating points.
+
+Printed operating points were cut by ngspice's notes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A value printed after an operating point came out as ``v(in) = 1.18Note:
+Starting dynamic gmin stepping ... 10256198e+00``, because the simulator's
+notes run into its printed lines. The bench failed on the unreadable number
+at every corner. It now writes every operating point to a raw file and reads
+that.
+
+The model's operating point landed on a dead loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The input pair's common-mode limit was first carried in the model as a
+transconductance that fades above the limit. That made a second DC solution,
+with the integrator stopped at any level, and the model's 10 fC run at tt and
+ff_hot sat at 948 mV with no pulse. The limit is now a figure of the bench
+and not part of the model. A teraohm across each stack also keeps the dummy
+node defined when Newton steps take a stack far past pinch-off, where ngspice
+had reported a singular matrix at that node.
+
+Swing fit bent the small-signal gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Fitted over hits of 10 to 250 fC, the soft output limit took a knee of
+287 mV at tt, which put the model's step 4 % above the transistors' at 10 fC.
+Past the limit the transistor output creeps on towards the rails, which a
+symmetric limit cannot follow. The fit now takes the gain from the 10 fC hit
+and fits the limit and knee on the hits that keep at least 80 % of their
+linear step, and it holds those within 1 %. A first sweep up to 160 fC did
+not reach the limit at ss_cold and now runs to 250 fC.
+
+First stage fitted alone missed the channel by 4 %
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every shaper stage fitted on the shaper alone, the model's 10 fC peak
+read 4.1 % low at tt and peaked 5 ns early (local, schematic). The reset and
+pole-zero stacks are RC lines on a shared VGF line, so the CSA's transfer and
+the pole-zero network's both depart from lumped ones between 0.2 and 2 MHz,
+and they cancel in the channel but not one at a time. The first stage is now
+fitted in the channel, behind the model's own CSA, over the shaper's passband
+(0.5 to 10 MHz). The peak error reads 0.33, 0.76 and 0.58 % at tt, ss_cold
+and ff_hot.
+
+Model ENC 7 % high
+~~~~~~~~~~~~~~~~~~
+
+With en and in fitted to the CSA's input-referred noise, the model's ENC at
+5 pF read 473 e against the transistor channel's 446 e at tt. The CSA's own
+transfer differs from the model's below 2 MHz (previous entry), so equal
+input-referred noise is not equal output noise. en is now fitted to the CSA's
+noise carried to the output by the transistor channel's own ac gain. A white
+and 1/f fit of the shaper's input-referred noise missed its output power by
+14 % at ff_hot, and the shaper's noise is now one white source with the
+shaper's own output noise power. The model's ENC reads 3.5, 4.4 and 1.8 %
+above the transistors' at tt, ss_cold and ff_hot.

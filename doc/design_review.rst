@@ -64,8 +64,8 @@ project today.
      - Pile-up runs the CSA away above about 200 kHz of 20 fC hits, which a model with a linear τf does not show
      - wrong model figure
      - The model must carry Mf's saturating current
-     - The model's pile-up record against one transistor pulse train. The model is not built, so this stands in ``signoff/pending``
-     - no
+     - The model carries Mf's EKV law, fitted on the stack alone, and its saturating current (280 to 700 kHz of 20 fC hits). Because Mf's source is the falling CSA output, the model and the transistor operating points show no run-away there: the loop holds at DC to 30 to 140 nA, and the model's pile-up record (``make model-records``) moves periodic 20 fC peaks by 3 % at 1.1 to 2.5 MHz
+     - yes
    * - 9
      - Start-up set by VGF charging 4 pF of reset gates from the replica's nanoamperes
      - margin on startup
@@ -82,5 +82,5 @@ project today.
      - The pile-up model and the rate limit leave out clipping at the CSA output, which a second 20 fC hit 300 ns after the first can reach
      - wrong datasheet rate limit
      - The model must take the CSA's output swing limit from a block sweep, one two-pulse transistor run checks it, and the rate limit comes from both effects
-     - Not built. The rule stands in the model row of ``signoff/pending``
-     - no
+     - The model's output limit comes from a sweep of hits of 10 to 250 fC. The two-pulse transistor run (``make two-pulse``) agrees with the model within 0.7 % at tt and 1.1 % at ff_hot, and clips 4.3 % at ss_cold where the model does not, because the falling CSA output meets its cascode first. That miss stands in ``signoff/pending`` (model_two_pulse), and the datasheet takes the ss_cold limit from the transistor run
+     - partly

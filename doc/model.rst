@@ -62,7 +62,7 @@ and ``esh`` is a white voltage at the shaper's input.
 Fitting
 -------
 
-The bench makes these runs at the corner, through ``$SIGNOFF_HEADER`` and
+The bench takes about 2.5 minutes a corner on one core. It makes these runs at the corner, through ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST``, so the CSA core is the extracted one in the sign-off:
 
 .. list-table::
@@ -97,11 +97,73 @@ power of the two strips cannot tell it from the 1/f part of ``en``.
 Agreement
 ---------
 
-From ``signoff sim signoff/angcsa.toml model --corner tt,ss_cold,ff_hot``
-(the bench that the sign-off runs), model against the transistor channel
-with the extracted CSA core, 10 fC, 5 pF, 1 nA, mid code:
+From the model bench in the sign-off run (``signoff run
+signoff/angcsa.toml``, the run that CI makes), model against the transistor
+channel with the extracted CSA core, 10 fC, 5 pF, 1 nA, mid code:
 
-.. include:: model_agreement.inc
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 10 fC peak, model / transistors (mV)
+     - 151.3 / 150.8
+     - 163.1 / 161.9
+     - 137.9 / 137.1
+   * - peak error (%), row model_agreement at tt, limit 3
+     - 0.33
+     - 0.76
+     - 0.58
+   * - peaking time, model − transistors (ns)
+     - −0.52
+     - −0.13
+     - −0.71
+   * - ENC, model / transistors (e rms)
+     - 462 / 446
+     - 388 / 372
+     - 588 / 578
+   * - Mf at 1 nA (MΩ), τf (µs)
+     - 7.75, 0.71
+     - 5.38, 0.57
+     - 10.99, 0.85
+   * - Mf's saturating current at the CSA output's level (nA)
+     - 9.4
+     - 15.0
+     - 6.6
+   * - CSA Cf, input, dummy (fF, pF, pF)
+     - 91.1, 1.26, 4.28
+     - 106.7, 1.31, 4.90
+     - 77.3, 1.24, 3.75
+   * - CSA closed-loop time constant at 2 / 5 / 10 pF (ns)
+     - 7.8 / 10.6 / 12.8
+     - 6.4 / 8.8 / 10.9
+     - 10.1 / 13.4 / 15.9
+   * - hit at which the CSA step falls 3 % short (fC)
+     - 137
+     - 150
+     - 115
+   * - DC input current that the CSA loop holds (nA)
+     - 90
+     - 140
+     - 30
+   * - τ1 / τ2 / τ3 at mid code (ns)
+     - 37.1 / 36.2 / 40.5
+     - 41.2 / 39.5 / 44.1
+     - 32.4 / 32.3 / 36.4
+   * - unscaled amplifier poles (ns)
+     - 5.0, 5.2
+     - 5.1, 5.4
+     - 5.0, 5.2
+   * - code steps, least / largest (%), row trim_monotonic at least 1
+     - 4.66 / 6.44
+     - 4.65 / 6.43
+     - 4.68 / 6.49
+   * - en (nV/√Hz white, at 1 kHz), in (fA/√Hz)
+     - 2.4, 120, 65
+     - 1.8, 107, 72
+     - 3.4, 142, 60
 
 Limits of the model
 -------------------
@@ -122,5 +184,11 @@ Limits of the model
 - At DC the dummy input follows ``csa_p``, and the macro's loop breaks when
   the input pair's common mode passes its limit. The bench reports the
   current at which this happens, and the model does not carry it.
-- The model's ENC at 5 pF lies 3 to 5 % above the transistor channel's
+- The model's ENC at 5 pF lies 2 to 4 % above the transistor channel's
   (table above). Its ENC against strip capacitance carries that offset.
+- The fitted step from code 0 to code 1 reads 6.4 %, above the 6 % that the
+  specification sets for the time constants, and the fit holds τ2's own step
+  at 6.9 %. R3's step is 6.0 % and the peaking time's 4.2 to 4.4 %. The stage
+  fits miss their transfer by up to 0.08 in log ratio, so this run does not
+  tell whether the excess lies in the circuit or in the fit, and the item
+  stands in ``signoff/pending``.

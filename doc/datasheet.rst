@@ -1,0 +1,392 @@
+angcsa datasheet
+================
+
+angcsa is one readout channel for a silicon-strip detector in SKY130, built as
+a hard analog macro. It integrates the charge of a 5 pF strip on a 100 fF
+feedback capacitor and shapes it into a fully differential CR-RC² pulse that
+peaks 100 ns after the hit. A 3-bit code on pins trims the peaking time, and a
+test-charge input lets you calibrate every channel. The channel runs from one
+1.71 to 1.89 V supply and one 10 µA reference current, and draws 2.66 mW.
+
+Every figure on this sheet names the run that made it and says whether it
+comes from the extracted CSA core (Magic, capacitance only) with the other
+blocks as schematic, or from the behavioural model. The shaper and the bias
+are not drawn yet, so no figure includes their layout parasitics beyond the
+wire estimates in their netlists. The corners are those of the specification:
+tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, res and cap high) and ff_hot
+(ff, 1.89 V, 85 °C, res and cap low).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+     - single supply
+   * - in
+     - analog in
+     - near VCM (0.56 to 0.69 V at rest)
+     - strip, DC-coupled, leakage up to 1 nA into the pin
+   * - tp
+     - analog in
+     - 0 to 0.4 V step
+     - test charge through the 50 fF Cinj onto ``in``
+   * - ibias
+     - analog in
+     - about 0.6 V
+     - 10 µA reference, sunk by the channel
+   * - trim0, trim1, trim2
+     - digital in
+     - 0 or vdd, static
+     - peaking-time code, trim2 is the MSB, mid code 3
+   * - outp, outn
+     - analog out
+     - VCM ± 150 mV for 10 fC
+     - shaped pulse, a hit of positive charge into ``in`` gives outp > outn
+
+Each output sits behind R3 (10 kΩ at mid code) on the 3.6 pF capacitor of the
+last shaping pole, so the capacitance that you hang on an output adds to that
+pole, and the output must draw no DC current.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+     - Source
+   * - Supply
+     - 1.71 to 1.89 V
+     - specification
+   * - Temperature
+     - −20 to 85 °C
+     - specification
+   * - Reference current
+     - 10 µA into ``ibias``
+     - specification
+   * - Strip capacitance
+     - 3.1 to 6.2 pF for a tail under 1 % at every corner, no mismatch
+     - ``make strip-sweep``, extracted
+   * - Strip leakage
+     - up to 1 nA
+     - specification
+   * - Load on each output
+     - up to 1 pF for the charge gain at every corner, up to about 2.4 pF for the trim
+     - ``make load-sweep``, extracted
+   * - Mean rate of 20 fC hits
+     - up to 1.1 MHz at every corner (see Rate limit)
+     - ``make model-records``, model
+
+The tail rests on how well the strip matches the 5 pF dummy on the CSA's
+other input, and the strip range above has no mismatch in it, so keep your
+strip near 5 pF. A load above 1 pF already takes ss_cold to code 0, which
+leaves the trim no room.
+
+Performance
+-----------
+
+From one ``signoff run signoff/angcsa.toml`` of the committed sources, the
+run that ``make test`` makes in CI, with the extracted CSA core. The limits
+are the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ENC, 5 pF, 1 nA, trimmed code (e rms)
+     - ≤ 750 (stretch ≤ 550)
+     - 447
+     - 381
+     - 570
+   * - peaking time after trim (ns), code
+     - 95 to 105
+     - 100.9, 3
+     - 97.9, 1
+     - 99.4, 4
+   * - peaking time at mid code, before trim (ns)
+     - none
+     - 100.9
+     - 106.2
+     - 95.5
+   * - charge gain, mid code (mV/fC)
+     - 12 to 18
+     - 15.08
+     - 16.18
+     - 13.72
+   * - 10 fC peak, mid code (mV)
+     - 120 to 180, tt
+     - 150.8
+     -
+     -
+   * - integral nonlinearity, 0.5 to 20 fC (% of full scale)
+     - ≤ 1, tt
+     - 0.04
+     -
+     -
+   * - tail 1 µs after 20 fC, worst of codes 0, 3, 7 (% of peak)
+     - ≤ 1
+     - 0.09
+     - 0.57
+     - 0.45
+   * - tail with mismatch, 20 samples (% of peak)
+     - ≤ 1, tt
+     - 0.41 worst
+     -
+     -
+   * - CSA phase margin, 0 / 10 pF on its input (deg)
+     - ≥ 60
+     - 75.1 / 90.2
+     - 72.6 / 89.4
+     - 78.4 / 91.4
+   * - shaper amplifiers' phase margin, differential / common mode (deg)
+     - ≥ 60 / ≥ 55
+     - 68.8 / 63.8
+     - 69.5 / 64.8
+     - 70.5 / 62.2
+   * - start-up after the supply ramp (µs)
+     - ≤ 500
+     - 129
+     - 95
+     - 177
+   * - idle power (mW)
+     - ≤ 3, tt
+     - 2.66
+     -
+     -
+   * - model's 10 fC peak against the transistors (%)
+     - ≤ 3, tt
+     - 0.33
+     - 0.76
+     - 0.58
+
+The CSA's phase margins are those of the extracted core. The ENC of 570 e at
+ff_hot misses the stretch target of 550 e, which gates nothing.
+
+Main curves
+-----------
+
+.. figure:: pulse_corners.png
+
+   Differential output for a 10 fC hit at mid code at the three corners,
+   ``make pulse-corners``, extracted CSA core. The trim is not applied, so
+   ss_cold and ff_hot show the spread that it takes out.
+
+.. figure:: trim_sweep.png
+
+   Peaking time against code at the three corners, ``make trim-sweep``,
+   extracted CSA core, with the 95 to 105 ns window shaded.
+
+.. figure:: model_strip.png
+
+   ENC, charge gain and peaking time against strip capacitance at mid code,
+   ``make model-records``, model. The model's ENC at 5 pF lies 2 to 4 % above
+   the transistor channel's (table below), and the curve carries that offset.
+
+.. figure:: model_pileup.png
+
+   Change of the peak of periodic 20 fC hits, and the CSA's output level over
+   its limit, against rate, ``make model-records``, model.
+
+.. figure:: csa_core_layout.png
+
+   The drawn CSA core, 257 × 317 µm, from ``make layout``.
+
+ENC against strip capacitance
+-----------------------------
+
+.. list-table:: ENC (e rms) / charge gain (mV/fC) / peaking time (ns) at mid code, 1 nA, ``make model-records``, model
+   :header-rows: 1
+
+   * - Strip (pF)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1
+     - 219 / 24.2 / 94.0
+     - 202 / 25.0 / 100.3
+     - 258 / 23.2 / 87.7
+   * - 2
+     - 277 / 21.1 / 96.3
+     - 245 / 22.1 / 102.3
+     - 338 / 19.9 / 90.3
+   * - 5
+     - 462 / 15.1 / 100.4
+     - 388 / 16.3 / 106.1
+     - 588 / 13.8 / 94.8
+   * - 10
+     - 782 / 10.2 / 103.6
+     - 642 / 11.3 / 109.2
+     - 1013 / 9.1 / 98.1
+   * - 20
+     - 1431 / 6.2 / 106.1
+     - 1161 / 7.0 / 111.8
+     - 1867 / 5.4 / 100.5
+
+``doc/model_strip.csv`` holds every point (1, 2, 3, 5, 7, 10, 15 and 20 pF).
+
+In the model the ENC stays under 750 e up to about 9.5 pF at tt, 12 pF at
+ss_cold and 6.9 pF at ff_hot, at mid code and without a new trim. The gain falls with a strip larger than the 5 pF dummy, because the
+dummy input's feedback shares the charge, and the peaking time rises with the
+CSA's rise.
+
+Test-charge calibration
+-----------------------
+
+A step of 0.2 V on ``tp`` puts about 10 fC onto ``in`` through Cinj, a MIM
+capacitor, so the charge follows the MIM corner. Compare the test pulse with
+a known charge once per corner, or calibrate Cinj on a reference channel. From
+``make pulse-corners`` (extracted CSA core), 10 fC from the detector model
+against 0.2 V on ``tp`` in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 fC peak (mV)
+     - 0.2 V on tp (mV)
+     - Charge of 0.2 V (fC)
+     - Cinj (fF)
+   * - tt
+     - 150.8
+     - 150.5
+     - 9.98
+     - 49.9
+   * - ss_cold
+     - 161.8
+     - 187.0
+     - 11.56
+     - 57.8
+   * - ff_hot
+     - 137.2
+     - 117.1
+     - 8.53
+     - 42.7
+
+Trimming
+--------
+
+Trim each channel once with ``benches/trim.py`` (see the README, section Trim
+procedure). It injects 10 fC at mid code 3, predicts a code from the
+peaking time, and confirms it on the neighbouring codes. From the sign-off
+run (extracted CSA core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 / 7 (ns)
+     - Chosen code, peaking time (ns)
+     - Code of a 27 °C trim, its peaking time at the corner (ns)
+   * - tt
+     - 89.5 / 116.5
+     - 3, 100.9
+     - 3, 100.9
+   * - ss_cold
+     - 93.9 / 123.1
+     - 1, 97.9
+     - 0, 93.9
+   * - ff_hot
+     - 85.2 / 109.6
+     - 4, 99.4
+     - 6, 106.3
+
+The 27 °C trim in this table runs with the corner's own process, supply and
+passives, and its code is then simulated at the corner's temperature.
+
+A trim made at 27 °C drifts by about +0.1 %/K: −4.2 to −4.5 ns from 27 °C to
+−20 °C and +5.7 to +5.8 ns from 27 °C to 85 °C (``make trim-sweep``,
+document Trim record). A channel trimmed at room temperature therefore reads
+up to 106.7 ns when hot. If you run the chip hot, trim it hot.
+
+Rate limit
+----------
+
+Three effects limit the rate of 20 fC hits on a channel with 1 nA of leakage.
+The mean current through Mf is the rate times the charge plus the leakage.
+Mf carries its saturating current, at the CSA output's resting level, at 280
+to 700 kHz. Above that the CSA's output level shifts further for every hit,
+because Mf's source is the falling CSA output, and the channel keeps working.
+The CSA's output stays below half its limit up to 5 MHz in the model, so
+periodic 20 fC hits do not clip. What sets the limit is the overlap of the
+shaped pulses with the CSA's level shift, and at ff_hot also the input pair's
+common-mode limit, which breaks the CSA loop at DC:
+
+.. list-table:: Rates of 20 fC hits with 1 nA of leakage (kHz)
+   :header-rows: 1
+
+   * - Effect
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Mf reaches its saturating current at the CSA output's level
+     - 420
+     - 700
+     - 280
+     - model bench fit, ``doc/model_rates.csv``
+   * - periodic hits move the peak by 3 %
+     - 1655
+     - 2520
+     - 1143
+     - ``make model-records``, model
+   * - the CSA loop breaks at DC (input pair's common-mode limit)
+     - 4450
+     - 6950
+     - 1450
+     - model bench, transistor operating points, extracted
+
+The last row holds the mean current that the loop still carried at DC (90,
+140 and 30 nA) less the leakage, taken in 10 nA steps, so the rate is good to
+500 kHz.
+
+Keep the mean rate of 20 fC hits under 1.1 MHz per channel. Random hits
+closer than the pulse length pile up at any rate. Note also that at ss_cold a
+second 20 fC hit 300 ns after the first reads 4.3 % short, because the falling
+CSA output runs into its nfet cascode (document Transistor records, section
+Two hits 300 ns apart). The model does not show this, so at ss_cold treat
+hits closer than about 300 ns as piled up.
+
+Power and area
+--------------
+
+The channel draws 2.66 mW at tt from the supply and the reference, taken from
+a transient (``pulse.power_mw``, sign-off run). The drawn CSA core takes
+257 × 317 µm. The shaper and the bias are schematic, so the macro's area is
+not known yet.
+
+Open items
+----------
+
+Every item below stands in ``signoff/pending``, which CI prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+     - Reason
+   * - ``enc_stretch``
+     - 570 e at ff_hot against the stretch target of 550 e
+     - the input pair (341 e) and the folding sinks (297 e) lead at ff_hot; the row gates nothing
+   * - ``crossings``
+     - 109.2 ns at code 0 at ff, 1.89 V, 85 °C, res and cap high
+     - the eight codes of at most 6 % cannot span the passives crossed against process and temperature; three attempts and the arithmetic are recorded in the documents Design notes and Crossings
+   * - ``trim_step``
+     - a fitted step of 6.4 % from code 0 to code 1 in the time constants, against 6 %
+     - R3 steps 6.0 % and the peaking time at most 4.4 %; the stage fits do not yet tell the circuit from the fit
+   * - ``model_two_pulse``
+     - the model reads a second 20 fC hit 300 ns after the first at ss_cold 4.3 % higher than the transistors
+     - the model's output limit is symmetric, while the falling CSA output clips first; this sheet takes the ss_cold limit from the transistor record

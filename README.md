@@ -60,13 +60,17 @@ high) and ff_hot (ff, 1.89 V, 85 °C, res and cap low).
 | power (mW, idle) | ≤ 3, tt | 2.66 | | | met |
 | 10 fC from tp, 0.2 V on Cinj (mV, pulse bench) | none | 150.5 | 187.0 | 117.1 | printed, no row, follows the MIM corner |
 | CSA 10 to 90 % rise (ns, pulse bench) | target 25, no row | 29.0 | 25.2 | 34.5 | printed, above target at every corner |
-| model_agreement (%) | ≤ 3, tt | no bench | | | open, model not built |
+| model_agreement (%, model's 10 fC peak against the transistors) | ≤ 3, tt | 0.33 | 0.76 | 0.58 | met |
+| trim_monotonic (%, least step of the time constants between codes, model bench, own row) | ≥ 1 | 4.66 | 4.65 | 4.68 | met |
 
-The verdict of that run is `SIGNOFF OPEN`: every gating row above is met
-except model_agreement, and the stretch row enc_stretch is missed at ff_hot.
-Both stand in `signoff/pending`, with the parts not built yet (the model, the
-datasheet and the model's planted fault) and the trim miss at one crossing. The planted faults `pz_copy_dropped` and
-`shaper_start_up_removed` were caught. `signoff run signoff/csa_core.toml`
+The verdict of that run is `SIGNOFF PASS`: every gating row above is met,
+and the stretch row enc_stretch, which gates nothing, is missed at ff_hot.
+That row stands in `signoff/pending` with the trim miss at one crossing, the
+first trim step that the model bench fits above 6 %, and the model's miss of
+a clip at ss_cold (see the datasheet's open items). The planted faults
+`pz_copy_dropped`, `shaper_start_up_removed` and `trim_msb_leg_short` (the
+msb leg of the trim resistor given the 2-lsb length, caught by
+trim_monotonic at −5.4 %) were caught. `signoff run signoff/csa_core.toml`
 passes DRC, LVS and extraction of the drawn core and of `reset_stack`, its own
 phase-margin row (the csa_pm figures above) and the planted layout fault
 `pair_drains_crossed`. The core takes 257 × 317 µm.
@@ -166,9 +170,26 @@ cells and judges the core's phase margin alone, and the planted layout fault
 
 ![CSA core layout](doc/csa_core_layout.png)
 
+## Behavioural model
+
+`model/angcsa.va` is a Verilog-A model of the channel, compiled by OpenVAF
+(`make model`) and loaded by ngspice through the sign-off's `[spice] osdi`.
+The model bench fits every parameter from block runs at the same corner and
+compares the model's 10 fC peak with the transistors'. It carries the CSA's
+charge gain and rise, Mf's saturating current and τf, the output swing
+limit, the pole-zero network, the three shaping poles with their code steps
+and the amplifier poles that no code scales, en and in, and the output
+common mode and load. `doc/model.rst` gives its equations, its fit and its
+limits, and `make model-records` makes the ENC, gain and peaking time against
+strip capacitance and the pile-up against rate that the datasheet shows.
+
+The channel has no clocked logic. The trim pins are static and their
+inverters are transistors inside `trim_res`, so there is no logic bench and
+no OpenROAD flow.
+
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45, Magic and netgen,
+The project needs these tools on the PATH: ngspice 45, OpenVAF, Magic and netgen,
 Python 3.11 with numpy, scipy and pytest (matplotlib for the plot), a Python
 with the klayout module in `$PYTHON_EXE` for the layout picture, GNU make, the
 SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges
@@ -188,8 +209,8 @@ what `.ci/run` calls):
 
     make test
 
-Both commands install the Python packages they import first. `make layout`
-builds the drawn core, `make op` prints the operating point at ss_cold, and
+Both commands install the Python packages they import first. `make model`
+compiles the behavioural model, `make layout` builds the drawn core, `make op` prints the operating point at ss_cold, and
 `make crossings` runs every bench at the crossings of process, supply,
 temperature and passives outside CI. The trim and noise benches can also run
 outside the sign-off on the kit's models, for example
@@ -199,7 +220,9 @@ The transistor records for the datasheet run outside CI on the extracted CSA
 core: `make pulse-corners` (10 fC at the three corners), `make two-pulse`
 (pile-up and clipping), `make load-sweep` (output load) and `make
 strip-sweep` (strip capacitance for the tail). Each prints its table, and
-`doc/transistor_records.rst` holds the results.
+`doc/transistor_records.rst` holds the results. `make trim-sweep` records the
+peaking time of every code (`doc/trim_record.rst`) and `make model-records`
+the model's records (`doc/model.rst`, `doc/datasheet.rst`).
 
 ![10 fC pulse at tt, mid code, from `make pulse` on the extracted CSA core and the schematic shaper](doc/pulse.png)
 
@@ -315,6 +338,9 @@ run.
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with every figure's run and the open items.
+- `doc/model.rst`: the behavioural model, its fit and its agreement with the transistors.
+- `doc/trim_record.rst`: peaking time against code, the trim at each corner and the drift of a 27 °C trim.
 - `doc/design_review.rst`: faults found in the plan, their fixes and the run that covers each.
 - `doc/design_notes.rst`: design failures met while building the channel, with cause and fix.
 - `doc/operating_point.rst`: the recorded operating point at ss_cold.
