@@ -42,6 +42,11 @@ class RawFileError(ValueError):
     pass
 
 
+def control_block(control):
+    """A deck's closing control section: ASCII raw files, the commands, then quit."""
+    return [".control", "set filetype=ascii", *control, "quit", ".endc", ".end"]
+
+
 def progress(message):
     print(message, file=sys.stderr, flush=True)
 
@@ -245,12 +250,7 @@ class ChannelBench:
             "Btemp tempprobe 0 V = temper",
             "Rtemp tempprobe 0 1meg",
             "",
-            ".control",
-            "set filetype=ascii",
-            *control,
-            "quit",
-            ".endc",
-            ".end",
+            *control_block(control),
         ]
         return "\n".join(lines) + "\n"
 

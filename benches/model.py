@@ -19,9 +19,9 @@ from angcsa.model import (FitError, StackFit, code_scale, code_steps_pct, csa_re
                           fit_noise, fit_poles, fit_stack, fit_transimpedance, stack_conductance,
                           stack_current, thermal_voltage)
 from angcsa.noise import NoiseError, integrate_psd  # noqa: E402
-from angcsa.spice import (BOLTZMANN, CHARGE, KELVIN, LOCAL_CORNERS, ChannelBench, RawFileError, SpiceError,  # noqa: E402
-                          corner_from_environment, find_plot, parent_netlists, progress, read_raw,
-                          run_ngspice)
+from angcsa.spice import (BOLTZMANN, CHARGE, KELVIN, LOCAL_CORNERS, ChannelBench, RawFileError,  # noqa: E402
+                          SpiceError, control_block, corner_from_environment, find_plot, parent_netlists,
+                          progress, read_raw, run_ngspice)
 
 MID_CODE = 3
 STRIPS = (2e-12, 5e-12, 10e-12)
@@ -272,12 +272,7 @@ class ModelBench:
                 "Rib_cmfb vdd ib_cmfb 20k"]),
             *body,
             "",
-            ".control",
-            "set filetype=ascii",
-            *control,
-            "quit",
-            ".endc",
-            ".end",
+            *control_block(control),
         ]
         return "\n".join(lines) + "\n"
 

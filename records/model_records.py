@@ -110,6 +110,14 @@ def hit_train(times, charge, edge=1e-9, flat=1e-9):
     return " ".join(f"{t:.12g} {i:.6g}" for t, i in points)
 
 
+def read_channel(path):
+    """Time, differential output and differential CSA output of a model transient."""
+    plot = find_plot(read_raw(path), "Transient Analysis")
+    output = np.real(plot["v(outp)"]) - np.real(plot["v(outn)"])
+    csa = np.real(plot["v(xdut.csap)"]) - np.real(plot["v(xdut.csan)"])
+    return np.real(plot["time"]), output, csa
+
+
 def pileup_record(corner, isolated):
     """Steady peak of periodic 20 fC hits, the CSA's level and Mf's current against rate."""
     limit = model_parameter(corner, "vd_max")
@@ -125,10 +133,7 @@ def pileup_record(corner, isolated):
             f"tran 1n {stop:g} 0 2n",
             "write pileup.raw v(outp) v(outn) v(xdut.csap) v(xdut.csan)"],
             extra=["* periodic hits", f"Itrain vss in pwl({hit_train(times, PILEUP_CHARGE)})"])
-        plot = find_plot(read_raw(folder / "pileup.raw"), "Transient Analysis")
-        time = np.real(plot["time"])
-        output = np.real(plot["v(outp)"]) - np.real(plot["v(outn)"])
-        csa = np.real(plot["v(xdut.csap)"]) - np.real(plot["v(xdut.csan)"])
+        time, output, csa = read_channel(folder / "pileup.raw")
         quiet = time < start
         baseline = float(np.mean(output[quiet]))
 
@@ -157,10 +162,7 @@ def pair_record(corner):
             f"tran 0.1n {stop:g} 0 {bench.max_step:g}",
             "write pair.raw v(outp) v(outn) v(xdut.csap) v(xdut.csan) v(tempprobe)"],
             extra=["* second hit", f"Isecond vss in pwl({hit_train([second], charge)})"])
-        plot = find_plot(read_raw(folder / "pair.raw"), "Transient Analysis")
-        time = np.real(plot["time"])
-        output = np.real(plot["v(outp)"]) - np.real(plot["v(outn)"])
-        csa = np.real(plot["v(xdut.csap)"]) - np.real(plot["v(xdut.csan)"])
+        time, output, csa = read_channel(folder / "pair.raw")
         first = find_peak(time, output, bench.charge_time, polarity=1, baseline_span=1.5e-6, end=second)
         later = find_peak(time, output, second + bench.charge_time - bench.hit_time, polarity=1,
                           baseline_span=1.5e-6)
