@@ -385,8 +385,8 @@ Every item below stands in ``signoff/pending``, which CI prints.
      - 109.2 ns at code 0 at ff, 1.89 V, 85 °C, res and cap high
      - the eight codes of at most 6 % cannot span the passives crossed against process and temperature; three attempts and the arithmetic are recorded in the documents Design notes and Crossings
    * - ``trim_step``
-     - a fitted step of 6.4 % from code 0 to code 1 in the time constants, against 6 %
-     - R3 steps 6.0 % and the peaking time at most 4.4 %; the stage fits do not yet tell the circuit from the fit
+     - τ2 steps 6.9 % from code 0 to 1 and τ3 6.3 % from code 3 to 4, against 6 %
+     - R3 itself steps 6.0 % and the peaking time at most 4.4 %; a smaller step would shrink the code range that the crossings already lack
    * - ``model_two_pulse``
      - the model reads a second 20 fC hit 300 ns after the first at ss_cold 4.3 % higher than the transistors
      - the model's output limit is symmetric, while the falling CSA output clips first; this sheet takes the ss_cold limit from the transistor record

@@ -595,3 +595,16 @@ and 1/f fit of the shaper's input-referred noise missed its output power by
 14 % at ff_hot, and the shaper's noise is now one white source with the
 shaper's own output noise power. The model's ENC reads 3.5, 4.4 and 1.8 %
 above the transistors' at tt, ss_cold and ff_hot.
+
+Time-constant steps above 6 %
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench's ac runs of the shaper at every code show time-constant
+steps above the specification's 6 % between some codes: τ2 steps 6.9 % from
+code 0 to code 1 and τ3 6.3 % from code 3 to code 4 at tt (−45° points of
+the stage ratios, sign-off run), while R3 itself steps 6.0 % and the peaking
+time, which also holds the amplifier poles that no code scales, at most
+4.4 %. The legs are sized for a 5.96 % lsb, so the resistors sit at the limit
+and the switches' and legs' capacitance along each chain adds the rest. No
+fix is applied: a smaller lsb shrinks the code range, which the crossings
+already lack. The item stands in ``signoff/pending``.

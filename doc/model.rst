@@ -187,8 +187,8 @@ Limits of the model
 - The model's ENC at 5 pF lies 2 to 4 % above the transistor channel's
   (table above). Its ENC against strip capacitance carries that offset.
 - The fitted step from code 0 to code 1 reads 6.4 %, above the 6 % that the
-  specification sets for the time constants, and the fit holds τ2's own step
-  at 6.9 %. R3's step is 6.0 % and the peaking time's 4.2 to 4.4 %. The stage
-  fits miss their transfer by up to 0.08 in log ratio, so this run does not
-  tell whether the excess lies in the circuit or in the fit, and the item
+  specification sets for the time constants. This is the circuit's and not
+  the fit's: the −45° points of the stage ratios in the same runs give τ2 a
+  step of 6.9 % from code 0 to 1 and τ3 one of 6.3 % from code 3 to 4 at tt,
+  while R3 itself steps 6.0 % and the peaking time at most 4.4 %. The item
   stands in ``signoff/pending``.

@@ -66,7 +66,7 @@ high) and ff_hot (ff, 1.89 V, 85 °C, res and cap low).
 The verdict of that run is `SIGNOFF PASS`: every gating row above is met,
 and the stretch row enc_stretch, which gates nothing, is missed at ff_hot.
 That row stands in `signoff/pending` with the trim miss at one crossing, the
-first trim step that the model bench fits above 6 %, and the model's miss of
+time-constant steps above 6 % between some codes, and the model's miss of
 a clip at ss_cold (see the datasheet's open items). The planted faults
 `pz_copy_dropped`, `shaper_start_up_removed` and `trim_msb_leg_short` (the
 msb leg of the trim resistor given the 2-lsb length, caught by
