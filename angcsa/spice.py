@@ -42,6 +42,15 @@ class RawFileError(ValueError):
     pass
 
 
+def deck_head(corner, title, parents):
+    """A deck's title, the corner's models and temperature, the netlists and the solver options."""
+    lines = [f"* {title}", f".include {corner.header}"]
+    if corner.set_temp:
+        lines.append(f".temp {corner.temp:g}")
+    lines += [f".include {corner.netlist}", *[f".include {parent}" for parent in parents]]
+    return lines + [".option num_threads=1", ".option sparse"]
+
+
 def control_block(control):
     """A deck's closing control section: ASCII raw files, the commands, then quit."""
     return [".control", "set filetype=ascii", *control, "quit", ".endc", ".end"]
@@ -216,17 +225,8 @@ class ChannelBench:
 
     def deck(self, code, title, control):
         corner = self.corner
-        lines = [
-            f"* {title}",
-            f".include {corner.header}",
-        ]
-        if corner.set_temp:
-            lines.append(f".temp {corner.temp:g}")
-        lines += [f".include {corner.netlist}"]
-        lines += [f".include {parent}" for parent in self.parents]
+        lines = deck_head(corner, title, self.parents)
         lines += [
-            ".option num_threads=1",
-            ".option sparse",
             "",
             "* channel, detector, trim code and loads as in every deck bench",
             f".param vdd={corner.vdd:g}",

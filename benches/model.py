@@ -20,8 +20,8 @@ from angcsa.model import (FitError, StackFit, code_scale, code_steps_pct, csa_re
                           stack_current, thermal_voltage)
 from angcsa.noise import NoiseError, integrate_psd  # noqa: E402
 from angcsa.spice import (BOLTZMANN, CHARGE, KELVIN, LOCAL_CORNERS, ChannelBench, RawFileError,  # noqa: E402
-                          SpiceError, control_block, corner_from_environment, find_plot, parent_netlists,
-                          progress, read_raw, run_ngspice)
+                          SpiceError, control_block, corner_from_environment, deck_head, find_plot,
+                          parent_netlists, progress, read_raw, run_ngspice)
 
 MID_CODE = 3
 STRIPS = (2e-12, 5e-12, 10e-12)
@@ -247,17 +247,8 @@ class ModelBench:
         own noise run already carries.
         """
         corner = self.corner
-        lines = [
-            f"* {title}",
-            f".include {corner.header}",
-        ]
-        if corner.set_temp:
-            lines.append(f".temp {corner.temp:g}")
+        lines = deck_head(corner, title, [ROOT / "netlist" / "shaper.sp"])
         lines += [
-            f".include {corner.netlist}",
-            f".include {ROOT / 'netlist' / 'shaper.sp'}",
-            ".option num_threads=1",
-            ".option sparse",
             f".param vdd={corner.vdd:g}",
             f".param code={MID_CODE}",
             f".param cload={LOADS[0]:g}",

@@ -6,7 +6,8 @@ a hard analog macro. It integrates the charge of a 5 pF strip on a 100 fF
 feedback capacitor and shapes it into a fully differential CR-RC² pulse that
 peaks 100 ns after the hit. A 3-bit code on pins trims the peaking time, and a
 test-charge input lets you calibrate every channel. The channel runs from one
-1.71 to 1.89 V supply and one 10 µA reference current, and draws 2.66 mW.
+1.71 to 1.89 V supply and one 10 µA reference current, and draws 2.66 mW at tt
+(sign-off run, idle, extracted CSA core).
 
 Every figure on this sheet names the run that made it and says whether it
 comes from the extracted CSA core (Magic, capacitance only) with the other

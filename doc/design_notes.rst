@@ -526,6 +526,20 @@ stack moved by twice the step it divided by. It now divides by the whole
 change, reads 7.75 MΩ, and a test compares it with the slope across the
 stack.
 
+The CSA's capacitances could not be solved from its node voltages
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first CSA fit solved the charge balance at the input node for Cf and the
+input's own capacitance from the ac runs at three strips, and gave Cf = 49 fF
+and 2.7 pF of input (local, tt). The output follows the input with the same
+gain at every strip, so the two unknowns enter the balance almost as one sum.
+The bench now fits the model's own small-signal response (the same equations
+as the Verilog-A) to the differential transimpedance and the input's voltage
+at all three strips, from 1.5 to 30 MHz, and a test runs the compiled model
+against those equations. The shaper's stage fits likewise missed by 0.25 in
+log ratio up to 100 MHz, where the amplifiers' higher poles sit, and now stop
+at 20 MHz.
+
 DC sweeps of the extracted core took minutes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -169,8 +169,10 @@ Limits of the model
 -------------------
 
 - The stacks are lumped. In the macro the reset and pole-zero stacks are RC
-  lines that share the VGF line, and the CSA's transfer between 0.2 and
-  2 MHz differs from the model's by up to 40 % at 0.3 MHz and 11 % at 1 MHz.
+  lines that share the VGF line, and the CSA's transfer between 0.1 and
+  2 MHz differs from the model's: at tt in the sign-off run the model's
+  differential transimpedance at 5 pF reads 45 % low at 0.28 MHz and 9 % low
+  at 1 MHz, and within 1.5 % from 2 to 10 MHz.
   The pole-zero network cancels this in both, and the first stage is fitted
   behind the model's CSA, so the channel agrees, but the model's CSA output
   alone should not be read below 2 MHz.

@@ -119,7 +119,7 @@ def read_channel(path):
 
 
 def pileup_record(corner, isolated):
-    """Steady peak of periodic 20 fC hits, the CSA's level and Mf's current against rate."""
+    """Steady peak of periodic 20 fC hits and the CSA's level against rate."""
     limit = model_parameter(corner, "vd_max")
     rows = []
     for rate_khz in RATES_KHZ:
