@@ -334,7 +334,7 @@ class ModelBench:
         tau_z = cpz / gpz
 
         # Fit each stage at each code above the pole-zero corner
-        tau1, tau2, r3, first_gain, ta1, a2, g2, ta2, c3 = ({} for _ in range(9))
+        tau1, tau2, tau3, r3, first_gain, ta1, a2, g2, ta2, c3 = ({} for _ in range(10))
         errors = {"first": 0.0, "ladder": 0.0, "gain": 0.0, "output": 0.0}
         for code in range(8):
             nodes = stages[code, LOADS[0]]
@@ -357,6 +357,7 @@ class ModelBench:
                 _, _, poles4, error = fit_poles(frequency, ratio, poles=1)
                 taus.append(poles4[0])
                 errors["output"] = max(errors["output"], error)
+            tau3[code] = taus[0]
             r3[code] = (taus[1] - taus[0]) / (LOADS[1] - LOADS[0])
             c3[code] = taus[0] / r3[code] - LOADS[0]
             progress(f"code {code}: tau1 {tau1[code] * 1e9:.2f} ns, tau2 {tau2[code] * 1e9:.2f} ns, "
@@ -366,6 +367,15 @@ class ModelBench:
         worst = max(errors.values())
         if worst > 0.1:
             raise FitError(f"a shaper stage misses its pole fit by {worst:.2f} in log ratio")
+
+        # Steps of each time constant from one code to the next, tau3 with the first load
+        largest = (0.0, "", 0)
+        for name, series in (("tau1", tau1), ("tau2", tau2), ("tau3", tau3)):
+            stage_steps = [100 * (series[code + 1] / series[code] - 1) for code in range(7)]
+            progress(f"{name} steps (%): " + ", ".join(f"{value:.2f}" for value in stage_steps))
+            top = max(range(7), key=lambda code: stage_steps[code])
+            largest = max(largest, (stage_steps[top], name, top))
+        progress(f"largest time-constant step {largest[0]:.2f} % ({largest[1]}, code {largest[2]} to {largest[2] + 1})")
 
         # Common code steps of the three scaled time constants
         codes = fit_code_steps([tau1, tau2, r3])
@@ -405,7 +415,7 @@ class ModelBench:
             tau3_ns=r3[MID_CODE] * (c3[MID_CODE] + LOADS[0]) * 1e9,
             unscaled_pole1_ns=self.parameters["ta1"] * 1e9, unscaled_pole2_ns=self.parameters["ta2"] * 1e9,
             tau_pz_us=tau_z * 1e6, cpz_ff=cpz * 1e15,
-            code_step_max_pct=max(steps), code_step_min_pct=min(steps),
+            code_step_max_pct=max(steps), code_step_min_pct=min(steps), tau_step_max_pct=largest[0],
             code_fit_error_pct=100 * codes.rms_error, stage_fit_error=worst)
 
     def stack_fit(self):

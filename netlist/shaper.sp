@@ -4,8 +4,9 @@
 XPZP inp s1n vgf vss pz_network
 XPZN inn s1p vgf vss pz_network
 
-* Each trim_res has its switch end (b) on a low-impedance node, so that the code-dependent
-* switch capacitance does not load the summing nodes or add to the shaping capacitors.
+* Each trim_res has its switch end (b) on a driven or virtual-ground node, except ra in
+* the ladder, so that the code-dependent switch capacitance does not add to a shaping
+* capacitor.
 
 * first stage, cr with tau1 = r1 c1
 * OTA1 holds its common mode at vcm1, the CSA's dummy input, so that every Mpz copy sits at
@@ -86,19 +87,19 @@ XC2N s2p o2n sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * last rc pole
 * tau3 = r3 c3 sits behind OTA2 on a MOS capacitor, so that it follows the resistors and
 * not the MIM corner. The section also filters the wideband noise of OTA2 and its resistors.
-XR3P1 o2p outp trim0 trim1 trim2 vdd vss trim_res rnom=40k
-XR3P2 o2p outp trim0 trim1 trim2 vdd vss trim_res rnom=40k
-XR3P3 o2p outp trim0 trim1 trim2 vdd vss trim_res rnom=40k
-XR3P4 o2p outp trim0 trim1 trim2 vdd vss trim_res rnom=40k
-* four 40k units make 10k
-XC3P vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=160 mult=160 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* about 3.6 pF, tau3 = 38 ns with the 200 fF next-stage load
-XR3N1 o2n outn trim0 trim1 trim2 vdd vss trim_res rnom=40k
-XR3N2 o2n outn trim0 trim1 trim2 vdd vss trim_res rnom=40k
-XR3N3 o2n outn trim0 trim1 trim2 vdd vss trim_res rnom=40k
-XR3N4 o2n outn trim0 trim1 trim2 vdd vss trim_res rnom=40k
-* four 40k units make 10k
-XC3N vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=160 mult=160 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XR3P1 outp o2p trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XR3P2 outp o2p trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XR3P3 outp o2p trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XR3P4 outp o2p trim0 trim1 trim2 vdd vss trim_res rnom=40k
+* four 40k units make 10k, switch ends on o2p
+XC3P vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=167 mult=167 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* about 3.8 pF, tau3 = 40 ns with the 200 fF next-stage load
+XR3N1 outn o2n trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XR3N2 outn o2n trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XR3N3 outn o2n trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XR3N4 outn o2n trim0 trim1 trim2 vdd vss trim_res rnom=40k
+* four 40k units make 10k, switch ends on o2n
+XC3N vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=167 mult=167 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matches xc3p
 
 * wire loads

@@ -14,7 +14,7 @@ import pytest
 from angcsa.spice import ChannelBench, Corner, SpiceError
 from angcsa.trim import TrimError, check_sweep, choose_code, predict_code, trim_procedure
 
-# Legs of trim_res, 5.96 % of the code-0 resistance each lsb
+# Linear legs of 5.96 % of the code-0 resistance each lsb
 LINEAR_LEGS = [1 + 0.0596 * code for code in range(8)]
 
 

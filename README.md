@@ -250,7 +250,7 @@ temperature:
    peaking time, from the centroid of the charge pulse to the interpolated
    peak of outp − outn.
 2. Predict the code from that time and the nominal leg ratios. Each code adds
-   5.96 % of the code-0 legs, and 20 ns of the peaking time is taken as
+   5.3 % of the code-0 legs, and 20 ns of the peaking time is taken as
    unscaled.
 3. Simulate the predicted code and its two neighbours, and walk on while a
    neighbour is closer to 100 ns, so that the choice ends between two worse
