@@ -613,12 +613,42 @@ above the transistors' at tt, ss_cold and ff_hot.
 Time-constant steps above 6 %
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model bench's ac runs of the shaper at every code show time-constant
-steps above the specification's 6 % between some codes: τ2 steps 6.9 % from
+The model bench's ac runs of the shaper at every code showed time-constant
+steps above the specification's 6 % between some codes: τ2 stepped 6.9 % from
 code 0 to code 1 and τ3 6.3 % from code 3 to code 4 at tt (−45° points of
-the stage ratios, sign-off run), while R3 itself steps 6.0 % and the peaking
-time, which also holds the amplifier poles that no code scales, at most
-4.4 %. The legs are sized for a 5.96 % lsb, so the resistors sit at the limit
-and the switches' and legs' capacitance along each chain adds the rest. No
-fix is applied: a smaller lsb shrinks the code range, which the crossings
-already lack. The item stands in ``signoff/pending``.
+the stage ratios, sign-off run), while R3 itself stepped 6.0 % and the peaking
+time at most 4.4 %. The legs were sized for a 5.96 % lsb, so the resistors
+sat at the limit.
+
+A group of four 40 kΩ units on an ideal 3.8 pF capacitor, driven at 0.6 V,
+showed the cause (ac at every code, tt). Its DC resistance stepped 5.99 % from
+code 0 to code 1, its −45° time constant 6.70 %. When a code switches a leg
+in, the capacitance inside the chain behind it (switch channels and junctions,
+leg heads) charges through that leg, so the time constant steps by more than
+the resistor. R3 also had its switch end on the output capacitor, against the
+shaper's own rule, so its switches' channel capacitance left the shaping
+capacitor as bits turned on, and τ3 stepped 4.7 % on the lsb and 6.4 % on the
+msb. The attempts below were each run as the model bench's shaper deck at
+every code at tt, with the fits of the bench.
+
+1. R3 turned, switch ends on OTA2's output: τ3 stepped regularly, but 6.7 %
+   from code 0 to code 1, and τ2 still 7.2 %.
+2. Switches at half width (on resistance 0.64 % of rnom) and an lsb of 5.6 %:
+   τ2 6.3 %, τ1 6.0 %, τ3 5.9 %.
+3. Switches at quarter width (1.2 %) and an lsb of 5.5 %: τ2 6.2 % at tt and
+   τ1 6.1 % at ff_hot. The passive ladder with ideal resistors in place of the
+   poly legs stepped 0.26 points less, so the leg heads carry about as much of
+   the excess as the quarter-width switches.
+
+The fix keeps the quarter-width switches and the turned R3, and turns Ra in
+the ladder so that its chain faces the ladder node while Rin's faces OTA2's
+virtual ground. A code that switches in an Ra leg then charges Ra's chain
+through it, while the same code takes Rin's on-switch capacitance off the
+ladder node, and τ2 steps like its resistors (5.8 % at an lsb of 5.5 %). With
+an lsb of 5.3 % the largest step of τ1, τ2 or τ3 reads 5.56, 5.67 and 5.77 %
+at tt, ss_cold and ff_hot (``signoff sim signoff/angcsa.toml model``), and
+the own row ``trim_step`` holds it at 6 %. C3 grew from 160 to 167 units to
+put τ3 back at 40 ns at mid code. The shaper's largest ac gain now moves by
+0.48 % over the codes, against 1.87 % before. The resistance range from
+code 0 to code 7 fell from 1.42 to 1.37, which widens the crossings' miss
+(see the crossing record).

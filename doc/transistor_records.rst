@@ -259,7 +259,7 @@ the second peak lies up to 2.9 % above linear (40 fC) and the first up to
 Output load
 -----------
 
-Each output sits behind R3 (10 kΩ at mid code) on the 3.6 pF of τ3, so any
+Each output sits behind R3 (10 kΩ at mid code) on the 3.8 pF of τ3, so any
 load capacitance adds to τ3 and slows the pulse. The load on each output is
 the deck parameter ``cload`` of ``benches/fixture.sp``, 200 fF in every bench
 unless you set it, for example with ``--at cload=1p``. The trim and noise
