@@ -27,6 +27,7 @@ MID_CODE = 3
 STRIPS = (2e-12, 5e-12, 10e-12)
 NOISE_STRIPS = (5e-12, 10e-12)
 LOADS = (200e-15, 1.2e-12)
+PZ_COPIES = 8
 REFERENCE = 10e-6
 OSDI = ROOT / "build" / "model" / "angcsa.osdi"
 NOISE_SWEEP = "dec 10 1k 300meg"
@@ -328,9 +329,9 @@ class ModelBench:
                 stages[code, load] = {"in": plot["v(inp)"] - plot["v(inn)"], "o1": pair("xsh.o1"),
                                       "l2": pair("xsh.l2"), "o2": pair("xsh.o2"), "out": pair("out")}
 
-        # Pole-zero network as designed: five copies of Mf and five times Cf, so its zero is Mf's cf/gf
-        gpz = 5 * stack_conductance(self.stack_fit(), self.dc["p"], self.dc["ref"], self.ut)
-        cpz = 5 * self.parameters["cf"]
+        # Pole-zero network as designed: copies of Mf and as many times Cf, so its zero is Mf's cf/gf
+        gpz = PZ_COPIES * stack_conductance(self.stack_fit(), self.dc["p"], self.dc["ref"], self.ut)
+        cpz = PZ_COPIES * self.parameters["cf"]
         tau_z = cpz / gpz
 
         # Fit each stage at each code above the pole-zero corner
@@ -405,7 +406,7 @@ class ModelBench:
             raise FitError("the first stage behind the CSA does not invert")
         c1 = max(poles) / r1_mid
         self.parameters.update(
-            cpz=cpz, c1=c1, r1=r1_mid / code_scale(MID_CODE, codes.steps), tau2=codes.base[1], r3=codes.base[2],
+            cpz=cpz, npz=PZ_COPIES, c1=c1, r1=r1_mid / code_scale(MID_CODE, codes.steps), tau2=codes.base[1], r3=codes.base[2],
             c3=float(np.mean(list(c3.values()))), a2=float(np.mean(list(a2.values()))),
             g2=float(np.mean(list(g2.values()))), ta1=float(np.mean(list(ta1.values()))),
             ta2=float(np.mean(list(ta2.values()))),
@@ -474,7 +475,7 @@ class ModelBench:
         values = dict(self.parameters, **overrides)
         csa_keys = ("cf", "cin", "cdum", "wu", "vcm_o", "vd_max", "vd_knee", "mf_is", "mf_vp",
                     "en_white", "en_flicker", "in_white")
-        shaper_keys = ("cpz", "mf_is", "mf_vp", "c1", "r1", "tau2", "a2", "g2", "r3", "c3", "ta1", "ta2",
+        shaper_keys = ("cpz", "npz", "mf_is", "mf_vp", "c1", "r1", "tau2", "a2", "g2", "r3", "c3", "ta1", "ta2",
                        "step0", "step1", "step2", "vcm_out", "vofs", "esh_white")
         missing = [key for key in csa_keys + shaper_keys if key not in values]
         if missing:

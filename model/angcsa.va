@@ -93,7 +93,7 @@ module angcsa_shaper(inp, inn, cmref, outp, outn, trim0, trim1, trim2, vdd, vss)
 
     // pole-zero network
     parameter real cpz = 500f from (0:inf);
-    parameter real npz = 5 from (0:inf);
+    parameter real npz = 8 from (0:inf);
     parameter real mf_is = 1e-8 from (0:inf);
     parameter real mf_vp = 0.5;
 

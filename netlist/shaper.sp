@@ -60,7 +60,7 @@ XL o1p o1n l2p l2n trim0 trim1 trim2 vdd vss ladder
 
 * gain stage
 * OTA2 takes the ladder current through rin and returns it through r2, a gain of
-* r2/(ra+rin) near 2.2 from o1. The small lead capacitor across r2 keeps its phase margin.
+* r2/(ra+rin) near 1.45 from o1. The small lead capacitor across r2 keeps its phase margin.
 * Its Miller capacitors are 0.2 pF (wcc=9.5), which shortens the delay that no code scales.
 XA2 s2p s2n o2p o2n vcm ib2 vdd vss shaper_ota wcc=9.5
 * Four 80k units in parallel make 20k, because the lsb leg of a single 20k trim_res
@@ -70,8 +70,8 @@ XRIP2 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k
 XRIP3 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k
 XRIP4 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k
 * ladder load, tau2 with ra
-XR2P s2n o2p trim0 trim1 trim2 vdd vss trim_res rnom=87k
-* gain r2/(ra+rin) near 2.2
+XR2P s2n o2p trim0 trim1 trim2 vdd vss trim_res rnom=58k
+* gain r2/(ra+rin) near 1.45
 XC2P s2n o2p sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * about 15 fF, lead
 XRIN1 l2n s2p trim0 trim1 trim2 vdd vss trim_res rnom=80k
@@ -79,8 +79,8 @@ XRIN2 l2n s2p trim0 trim1 trim2 vdd vss trim_res rnom=80k
 XRIN3 l2n s2p trim0 trim1 trim2 vdd vss trim_res rnom=80k
 XRIN4 l2n s2p trim0 trim1 trim2 vdd vss trim_res rnom=80k
 * ladder load, tau2 with ra
-XR2N s2p o2n trim0 trim1 trim2 vdd vss trim_res rnom=87k
-* gain r2/(ra+rin) near 2.2
+XR2N s2p o2n trim0 trim1 trim2 vdd vss trim_res rnom=58k
+* gain r2/(ra+rin) near 1.45
 XC2N s2p o2n sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * about 15 fF, lead
 
