@@ -11,7 +11,9 @@ XPZN inn s1p vgf vss pz_network
 * first stage, cr with tau1 = r1 c1
 * OTA1 holds its common mode at vcm1, the CSA's dummy input, so that every Mpz copy sits at
 * the DC voltages of Mf and the pole-zero cancellation holds whatever the CSA's common-mode offset.
-XA1 s1p s1n o1p o1n vcm1 ib1 vdd vss shaper_ota
+* Its Miller capacitors are 0.2 pF (wcc=9.5), because eight pole-zero copies load the
+* summing nodes, and a slower loop would put a code-dependent shift on tau1.
+XA1 s1p s1n o1p o1n vcm1 ib1 vdd vss shaper_ota wcc=9.5
 
 * c1 as two MOS capacitors in series
 * C1 is a pair of pfet_01v8_lvt capacitors, gate to gate through their common channel and well
