@@ -137,6 +137,72 @@ def fit_swing(charge, step, base, deepest=0.8):
     return SwingFit(gain, limit, knee, float(grid[short[0]]), error)
 
 
+# CSA output floor from the loop error of hits of growing charge
+
+def soft_step(x):
+    """Smooth step from 0 to 1, as the Verilog-A model writes it."""
+    x = np.clip(np.asarray(x, dtype=float), -40, 40)
+    return 1 / (1 + np.exp(-x))
+
+
+def floor_error(level, floor, knee, error):
+    """Standing loop error with csan at level, pressed onto its floor over the knee."""
+    return error * soft_step((floor - np.asarray(level, dtype=float)) / knee)
+
+
+@dataclass(frozen=True)
+class FloorFit:
+    floor: float
+    knee: float
+    error: float
+    rms_error: float
+
+
+def fit_floor(level, excess, knee_range=(2e-3, 50e-3)):
+    """Floor, knee and loop error of csan from the loop's error as csan falls.
+
+    level is csan and excess the loop error above that of a linear hit of the
+    same output, sampled together. The law is excess = floor_error(level,
+    floor, knee, error), with the knee held within knee_range. The rms error
+    is relative to the largest excess.
+    """
+    level = _finite(level, "csan level")
+    excess = _finite(excess, "loop error")
+    if level.shape != excess.shape or level.size < 6:
+        raise FitError("floor fit needs at least 6 matching points")
+    top = float(np.max(excess))
+    if top <= 0:
+        raise FitError("the loop error never rises above that of the linear hit")
+    order = np.argsort(level)
+    half = float(level[order][np.flatnonzero(excess[order] >= top / 2)[-1]])
+    low, high = (math.log(value) for value in knee_range)
+
+    def residual(p):
+        return (floor_error(level, p[0], math.exp(p[1]), math.exp(p[2])) - excess) / top
+
+    best = None
+    for start in (half - 0.02, half, half + 0.02):
+        trial = least_squares(residual, [start, math.log(0.01), math.log(top)], x_scale=[0.01, 1, 1],
+                              bounds=([-np.inf, low, -np.inf], [np.inf, high, np.inf]))
+        if best is None or trial.cost < best.cost:
+            best = trial
+    if not best.success:
+        raise FitError(f"floor fit did not converge: {best.message}")
+    error = float(np.sqrt(np.mean(residual(best.x) ** 2)))
+    return FloorFit(float(best.x[0]), math.exp(best.x[1]), math.exp(best.x[2]), error)
+
+
+def fit_level_scale(model, transistor):
+    """Ratio of the model's output steps to the transistors', least squares through zero."""
+    model = _finite(model, "model steps")
+    transistor = _finite(transistor, "transistor steps")
+    if model.shape != transistor.shape or model.size < 2 or not np.any(transistor):
+        raise FitError("level scale needs at least 2 matching steps")
+    scale = float(np.dot(model, transistor) / np.dot(transistor, transistor))
+    error = float(np.sqrt(np.mean((scale * transistor - model) ** 2)) / np.max(np.abs(model)))
+    return scale, error
+
+
 # CSA from its ac response at several strip capacitances
 
 def fit_transimpedance(frequency, z, band=(2e6, 100e6)):

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from angcsa.measure import WaveformError, find_peak  # noqa: E402
 from angcsa.model import (FitError, StackFit, code_scale, code_steps_pct, csa_response, fit_code_steps, fit_csa,  # noqa: E402
-                          fit_swing,
+                          fit_floor, fit_level_scale, fit_swing,
                           fit_noise, fit_poles, fit_stack, fit_transimpedance, stack_conductance,
                           stack_current, thermal_voltage)
 from angcsa.noise import NoiseError, integrate_psd  # noqa: E402
@@ -47,9 +47,25 @@ STACK_SWEEP = (-0.3, 0.9, 0.01)
 INPUT_CURRENTS = tuple(k * 10e-9 for k in range(1, 10)) + tuple(k * 20e-9 for k in range(5, 16))
 INPUT_SPLIT = 20e-3
 
-# Hits from the linear range well into the CSA's output limit, and the time kept after each
-SWING_CHARGES = (10e-15, 60e-15, 90e-15, 110e-15, 130e-15, 150e-15, 170e-15, 200e-15, 250e-15)
+# Hits from the linear range well into the CSA's output limit, and the time kept after each.
+# The hits of 20 to 50 fC resolve the knee of csan's floor.
+SWING_CHARGES = (10e-15, 20e-15, 30e-15, 40e-15, 50e-15, 60e-15, 90e-15, 110e-15, 130e-15, 150e-15, 170e-15,
+                 200e-15, 250e-15)
 SWING_RECORD = 0.3e-6
+SWING_NODES = ("v(xdut.csa_p)", "v(xdut.csa_n)", "v(in)", "v(xdut.csa_ref)")
+
+# csan's floor: read late after each hit, where the loop has settled, on the hits that leave csap
+# well below its own limit; then placed in the model's csan levels about the channel's peak
+FLOOR_SPAN = (200e-9, 300e-9)
+PEAK_SPAN = (50e-9, 150e-9)
+SPAN_POINTS = 11
+FLOOR_CHARGE_SHARE = 0.8
+
+# A rise of the loop error below this is taken as no floor
+FLOOR_DETECT = 50e-6
+
+# The model without a floor
+NO_FLOOR = dict(vn_floor=-10.0, vn_knee=0.02, vn_error=0.0)
 
 FAILURES = (SpiceError, RawFileError, WaveformError, FitError, NoiseError, OSError, ValueError, KeyError)
 
@@ -171,25 +187,107 @@ class ModelBench:
         for charge in SWING_CHARGES:
             control += [f"alterparam qfc = {charge * 1e15:g}", "reset",
                         f"tran 0.1n {stop:g} 0 {bench.max_step:g}",
-                        f"write swing_{charge * 1e15:g}fc.raw v(xdut.csa_p) v(xdut.csa_n)"]
+                        f"write swing_{charge * 1e15:g}fc.raw " + " ".join(SWING_NODES)]
         deck.write_text(bench.deck(MID_CODE, "angcsa model bench, CSA swing sweep", control))
         run_ngspice(deck)
-        peaks = []
+        peaks, self.swing = [], {}
         for charge in SWING_CHARGES:
             plot = find_plot(read_raw(folder / f"swing_{charge * 1e15:g}fc.raw"), "Transient Analysis")
             time = np.real(plot["time"])
-            differential = np.real(plot["v(xdut.csa_p)"]) - np.real(plot["v(xdut.csa_n)"])
-            peak = find_peak(time, differential, bench.charge_time, polarity=1, baseline_span=1.5e-6)
+            csap, csan, node, ref = (np.real(plot[name]) for name in SWING_NODES)
+            peak = find_peak(time, csap - csan, bench.charge_time, polarity=1, baseline_span=1.5e-6)
             peaks.append(peak.value)
             base = peak.baseline
+            self.swing[charge] = dict(time=time, output=csap - csan, csan=csan, error=node - ref)
         swing = fit_swing(np.array(SWING_CHARGES), np.array(peaks), base)
         if swing.rms_error > 0.02:
             raise FitError(f"the swing law misses the sweep by {swing.rms_error:.1%} of its largest step")
+        self.swing_bench, self.compression_charge = bench, swing.compression_charge
         self.parameters.update(vd_max=swing.limit, vd_knee=swing.knee)
         self.figures.update(csa_swing_mv=(swing.limit - base) * 1e3, csa_knee_mv=swing.knee * 1e3,
                             csa_compression_fc=swing.compression_charge * 1e15)
         progress(f"CSA output limit {swing.limit * 1e3:.0f} mV differential with a {swing.knee * 1e3:.0f} mV knee; "
                  f"a hit falls 3 % short of linear at {swing.compression_charge * 1e15:.0f} fC")
+
+    def csa_floor(self):
+        """Floor of csan from the loop error of the swing sweep, placed in the model's csan levels.
+
+        The transistors' loop error (in less csa_ref) rises once csan is pressed onto its floor.
+        Its rise above that of the 10 fC hit at the same output is fitted against csan. The model
+        without a floor then runs the same hits, and the ratio of its csan steps to the
+        transistors' at the channel's peak moves the floor into the model's own levels.
+        """
+        progress("CSA floor: the transistors' loop error against csan, then the model's swing sweep")
+        bench = self.swing_bench
+        late = bench.charge_time + np.linspace(*FLOOR_SPAN, SPAN_POINTS)
+        peak = bench.charge_time + np.linspace(*PEAK_SPAN, SPAN_POINTS)
+        charges = [q for q in SWING_CHARGES if q <= FLOOR_CHARGE_SHARE * self.compression_charge]
+
+        def rest(time, value):
+            return float(np.mean(value[time < bench.hit_time][-20:]))
+
+        def step(time, value, times):
+            return np.interp(times, time, value) - rest(time, value)
+
+        # Take the loop error above the 10 fC hit's, scaled to each hit's output
+        first = self.swing[charges[0]]
+        per_volt = step(first["time"], first["error"], late) / step(first["time"], first["output"], late)
+        levels, excess = [], []
+        for charge in charges:
+            run = self.swing[charge]
+            rise = step(run["time"], run["error"], late) - per_volt * step(run["time"], run["output"], late)
+            levels.append(np.interp(late, run["time"], run["csan"]))
+            excess.append(rise)
+            progress(f"{charge * 1e15:g} fC: csan {levels[-1].min():.3f} V, loop error up {1e6 * rise.mean():.0f} uV")
+        levels, excess = np.concatenate(levels), np.concatenate(excess)
+        np.savetxt(self.folder("csa_floor") / "floor_points.txt", np.column_stack([levels, excess]),
+                   header="transistor csan (V), loop error above the linear hit's (V)")
+        top = float(np.max(excess))
+        if top < FLOOR_DETECT:
+            self.parameters.update(NO_FLOOR)
+            self.figures.update(csa_floor_found=0)
+            progress(f"no floor: the loop error rises by at most {1e6 * top:.0f} uV in hits up to "
+                     f"{charges[-1] * 1e15:g} fC, so the model carries none")
+            return
+        fit = fit_floor(levels, excess)
+        if fit.rms_error > 0.15:
+            raise FitError(f"the floor law misses the loop error by {fit.rms_error:.0%} of its largest rise")
+
+        # Run the model without a floor on the same hits
+        stop = bench.hit_time + bench.record_after_hit
+        control = []
+        for charge in charges:
+            control += [f"alterparam qfc = {charge * 1e15:g}", "reset",
+                        f"tran 0.1n {stop:g} 0 {bench.max_step:g}",
+                        f"write swing_{charge * 1e15:g}fc.raw v(xdut.csan)"]
+        folder, _ = self.model_run("model_swing", control, **NO_FLOOR)
+
+        # Compare the csan steps on the hits that stay clear of the floor
+        model_steps, transistor_steps, model_rest = [], [], []
+        for charge in charges:
+            run = self.swing[charge]
+            if np.interp(peak, run["time"], run["csan"]).min() < fit.floor + 3 * fit.knee:
+                continue
+            plot = find_plot(read_raw(folder / f"swing_{charge * 1e15:g}fc.raw"), "Transient Analysis")
+            time, csan = np.real(plot["time"]), np.real(plot["v(xdut.csan)"])
+            model_steps.append(step(time, csan, peak))
+            transistor_steps.append(step(run["time"], run["csan"], peak))
+            model_rest.append(rest(time, csan))
+        if len(model_steps) < 2:
+            raise FitError("fewer than two hits stay clear of csan's floor")
+        scale, error = fit_level_scale(np.concatenate(model_steps), np.concatenate(transistor_steps))
+        if error > 0.1:
+            raise FitError(f"the model's csan steps miss a fixed ratio to the transistors' by {error:.0%}")
+        # Move the floor about csan's level at rest
+        floor = float(np.mean(model_rest)) + scale * (fit.floor - rest(first["time"], first["csan"]))
+        self.parameters.update(vn_floor=floor, vn_knee=scale * fit.knee, vn_error=fit.error)
+        self.figures.update(csa_floor_found=1, csa_floor_v=fit.floor, csa_floor_knee_mv=fit.knee * 1e3,
+                            csa_floor_error_uv=fit.error * 1e6, csa_floor_fit_pct=100 * fit.rms_error,
+                            csa_floor_scale=scale, csa_model_floor_v=floor)
+        progress(f"csan floor {fit.floor:.3f} V with a {fit.knee * 1e3:.1f} mV knee, where the loop error rises by "
+                 f"{fit.error * 1e6:.0f} uV (fit within {100 * fit.rms_error:.0f} % of it)")
+        progress(f"the model's csan steps are {scale:.3f} of the transistors' at the channel's peak, "
+                 f"so the model's floor sits at {floor:.3f} V")
 
     def csa_input_limit(self):
         """DC input current at which the CSA loop breaks, a figure that the model does not carry.
@@ -462,8 +560,8 @@ class ModelBench:
 
     def model_netlist(self, path, **overrides):
         values = dict(self.parameters, **overrides)
-        csa_keys = ("cf", "cin", "cdum", "wu", "vcm_o", "vd_max", "vd_knee", "mf_is", "mf_vp",
-                    "en_white", "en_flicker", "in_white")
+        csa_keys = ("cf", "cin", "cdum", "wu", "vcm_o", "vd_max", "vd_knee", "vn_floor", "vn_knee", "vn_error",
+                    "mf_is", "mf_vp", "en_white", "en_flicker", "in_white")
         shaper_keys = ("cpz", "mf_is", "mf_vp", "c1", "r1", "tau2", "a2", "g2", "r3", "c3", "ta1", "ta2",
                        "step0", "step1", "step2", "vcm_out", "vofs", "esh_white")
         missing = [key for key in csa_keys + shaper_keys if key not in values]
@@ -606,8 +704,9 @@ def main(argv=None):
         bench.output_levels()
         bench.shaper_noise()
         spectra = bench.csa_noise()
-        bench.parameters.update(en_white=0.0, en_flicker=0.0, in_white=0.0)
+        bench.parameters.update(en_white=0.0, en_flicker=0.0, in_white=0.0, **NO_FLOOR)
         bench.fit_csa_noise(spectra)
+        bench.csa_floor()
         bench.write_parameters()
         bench.compare()
         bench.enc()

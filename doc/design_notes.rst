@@ -622,3 +622,86 @@ time, which also holds the amplifier poles that no code scales, at most
 and the switches' and legs' capacitance along each chain adds the rest. No
 fix is applied: a smaller lsb shrinks the code range, which the crossings
 already lack. The item stands in ``signoff/pending``.
+
+Symmetric output limit missed the ss_cold clip
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With only the symmetric output limit, two 20 fC hits 300 ns apart gave a
+second peak of 333.6 mV at ss_cold against the transistors' 315.1 mV
+(``make model-records`` against ``make two-pulse``). The swing sweep, with
+``in`` and ``csa_ref`` added to it, shows the cause: once ``csan`` comes within
+about 50 mV of the folding node, the loop error rises by about 0.36 mV at
+ss_cold, and ``csap``, which follows the dummy input, loses about 50 times that.
+The model now carries that error and the halved loop rate as ``csan`` nears its
+floor, and reads 318.0 mV, 3.9 % short of linear against the transistors'
+4.3 % (tt 309.8 against 307.6 mV, ff_hot 282.9 against 279.9 mV). The attempts
+on the way are below. The trials that set the floor by hand ran the two-pulse
+deck of ``records/model_records.py`` on the parameters of the model bench at
+the corner.
+
+csan held on the transistors' floor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first trial held ``csan`` on a floor with a knee, keeping a tenth of its
+share of the step past it, and let ``csap`` take the rest, as the transistors
+do. With the floor at the transistors' level (0.38 V at ss_cold, 0.44 V at
+tt, 30 mV knee) the second peak read
+330.9 mV at ss_cold, still 5.0 % high, and 303.7 mV at tt, now 1.3 % low. The
+model's ``csan`` sits 20 mV higher than the transistors' when the second hit
+peaks (0.427 against 0.406 V at ss_cold), because its lumped stacks drain Cf
+faster between the hits, so it barely reached the floor. At tt the held
+output cost the model's differential step, while the transistors' split costs
+them nothing. The fit now places the floor in the model's own ``csan`` levels
+(entry below), and the error rather than the held output carries the clip.
+
+Floor fit on the error at the channel's peak
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Read 50 to 150 ns after each hit, the loop error per volt of output fell below
+that of the 10 fC hit for large hits at every corner (to −330 ppm at
+ff_hot), and rose and fell again at ss_cold. The floor fit missed by 16 % at
+tt, 17 % at ss_cold and 689 % at ff_hot, and the bench stopped
+(``signoff sim signoff/angcsa.toml model --corner tt,ss_cold,ff_hot``). The
+error is now read 200 to 300 ns after the hit, where the loop has settled,
+as a rise in volts, and only on hits up to 80 % of the charge at which the
+step falls 3 % short, because beyond that ``csap``'s own limit adds to it.
+The fit then holds within 5 % at ss_cold, and tt and ff_hot show no floor in
+those hits.
+
+Held csan stopped the model in fast pile-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``csan`` held on the floor in the model's levels (0.425 V at ss_cold),
+the second 20 fC peak read 315.0 mV, but periodic 20 fC hits at 3 MHz and
+above drove the model's CSA to its limit (1.287 V of 1.288 V) with the peak
+at 43 % of an isolated one (``python3 records/model_records.py``, the step of
+``make model-records``). With its source held at 0.425 V, Mf saturates at
+about 50 nA, below the mean 60 nA of the hits, while the transistors take ``csa_n`` down to 0.31 V at 100 nA of DC input at
+ss_cold (input-limit operating points of the model bench). The outputs now stay
+symmetric and the floor acts on the loop's rate and error only. The pile-up
+record then moves 3 % at 1.6 MHz at ss_cold, with no latch.
+
+Floor at the transistors' level left the pair unclipped
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the error law and the floor at the transistors' own ``csan`` level
+(0.396 V, 17.4 mV knee, 442 µV) the second peak read 328.5 mV at ss_cold,
+4.3 % high, for the reason in the first entry. The bench now runs the model
+without a floor on the same hits and moves the floor by the ratio of its
+``csan`` steps to the transistors' 50 to 150 ns after the hit (0.813 at
+ss_cold), which puts it at 0.425 V and gives 318.0 mV.
+
+Larger hits at ss_cold clipped too hard
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The floor is placed for the channel's peak, where the model's ``csan`` reads
+0.81 of the transistors' step. A single hit presses the model's ``csan``
+deeper than that ratio says, because the model's output peaks 40 to 60 ns
+after the hit and the transistors' 70 to 170 ns after it. Two 40 fC hits 300 ns apart
+now read 617 / 627 mV in the model against 655 / 707 mV on the transistors,
+and two 60 fC hits 919 / 983 mV against 1009 / 1073 mV (``signoff sim
+records/records.toml two_pulse --corner ss_cold --samples 0 --at
+qfc=5,40,60``, extracted CSA core). Without the floor the model read 655 / 674
+and 985 / 1020 mV. The transistors' second 40 fC peak lies 7.4 % above eight
+times the 5 fC run's, and the model carries nothing that lifts it. No fix is
+applied, and the limit stands in the model document.

@@ -36,7 +36,30 @@ feedback (Cf and the stack Mf) goes to ``csan``, and the dummy input
 
 The charge gain, the rise and its growth with the strip all follow from Cf,
 the input node's own capacitance ``cin``, the dummy node's ``cdum`` and
-``wu``. Each stack carries the long-channel EKV current
+``wu``.
+
+A positive hit pulls ``csan`` down towards its nfet cascode, whose source sits
+on the folding node near 0.39 V. Once ``csan`` comes within about 50 mV of the
+folding node, the cascode has too little drain-source voltage and that half
+of the folded cascode stops driving. The loop then runs on the half behind
+``csap`` alone, at half the rate, and the error between ``in`` and ``cmref``
+no longer settles to zero. In the swing sweep at ss_cold it rises by about
+0.36 mV on the hits of 60 to 110 fC and stays there. The dummy input stops
+short of the input by that error, and ``csap``, which follows the dummy input
+through Cf, loses about 50 times it. This is what clips a second 20 fC hit
+300 ns after the first at ss_cold. The model writes the share of the
+amplifier that is lost as
+
+.. math::
+
+   p = \left[1 + e^{(v_{csan} - v_{floor})/v_{knee,n}}\right]^{-1}, \qquad
+   \frac{dv_d}{dt} = \frac{\omega_u}{1 + p}\,(v_{in} + e_n - v_{cmref} - p\,e_{floor})
+
+with ``vn_floor``, ``vn_knee`` and ``vn_error`` for the floor, its knee and
+the standing error. With ``csan`` well above the floor, p is close to zero
+and the integrator is the one above.
+
+Each stack carries the long-channel EKV current
 
 .. math::
 
@@ -62,7 +85,7 @@ and ``esh`` is a white voltage at the shaper's input.
 Fitting
 -------
 
-The bench takes about 2.5 minutes a corner on one core. It makes these runs at the corner, through ``$SIGNOFF_HEADER`` and
+The bench takes about 3 minutes a corner on one core. It makes these runs at the corner, through ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST``, so the CSA core is the extracted one in the sign-off:
 
 .. list-table::
@@ -75,7 +98,9 @@ The bench takes about 2.5 minutes a corner on one core. It makes these runs at t
    * - Mf stack alone, swept across about the CSA's levels, on the bias block's VGF
      - ``mf_is`` and ``mf_vp``
    * - hits of 10 to 250 fC into the channel
-     - ``vd_max`` and ``vd_knee`` of the output limit
+     - ``vd_max`` and ``vd_knee`` of the output limit; with ``in`` less ``csa_ref`` and ``csan``, the floor
+   * - the model without a floor, on the same hits
+     - the ratio of its ``csan`` steps to the transistors', which places the floor in the model's own levels
    * - operating points at 10 to 300 nA of input current
      - the DC current at which the CSA loop breaks (a figure, not a parameter)
    * - shaper ac at every code and two loads, driven at the CSA's DC levels
@@ -89,6 +114,18 @@ The bench takes about 2.5 minutes a corner on one core. It makes these runs at t
    * - 10 fC hit, transistor channel and model; noise of both at 5 pF
      - ``peak_error_pct``, ``enc_error_pct``
 
+The floor is read on the hits below 80 % of the charge at which the step
+falls 3 % short. For each, the loop error above that of the 10 fC hit at the
+same output is taken 200 to 300 ns after the hit, where the loop has settled,
+and fitted against ``csan`` with the law above. A rise of less than 50 µV
+counts as no floor, and the model then carries none. The model's own ``csan``
+does not sit where the transistors' does while the channel forms its peak,
+because its lumped stacks drain Cf faster (see Limits of the model), so the
+bench runs the model without a floor on the same hits and takes the ratio of
+its ``csan`` steps to the transistors' 50 to 150 ns after the hit, on the hits
+that stay clear of the floor. The floor and its knee are moved by that ratio
+about ``csan``'s level at rest, and the error is kept.
+
 The pole-zero network takes Cpz = 5·Cf and five copies of Mf, as the macro
 does, so it cancels the model's own τf. The input's current noise ``in`` is
 set to the thermal noise of the two stacks, 2·4kT/Rf, because the output
@@ -97,9 +134,13 @@ power of the two strips cannot tell it from the 1/f part of ``en``.
 Agreement
 ---------
 
-From the model bench in the sign-off run (``signoff run
-signoff/angcsa.toml``, the run that CI makes), model against the transistor
-channel with the extracted CSA core, 10 fC, 5 pF, 1 nA, mid code:
+From the model bench (``signoff sim signoff/angcsa.toml model --corner
+tt,ss_cold,ff_hot``, which the sign-off run also makes), model against the
+transistor channel with the extracted CSA core, 10 fC, 5 pF, 1 nA, mid code.
+The two-pulse rows come from ``make model-records`` and from the transistor
+record (``make two-pulse``). Each takes two 5 fC hits as linear, so a second
+peak short of linear lies below the 5 fC pair's second peak scaled by the
+charge:
 
 .. list-table::
    :header-rows: 1
@@ -110,11 +151,11 @@ channel with the extracted CSA core, 10 fC, 5 pF, 1 nA, mid code:
      - ff_hot
    * - 10 fC peak, model / transistors (mV)
      - 151.3 / 150.8
-     - 163.1 / 161.9
+     - 163.0 / 161.9
      - 137.9 / 137.1
    * - peak error (%), row model_agreement at tt, limit 3
      - 0.33
-     - 0.76
+     - 0.71
      - 0.58
    * - peaking time, model − transistors (ns)
      - −0.52
@@ -143,7 +184,23 @@ channel with the extracted CSA core, 10 fC, 5 pF, 1 nA, mid code:
    * - hit at which the CSA step falls 3 % short (fC)
      - 137
      - 150
-     - 115
+     - 114
+   * - ``csan`` floor, knee, loop error (transistor levels)
+     - none up to 90 fC
+     - 0.396 V, 17.4 mV, 442 µV
+     - none up to 90 fC
+   * - floor in the model's levels, ``csan`` step ratio
+     - none
+     - 0.425 V, 0.813
+     - none
+   * - two 20 fC hits 300 ns apart, second peak, model / transistors (mV)
+     - 309.8 / 307.6
+     - 318.0 / 315.1
+     - 282.9 / 279.9
+   * - second peak short of linear, model / transistors (%)
+     - −1.2 / −0.7
+     - 3.9 / 4.3
+     - −1.7 / −1.2
    * - DC input current that the CSA loop holds (nA)
      - 90
      - 140
@@ -176,13 +233,27 @@ Limits of the model
   The pole-zero network cancels this in both, and the first stage is fitted
   behind the model's CSA, so the channel agrees, but the model's CSA output
   alone should not be read below 2 MHz.
-- The CSA's outputs move symmetrically about ``vcm_o``. In the macro the
-  falling output ``csa_n`` runs into its nfet cascode first and ``csa_p``
-  takes over the swing. Single hits clip in the model where they clip in the
-  macro (the fit holds within 1 % up to the 3 % compression point), but deep
-  clipping reads up to 10 % low, and the handover that clips a second 20 fC
-  hit 300 ns after the first at ss_cold (Transistor records, section Two hits
-  300 ns apart) is not in the model.
+- The CSA's outputs move symmetrically about ``vcm_o``. In the macro
+  ``csa_p`` takes over the step once the step passes 200 to 300 mV, which is
+  where the common-mode loop's difference pairs (about 100 mV of range each
+  way) run out, and once ``csa_n`` is pressed onto its floor, so the output
+  common mode rises. That split costs the macro's differential step nothing,
+  while in the model a held ``csan`` turns into a loss through its fitted
+  capacitances. At DC the macro's ``csa_n`` also falls well below its floor
+  (0.31 V at 100 nA at ss_cold, input-limit operating points of the bench).
+  The model therefore leaves the split out. Single hits clip in the model
+  where they clip in the macro (the fit holds within 1 % up to the 3 %
+  compression point), but deep clipping reads up to 10 % low.
+- The floor is placed where the model's ``csan`` sits while the channel forms
+  its peak. At ss_cold, larger hits are therefore clipped harder than in the
+  macro, where they read above linear. Two 40 fC hits 300 ns apart read
+  617 / 627 mV in the model and 655 / 707 mV on the transistors, and two 60 fC
+  hits 919 / 983 mV against 1009 / 1073 mV (``signoff sim
+  records/records.toml two_pulse --corner ss_cold --samples 0 --at
+  qfc=5,40,60``, extracted CSA core). The model's pile-up of periodic hits at
+  ss_cold meets the same floor and carries the same caveat. It moves 3 % from
+  its isolated peak at 1.6 MHz, against 2.5 MHz without the floor, and no
+  transistor run of periodic hits checks it.
 - At DC the dummy input follows ``csa_p``, and the macro's loop breaks when
   the input pair's common mode passes its limit. The bench reports the
   current at which this happens, and the model does not carry it.

@@ -9,7 +9,10 @@
 // to csan; the dummy input cmref has the same feedback to csap. The outputs
 // sit symmetrically about vcm_o, which stands for the common-mode loop, and
 // move with the differential integrator vd (unity-gain bandwidth wu) until
-// they bend into the output limit vd_max over a knee of vd_knee.
+// they bend into the output limit vd_max over a knee of vd_knee. Once the
+// falling output csan nears its floor vn_floor (knee vn_knee), its half of the
+// amplifier stops driving, which halves the loop's rate and leaves it a
+// standing error of vn_error.
 module angcsa_csa(in, cmref, csap, csan, vss);
     inout in, cmref, csap, csan, vss;
     electrical in, cmref, csap, csan, vss;
@@ -28,6 +31,11 @@ module angcsa_csa(in, cmref, csap, csan, vss);
     parameter real vd_max = 1.2 from (0:inf);
     parameter real vd_knee = 0.05 from (0:inf);
 
+    // floor of the falling output csan, and the loop error it leaves
+    parameter real vn_floor = -10;
+    parameter real vn_knee = 0.02 from (0:inf);
+    parameter real vn_error = 0 from [0:inf);
+
     // reset stack Mf
     parameter real mf_is = 1e-8 from (0:inf);
     parameter real mf_vp = 0.5;
@@ -37,7 +45,7 @@ module angcsa_csa(in, cmref, csap, csan, vss);
     parameter real en_flicker = 0 from [0:inf);
     parameter real in_white = 0 from [0:inf);
 
-    real ut, vsp, vsn, c0, g0, clamp, held, vo;
+    real ut, vsp, vsn, c0, g0, clamp, held, vo, pressed;
 
     branch (sense, in) en_branch;
 
@@ -55,11 +63,6 @@ module angcsa_csa(in, cmref, csap, csan, vss);
                       + flicker_noise(en_flicker * en_flicker, 1.0, "en_flicker");
         I(in, vss) <+ white_noise(in_white * in_white, "in");
 
-        // integrator, its state held a few knees past the output limit
-        held = vd_max + 4 * vd_knee;
-        clamp = soft_excess(V(vd) - held, 1m) - soft_excess(-held - V(vd), 1m);
-        I(vd) <+ c0 * ddt(V(vd)) - c0 * wu * V(sense, cmref) + g0 * clamp;
-
         // outputs about the common mode, softly limited to +-vd_max
         vo = vd_max - soft_excess(vd_max - V(vd), vd_knee);
         vo = -vd_max + soft_excess(vo + vd_max, vd_knee);
@@ -67,6 +70,17 @@ module angcsa_csa(in, cmref, csap, csan, vss);
         vsn = vcm_o - vo / 2;
         V(csap, vss) <+ vsp;
         V(csan, vss) <+ vsn;
+
+        // csan near its floor
+        // Its half of the amplifier then stops driving, so the loop runs at half the rate
+        // and keeps a standing error. The outputs stay symmetric about vcm_o.
+        pressed = soft_step((vn_floor - vsn) / vn_knee);
+
+        // integrator, its state held a few knees past the output limit
+        held = vd_max + 4 * vd_knee;
+        clamp = soft_excess(V(vd) - held, 1m) - soft_excess(-held - V(vd), 1m);
+        I(vd) <+ c0 * ddt(V(vd)) - c0 * wu / (1 + pressed) * (V(sense, cmref) - vn_error * pressed)
+                 + g0 * clamp;
 
         // feedback networks, Cf and Mf on each side
         // A teraohm across each stack keeps the dummy node defined while Newton steps

@@ -22,3 +22,12 @@ analog function real soft_excess;
         soft_excess = (x / w > 40) ? x : w * ln(1 + exp(x / w));
     end
 endfunction
+
+// Smooth step from 0 to 1, the slope of soft_excess
+analog function real soft_step;
+    input x;
+    real x;
+    begin
+        soft_step = (x > 40) ? 1 : ((x < -40) ? 0 : 1 / (1 + exp(-x)));
+    end
+endfunction

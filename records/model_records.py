@@ -33,9 +33,10 @@ FAILURES = (SpiceError, RawFileError, WaveformError, NoiseError, OSError, ValueE
 # Deviation of a hit's peak from an isolated one that counts as pile-up
 PILEUP_LIMIT = 0.03
 
-# Two hits 300 ns apart, for the transistor two-pulse run
+# Two hits 300 ns apart, for the transistor two-pulse run, and the small pair that is taken as linear
 PAIR_SPACING = 300e-9
 PAIR_CHARGES = (20e-15, 40e-15, 60e-15)
+PAIR_REFERENCE = 5e-15
 
 
 def parse_arguments(argv=None):
@@ -152,9 +153,9 @@ def pileup_record(corner, isolated):
 
 
 def pair_record(corner):
-    """Two hits 300 ns apart: the channel's peaks and the CSA's steps."""
+    """Two hits 300 ns apart: the channel's peaks, the second against linear, and the CSA's top."""
     rows = []
-    for charge in PAIR_CHARGES:
+    for charge in (PAIR_REFERENCE, *PAIR_CHARGES):
         bench = replace(ChannelBench(corner, [], ROOT / "benches" / "fixture.sp"), charge=charge)
         second = bench.hit_time + PAIR_SPACING
         stop = second + bench.record_after_hit
@@ -166,11 +167,17 @@ def pair_record(corner):
         first = find_peak(time, output, bench.charge_time, polarity=1, baseline_span=1.5e-6, end=second)
         later = find_peak(time, output, second + bench.charge_time - bench.hit_time, polarity=1,
                           baseline_span=1.5e-6)
+        second_peak = (later.value + later.baseline - first.baseline) * 1e3
+        if charge == PAIR_REFERENCE:
+            linear = second_peak / charge
+            progress(f"{corner.name} two {charge * 1e15:g} fC hits: second peak {second_peak:.2f} mV, taken as linear")
+            continue
+        short = 100 * (1 - second_peak / (linear * charge))
         csa_top = float(np.max(csa[time > second]))
-        rows.append((charge * 1e15, first.value * 1e3, (later.value + later.baseline - first.baseline) * 1e3,
-                     csa_top * 1e3))
+        rows.append((charge * 1e15, first.value * 1e3, second_peak, short, csa_top * 1e3))
         progress(f"{corner.name} two {charge * 1e15:g} fC hits: {first.value * 1e3:.1f} mV, then "
-                 f"{rows[-1][2]:.1f} mV above the first baseline, CSA top {csa_top * 1e3:.0f} mV")
+                 f"{second_peak:.1f} mV above the first baseline, {short:+.1f} % short of linear, "
+                 f"CSA top {csa_top * 1e3:.0f} mV")
     return rows
 
 
@@ -208,7 +215,8 @@ def main(argv=None):
                 [(name, *row) for name in strips for row in strips[name]], note)
     write_table(doc / "model_pileup.csv", ("corner", "rate_khz", "peak_ratio", "csa_top_v", "csa_top_of_limit"),
                 [(name, *row) for name in pileups for row in pileups[name]], note)
-    write_table(doc / "model_two_pulse.csv", ("corner", "charge_fc", "first_peak_mv", "second_peak_mv", "csa_top_mv"),
+    write_table(doc / "model_two_pulse.csv",
+                ("corner", "charge_fc", "first_peak_mv", "second_peak_mv", "second_short_pct", "csa_top_mv"),
                 [(name, *row) for name in pairs for row in pairs[name]], note)
 
     # Rates at which each effect sets in, for 20 fC hits on 1 nA of leakage

@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from angcsa.model import (FitError, StackFit, code_scale, code_steps_pct, csa_response, fit_code_steps,  # noqa: E402
-                          fit_csa, fit_noise, fit_poles, fit_stack, fit_swing, soft_limit,
-                          stack_conductance, stack_current, thermal_voltage)
+                          fit_csa, fit_floor, fit_level_scale, fit_noise, fit_poles, fit_stack, fit_swing,
+                          floor_error, soft_limit, stack_conductance, stack_current, thermal_voltage)
 from angcsa.spice import read_raw, find_plot  # noqa: E402
 import model as model_bench  # noqa: E402
 
@@ -163,6 +163,54 @@ def test_swing_fit_needs_a_clipped_hit():
         fit_swing(charge, charge / 91e-15, 0.008)
 
 
+# Floor
+
+def _floor_points(floor=0.396, knee=0.017, error=440e-6):
+    level = np.concatenate([np.linspace(0.52, 0.50, 11), np.linspace(0.47, 0.46, 11), np.linspace(0.43, 0.42, 11),
+                            np.linspace(0.40, 0.395, 11), np.linspace(0.385, 0.38, 11), np.linspace(0.37, 0.365, 11)])
+    return level, floor_error(level, floor, knee, error)
+
+
+def test_floor_error_rises_to_its_full_value_below_the_floor():
+    assert floor_error(0.60, 0.40, 0.01, 1e-3) < 1e-11
+    assert floor_error(0.40, 0.40, 0.01, 1e-3) == pytest.approx(0.5e-3)
+    assert floor_error(0.20, 0.40, 0.01, 1e-3) == pytest.approx(1e-3)
+
+
+def test_floor_fit_recovers_floor_knee_and_error():
+    level, excess = _floor_points()
+    fit = fit_floor(level, excess)
+    assert fit.floor == pytest.approx(0.396, abs=1e-4)
+    assert fit.knee == pytest.approx(0.017, rel=1e-3)
+    assert fit.error == pytest.approx(440e-6, rel=1e-3)
+    assert fit.rms_error < 1e-6
+
+
+def test_floor_fit_holds_with_noise_on_the_error():
+    level, excess = _floor_points()
+    noise = np.random.default_rng(7).normal(0, 10e-6, excess.shape)
+    fit = fit_floor(level, excess + noise)
+    assert fit.floor == pytest.approx(0.396, abs=3e-3)
+    assert fit.error == pytest.approx(440e-6, rel=0.05)
+
+
+def test_floor_fit_refuses_an_error_that_never_rises():
+    level, _ = _floor_points()
+    with pytest.raises(FitError):
+        fit_floor(level, -1e-5 * np.ones_like(level))
+    with pytest.raises(FitError):
+        fit_floor(level[:4], level[:4])
+
+
+def test_level_scale_is_the_ratio_of_the_steps():
+    transistor = -np.linspace(0.04, 0.13, 20)
+    scale, error = fit_level_scale(0.81 * transistor, transistor)
+    assert scale == pytest.approx(0.81, rel=1e-9)
+    assert error < 1e-12
+    with pytest.raises(FitError):
+        fit_level_scale(transistor[:1], transistor[:1])
+
+
 # Noise
 
 def test_noise_fit_recovers_known_weights_in_both_modes():
@@ -242,3 +290,29 @@ def test_compiled_csa_matches_the_fit_equations(tmp_path):
 def _fit(specific, pinch):
     return StackFit(specific, pinch, 0.0)
 
+
+
+def test_compiled_csa_keeps_the_floor_error_at_dc(tmp_path):
+    assert OSDI.is_file(), "build the model first (make model)"
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    common = ("cf=95f cin=1.2p cdum=4.5p wu=4.5e9 vcm_o=0.618 vd_max=1.3 vd_knee=0.1 "
+              "mf_is=1.5e-9 mf_vp=0.74 en_white=0 en_flicker=0 in_white=0 vn_knee=0.015 vn_error=0.4m")
+    deck = tmp_path / "floor.sp"
+    lines = ["compiled CSA floor at DC"]
+    for name, floor in (("a", 0.9), ("b", 0.58)):
+        lines += [f".model csa_{name} angcsa_csa {common} vn_floor={floor}",
+                  f"N{name} in_{name} ref_{name} p_{name} n_{name} 0 csa_{name}",
+                  f"Cdet_{name} in_{name} 0 5p",
+                  f"Ileak_{name} 0 in_{name} dc 10n"]
+    lines += [".control", f"pre_osdi {OSDI}", "set filetype=ascii", "op",
+              "write op.raw v(in_a) v(ref_a) v(n_a) v(in_b) v(ref_b) v(n_b)", ".endc", ".end", ""]
+    deck.write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = model_bench.read_op(tmp_path / "op.raw", ("v(in_a)", "v(ref_a)", "v(n_a)", "v(in_b)", "v(ref_b)", "v(n_b)"))
+
+    # Far below its floor csan leaves the whole error, near it the share that the knee gives
+    assert values[0] - values[1] == pytest.approx(0.4e-3, rel=1e-3)
+    expected = floor_error(values[5], 0.58, 0.015, 0.4e-3)
+    assert 0.05e-3 < expected < 0.35e-3
+    assert values[3] - values[4] == pytest.approx(expected, rel=1e-2)

@@ -177,7 +177,8 @@ cells and judges the core's phase margin alone, and the planted layout fault
 The model bench fits every parameter from block runs at the same corner and
 compares the model's 10 fC peak with the transistors'. It carries the CSA's
 charge gain and rise, Mf's saturating current and τf, the output swing
-limit, the pole-zero network, the three shaping poles with their code steps
+limit, the loop error once the falling CSA output nears its floor, the
+pole-zero network, the three shaping poles with their code steps
 and the amplifier poles that no code scales, en and in, and the output
 common mode and load. `doc/model.rst` gives its equations, its fit and its
 limits, and `make model-records` makes the ENC, gain and peaking time against
