@@ -52,7 +52,7 @@ Pins
      - VCM ± 150 mV for 10 fC
      - shaped pulse, a hit of positive charge into ``in`` gives outp > outn
 
-Each output sits behind R3 (10 kΩ at mid code) on the 3.8 pF capacitor of the
+Each output sits behind R3 (10 kΩ at mid code) on the 3.4 pF capacitor of the
 last shaping pole, so the capacitance that you hang on an output adds to that
 pole, and the output must draw no DC current.
 

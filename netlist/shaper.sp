@@ -94,14 +94,14 @@ XR3P2 outp o2p trim0 trim1 trim2 vdd vss trim_res rnom=40k
 XR3P3 outp o2p trim0 trim1 trim2 vdd vss trim_res rnom=40k
 XR3P4 outp o2p trim0 trim1 trim2 vdd vss trim_res rnom=40k
 * four 40k units make 10k, switch ends on o2p
-XC3P vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=167 mult=167 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* about 3.8 pF, tau3 = 40 ns with the 200 fF next-stage load
+XC3P vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=150 mult=150 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* about 3.4 pF, tau3 = 36 ns with the 200 fF next-stage load
 XR3N1 outn o2n trim0 trim1 trim2 vdd vss trim_res rnom=40k
 XR3N2 outn o2n trim0 trim1 trim2 vdd vss trim_res rnom=40k
 XR3N3 outn o2n trim0 trim1 trim2 vdd vss trim_res rnom=40k
 XR3N4 outn o2n trim0 trim1 trim2 vdd vss trim_res rnom=40k
 * four 40k units make 10k, switch ends on o2n
-XC3N vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=167 mult=167 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC3N vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=150 mult=150 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matches xc3p
 
 * wire loads

@@ -120,7 +120,7 @@ extremes.
 | tp | analog in | 0 to 0.4 V step | test charge through the 50 fF Cinj onto in (0.2 V gives 10 fC) |
 | ibias | analog in | about 0.6 V | 10 µA reference sunk by the channel |
 | trim0, trim1, trim2 | digital in | 0 or vdd | peaking-time code, static, trim2 is the MSB |
-| outp, outn | analog out | VCM ± 150 mV | shaped pulse, positive hit gives outp > outn; each output sits behind R3 (10 kΩ at mid code) on the 3.8 pF of τ3, so any load capacitance adds to τ3 (the benches load each output with 200 fF) and the load must draw no DC current |
+| outp, outn | analog out | VCM ± 150 mV | shaped pulse, positive hit gives outp > outn; each output sits behind R3 (10 kΩ at mid code) on the 3.4 pF of τ3, so any load capacitance adds to τ3 (the benches load each output with 200 fF) and the load must draw no DC current |
 
 ## Blocks
 
