@@ -735,3 +735,52 @@ qfc=5,40,60``, extracted CSA core). Without the floor the model read 655 / 674
 and 985 / 1020 mV. The transistors' second 40 fC peak lies 7.4 % above eight
 times the 5 fC run's, and the model carries nothing that lifts it. No fix is
 applied, and the limit stands in the model document.
+
+ENC above the stretch goal at ff_hot
+------------------------------------
+
+The sign-off run read 569 e at ff_hot against the stretch goal of 550 e
+(445 e at tt, 378 e at ss_cold). The CSA core made most of it (input pair
+341 e, folding sinks 297 e, their degeneration resistors 169 e each), and the
+shaper with R1 made 244 e. The core is drawn, so the attempts lowered the
+shaper's share by raising the first stage's gain Cpz/C1, which refers every
+later noise source to a smaller charge, and by cutting R2 to keep the charge
+gain. Each was run as ``signoff sim signoff/angcsa.toml noise --corner
+ff_hot`` on a copy of the netlists.
+
+1. Eight pole-zero copies (Cpz 868 fF) and R2 of 54k units: 541.9 e, but the
+   charge gain fell to 12.86 mV/fC, close to the row's 12.
+2. Eight copies and R2 of 58k units: 541.2 e at 13.81 mV/fC. The whole
+   sign-off run in that copy then failed the own row ``trim_step`` with 6.76 %
+   at tt and 7.10 % at ff_hot on τ1. The larger Cpz lowers OTA1's feedback
+   factor, its closed-loop pole moved from 5.9 to 9.2 ns, and the stage's two
+   poles then move apart with the code by more than R1 does.
+3. Ten copies and R2 of 46k units: 535.6 e at 13.05 mV/fC. Not kept, because
+   it loads the CSA outputs further and slows OTA1's loop more.
+
+The kept design has eight copies, R2 of 58k units and OTA1's Miller capacitors
+at 0.2 pF (``wcc=9.5``, as OTA2), which restores OTA1's loop: τ1 steps at most
+5.5 % and the shaper's common-mode phase margin reads 58.3° at ff_hot. The
+slower stage had lengthened the mid-code peaking time to 104.7 ns at tt, and
+ss_cold trimmed to code 0, so Ca and C3 came down to 144 and 150 units, which
+puts the mid code at 99.4 ns at tt. In the sign-off run of the kept design
+the ENC reads 424, 353 and 538 e at tt, ss_cold and ff_hot, the shaper with
+R1 178 e at ff_hot, and the charge gain 16.25, 17.66 and 14.54 mV/fC at mid
+code. The CSA rise at 5 pF grew from 29 to 42 ns at tt (``pulse.csa_rise_ns``)
+under the larger pole-zero load.
+
+Start-up fault no longer caught
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With eight pole-zero copies the planted fault ``shaper_start_up_removed``
+(the shaper amplifier without its anti-latch pull-ups and start-up
+pull-downs) no longer latches the shaper, and the sign-off run's fault check
+failed on it. A patched copy ran the startup bench at the three corners with
+OTA1's old Miller capacitors, with R2 back at 87k units and with five copies:
+only five copies latched again (``signoff sim signoff/angcsa.toml startup
+--corner ss_cold``). The eight stacks hold OTA1's summing nodes near the CSA
+outputs while the supply ramps, so the feedback resistors no longer lift the
+inputs far enough to cut off the pair. With the reference 50 or 200 µs late
+the patched copy still did not latch at any corner. The devices stay in the
+amplifier as margin, and the fault stands in ``signoff/pending`` as a listed
+miss.

@@ -41,11 +41,16 @@ def read_figures(log_path):
     return figures
 
 
+SOURCES = ("netlist", "benches", "angcsa", "records", "signoff", "model", "layout", "Makefile")
+
+
 def source_commit():
-    result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SystemExit("plot_trim_sweep: git describe failed")
-    return result.stdout.strip()
+    # Judge only the sources, because this script rewrites its own outputs under doc/
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], capture_output=True, text=True)
+    if head.returncode != 0 or status.returncode != 0:
+        raise SystemExit("plot_trim_sweep: git could not name the sources' commit")
+    return head.stdout.strip() + ("-dirty" if status.stdout.strip() else "")
 
 
 def write_table(run_folder, csv_path):
