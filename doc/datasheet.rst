@@ -84,7 +84,7 @@ Operating conditions
      - up to 1 pF for the charge gain at every corner, up to about 2.4 pF for the trim
      - ``make load-sweep``, extracted
    * - Mean rate of 20 fC hits
-     - up to 1.1 MHz at every corner (see Rate limit)
+     - up to 1.0 MHz at every corner (see Rate limit)
      - ``make model-records``, model
 
 The tail rests on how well the strip matches the 5 pF dummy on the CSA's
@@ -109,42 +109,42 @@ are the specification's.
      - ff_hot
    * - ENC, 5 pF, 1 nA, trimmed code (e rms)
      - ≤ 750 (stretch ≤ 550)
-     - 447
-     - 381
-     - 570
+     - 424
+     - 353
+     - 538
    * - peaking time after trim (ns), code
      - 95 to 105
-     - 100.9, 3
-     - 97.9, 1
-     - 99.4, 4
+     - 99.4, 3
+     - 100.3, 2
+     - 101.0, 5
    * - peaking time at mid code, before trim (ns)
      - none
-     - 100.9
-     - 106.2
-     - 95.5
+     - 99.4
+     - 103.9
+     - 94.7
    * - charge gain, mid code (mV/fC)
      - 12 to 18
-     - 15.08
-     - 16.18
-     - 13.72
+     - 16.25
+     - 17.66
+     - 14.54
    * - 10 fC peak, mid code (mV)
      - 120 to 180, tt
-     - 150.8
+     - 162.5
      -
      -
    * - integral nonlinearity, 0.5 to 20 fC (% of full scale)
      - ≤ 1, tt
-     - 0.04
+     - 0.11
      -
      -
    * - tail 1 µs after 20 fC, worst of codes 0, 3, 7 (% of peak)
      - ≤ 1
-     - 0.09
-     - 0.57
-     - 0.45
+     - 0.06
+     - 0.51
+     - 0.59
    * - tail with mismatch, 20 samples (% of peak)
      - ≤ 1, tt
-     - 0.41 worst
+     - 0.35 worst
      -
      -
    * - CSA phase margin, 0 / 10 pF on its input (deg)
@@ -154,12 +154,12 @@ are the specification's.
      - 78.4 / 91.4
    * - shaper amplifiers' phase margin, differential / common mode (deg)
      - ≥ 60 / ≥ 55
-     - 68.8 / 63.8
-     - 69.5 / 64.8
-     - 70.5 / 62.2
+     - 70.6 / 60.0
+     - 72.2 / 61.4
+     - 71.2 / 58.3
    * - start-up after the supply ramp (µs)
      - ≤ 500
-     - 129
+     - 125
      - 95
      - 177
    * - idle power (mW)
@@ -169,12 +169,18 @@ are the specification's.
      -
    * - model's 10 fC peak against the transistors (%)
      - ≤ 3, tt
-     - 0.33
-     - 0.76
-     - 0.58
+     - 0.02
+     - 0.18
+     - 0.36
+   * - largest step of a shaping time constant between codes (%)
+     - ≤ 6
+     - 5.57
+     - 5.55
+     - 5.54
 
-The CSA's phase margins are those of the extracted core. The ENC of 570 e at
-ff_hot misses the stretch target of 550 e, which gates nothing.
+The CSA's phase margins are those of the extracted core. The ENC meets the
+stretch target of 550 e at every corner. The charge gain at ss_cold lies
+0.34 mV/fC under its upper limit.
 
 Main curves
 -----------
@@ -193,7 +199,7 @@ Main curves
 .. figure:: model_strip.png
 
    ENC, charge gain and peaking time against strip capacitance at mid code,
-   ``make model-records``, model. The model's ENC at 5 pF lies 2 to 4 % above
+   ``make model-records``, model. The model's ENC at 5 pF lies 3 to 6 % above
    the transistor channel's (table below), and the curve carries that offset.
 
 .. figure:: model_pileup.png
@@ -216,30 +222,30 @@ ENC against strip capacitance
      - ss_cold
      - ff_hot
    * - 1
-     - 219 / 24.2 / 94.0
-     - 202 / 25.0 / 100.3
-     - 258 / 23.2 / 87.7
+     - 202 / 26.7 / 90.9
+     - 186 / 27.7 / 96.3
+     - 241 / 25.3 / 85.7
    * - 2
-     - 277 / 21.1 / 96.3
-     - 245 / 22.1 / 102.3
-     - 338 / 19.9 / 90.3
+     - 259 / 23.1 / 93.8
+     - 228 / 24.3 / 98.9
+     - 321 / 21.4 / 88.8
    * - 5
-     - 462 / 15.1 / 100.4
-     - 388 / 16.3 / 106.1
-     - 588 / 13.8 / 94.8
+     - 442 / 16.2 / 98.9
+     - 370 / 17.7 / 103.8
+     - 567 / 14.6 / 94.1
    * - 10
-     - 782 / 10.2 / 103.6
-     - 642 / 11.3 / 109.2
-     - 1013 / 9.1 / 98.1
+     - 757 / 10.8 / 102.7
+     - 620 / 12.1 / 107.6
+     - 983 / 9.5 / 97.8
    * - 20
-     - 1431 / 6.2 / 106.1
-     - 1161 / 7.0 / 111.8
-     - 1867 / 5.4 / 100.5
+     - 1393 / 6.5 / 105.6
+     - 1130 / 7.4 / 110.8
+     - 1817 / 5.6 / 100.5
 
 ``doc/model_strip.csv`` holds every point (1, 2, 3, 5, 7, 10, 15 and 20 pF).
 
-In the model the ENC stays under 750 e up to about 9.5 pF at tt, 12 pF at
-ss_cold and 6.9 pF at ff_hot, at mid code and without a new trim. The gain falls with a strip larger than the 5 pF dummy, because the
+In the model the ENC stays under 750 e up to about 9.9 pF at tt, 12.6 pF at
+ss_cold and 7.2 pF at ff_hot, at mid code and without a new trim. The gain falls with a strip larger than the 5 pF dummy, because the
 dummy input's feedback shares the charge, and the peaking time rises with the
 CSA's rise.
 
@@ -281,8 +287,11 @@ Trimming
 
 Trim each channel once with ``benches/trim.py`` (see the README, section Trim
 procedure). It injects 10 fC at mid code 3, predicts a code from the
-peaking time, and confirms it on the neighbouring codes. From the sign-off
-run (extracted CSA core):
+peaking time, and confirms it on the neighbouring codes. Each code adds
+5.3 % of the code-0 resistance to every shaping resistor, so the three
+shaping time constants step by at most 5.6 % from one code to the next (row
+``trim_step`` of the sign-off run). From the sign-off run (extracted CSA
+core):
 
 .. list-table::
    :header-rows: 1
@@ -292,17 +301,17 @@ run (extracted CSA core):
      - Chosen code, peaking time (ns)
      - Code of a 27 °C trim, its peaking time at the corner (ns)
    * - tt
-     - 89.5 / 116.5
-     - 3, 100.9
-     - 3, 100.9
+     - 89.2 / 112.9
+     - 3, 99.4
+     - 3, 99.4
    * - ss_cold
-     - 93.9 / 123.1
-     - 1, 97.9
-     - 0, 93.9
+     - 93.2 / 118.4
+     - 2, 100.3
+     - 0, 93.2
    * - ff_hot
-     - 85.2 / 109.6
-     - 4, 99.4
-     - 6, 106.3
+     - 85.4 / 107.1
+     - 5, 101.0
+     - 7, 107.1
 
 The 27 °C trim in this table runs with the corner's own process, supply and
 passives, and its code is then simulated at the corner's temperature.
@@ -320,10 +329,12 @@ The mean current through Mf is the rate times the charge plus the leakage.
 Mf carries its saturating current, at the CSA output's resting level, at 280
 to 700 kHz. Above that the CSA's output level shifts further for every hit,
 because Mf's source is the falling CSA output, and the channel keeps working.
-The CSA's output stays below half its limit up to 5 MHz in the model, so
-periodic 20 fC hits do not clip. What sets the limit is the overlap of the
-shaped pulses with the CSA's level shift, and at ff_hot also the input pair's
-common-mode limit, which breaks the CSA loop at DC:
+The CSA's differential output stays below half its limit up to 4 MHz in the
+model. At ss_cold the falling output meets its floor, and periodic 20 fC
+peaks fall by up to 5.5 % near 2 MHz before the level shift lifts them again.
+What sets the limit is the overlap of the shaped pulses with the CSA's level
+shift, the floor at ss_cold, and at ff_hot also the input pair's common-mode
+limit, which breaks the CSA loop at DC:
 
 .. list-table:: Rates of 20 fC hits with 1 nA of leakage (kHz)
    :header-rows: 1
@@ -339,9 +350,9 @@ common-mode limit, which breaks the CSA loop at DC:
      - 280
      - model bench fit, ``doc/model_rates.csv``
    * - periodic hits move the peak by 3 %
-     - 1655
-     - 2520
-     - 1143
+     - 1471
+     - 1662
+     - 1051
      - ``make model-records``, model
    * - the CSA loop breaks at DC (input pair's common-mode limit)
      - 4450
@@ -353,7 +364,7 @@ The last row holds the mean current that the loop still carried at DC (90,
 140 and 30 nA) less the leakage, taken in 10 nA steps, so the rate is good to
 500 kHz.
 
-Keep the mean rate of 20 fC hits under 1.1 MHz per channel. Random hits
+Keep the mean rate of 20 fC hits under 1.0 MHz per channel. Random hits
 closer than the pulse length pile up at any rate. Note also that at ss_cold a
 second 20 fC hit 300 ns after the first reads 4.3 % short, because the falling
 CSA output runs into its nfet cascode (document Transistor records, section

@@ -64,7 +64,7 @@ project today.
      - Pile-up runs the CSA away above about 200 kHz of 20 fC hits, which a model with a linear τf does not show
      - wrong model figure
      - The model must carry Mf's saturating current
-     - The model carries Mf's EKV law, fitted on the stack alone, and its saturating current (280 to 700 kHz of 20 fC hits). Because Mf's source is the falling CSA output, the model and the transistor operating points show no run-away there: the loop holds at DC to 30 to 140 nA, and the model's pile-up record (``make model-records``) moves periodic 20 fC peaks by 3 % at 1.1 to 2.5 MHz
+     - The model carries Mf's EKV law, fitted on the stack alone, and its saturating current (280 to 700 kHz of 20 fC hits). Because Mf's source is the falling CSA output, the model and the transistor operating points show no run-away there: the loop holds at DC to 30 to 140 nA, and the model's pile-up record (``make model-records``) moves periodic 20 fC peaks by 3 % at 1.05 to 1.66 MHz
      - yes
    * - 9
      - Start-up set by VGF charging 4 pF of reset gates from the replica's nanoamperes

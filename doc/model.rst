@@ -126,7 +126,7 @@ its ``csan`` steps to the transistors' 50 to 150 ns after the hit, on the hits
 that stay clear of the floor. The floor and its knee are moved by that ratio
 about ``csan``'s level at rest, and the error is kept.
 
-The pole-zero network takes Cpz = 5·Cf and five copies of Mf, as the macro
+The pole-zero network takes Cpz = 8·Cf and eight copies of Mf, as the macro
 does, so it cancels the model's own τf. The input's current noise ``in`` is
 set to the thermal noise of the two stacks, 2·4kT/Rf, because the output
 power of the two strips cannot tell it from the 1/f part of ``en``.
@@ -150,84 +150,89 @@ charge:
      - ss_cold
      - ff_hot
    * - 10 fC peak, model / transistors (mV)
-     - 151.3 / 150.8
-     - 163.0 / 161.9
-     - 137.9 / 137.1
+     - 162.5 / 162.5
+     - 177.0 / 176.6
+     - 145.9 / 145.3
    * - peak error (%), row model_agreement at tt, limit 3
-     - 0.33
-     - 0.71
-     - 0.58
+     - 0.02
+     - 0.18
+     - 0.36
    * - peaking time, model − transistors (ns)
-     - −0.52
-     - −0.13
-     - −0.71
+     - −0.51
+     - −0.18
+     - −0.65
    * - ENC, model / transistors (e rms)
-     - 462 / 446
-     - 388 / 372
-     - 588 / 578
+     - 442 / 422
+     - 370 / 349
+     - 567 / 551
    * - Mf at 1 nA (MΩ), τf (µs)
      - 7.75, 0.71
-     - 5.38, 0.57
+     - 5.38, 0.58
      - 10.99, 0.85
    * - Mf's saturating current at the CSA output's level (nA)
      - 9.4
      - 15.0
      - 6.6
    * - CSA Cf, input, dummy (fF, pF, pF)
-     - 91.1, 1.26, 4.28
-     - 106.7, 1.31, 4.90
-     - 77.3, 1.24, 3.75
+     - 91.2, 1.28, 4.08
+     - 106.9, 1.34, 4.67
+     - 77.4, 1.27, 3.58
    * - CSA closed-loop time constant at 2 / 5 / 10 pF (ns)
-     - 7.8 / 10.6 / 12.8
-     - 6.4 / 8.8 / 10.9
-     - 10.1 / 13.4 / 15.9
+     - 10.1 / 13.6 / 16.4
+     - 8.4 / 11.4 / 14.0
+     - 13.0 / 17.1 / 20.2
    * - hit at which the CSA step falls 3 % short (fC)
-     - 137
+     - 139
      - 150
-     - 114
+     - 118
    * - ``csan`` floor, knee, loop error (transistor levels)
      - none up to 90 fC
-     - 0.396 V, 17.4 mV, 442 µV
+     - 0.403 V, 15.2 mV, 354 µV
      - none up to 90 fC
    * - floor in the model's levels, ``csan`` step ratio
      - none
-     - 0.425 V, 0.813
+     - 0.431 V, 0.813
      - none
    * - two 20 fC hits 300 ns apart, second peak, model / transistors (mV)
-     - 309.8 / 307.6
-     - 318.0 / 315.1
-     - 282.9 / 279.9
+     - 332.2 / @TT2@
+     - 345.2 / @SS2@
+     - 299.2 / @FF2@
    * - second peak short of linear, model / transistors (%)
-     - −1.2 / −0.7
-     - 3.9 / 4.3
-     - −1.7 / −1.2
+     - −1.3 / @TTS@
+     - 3.6 / @SSS@
+     - −1.8 / @FFS@
    * - DC input current that the CSA loop holds (nA)
      - 90
      - 140
      - 30
    * - τ1 / τ2 / τ3 at mid code (ns)
-     - 37.1 / 36.2 / 40.5
-     - 41.2 / 39.5 / 44.1
-     - 32.4 / 32.3 / 36.4
+     - 39.4 / 33.0 / 36.4
+     - 43.7 / 36.0 / 39.5
+     - 34.4 / 29.4 / 32.8
    * - unscaled amplifier poles (ns)
-     - 5.0, 5.2
-     - 5.1, 5.4
-     - 5.0, 5.2
+     - 3.9, 3.7
+     - 4.1, 3.9
+     - 3.9, 3.7
    * - code steps, least / largest (%), row trim_monotonic at least 1
-     - 4.66 / 6.44
-     - 4.65 / 6.43
-     - 4.68 / 6.49
+     - 4.08 / 5.40
+     - 3.99 / 5.26
+     - 4.11 / 5.46
+   * - largest step of τ1, τ2 or τ3 between codes (%), row trim_step at most 6
+     - 5.57
+     - 5.55
+     - 5.54
    * - en (nV/√Hz white, at 1 kHz), in (fA/√Hz)
-     - 2.4, 120, 65
-     - 1.8, 107, 72
-     - 3.4, 142, 60
+     - 2.4, 122, 65
+     - 1.7, 109, 72
+     - 3.3, 143, 60
 
 Limits of the model
 -------------------
 
 - The stacks are lumped. In the macro the reset and pole-zero stacks are RC
   lines that share the VGF line, and the CSA's transfer between 0.1 and
-  2 MHz differs from the model's: at tt in the sign-off run the model's
+  2 MHz differs from the model's: at tt in the sign-off run with five
+  pole-zero copies the model's
   differential transimpedance at 5 pF reads 45 % low at 0.28 MHz and 9 % low
   at 1 MHz, and within 1.5 % from 2 to 10 MHz.
   The pole-zero network cancels this in both, and the first stage is fitted
@@ -247,21 +252,20 @@ Limits of the model
 - The floor is placed where the model's ``csan`` sits while the channel forms
   its peak. At ss_cold, larger hits are therefore clipped harder than in the
   macro, where they read above linear. Two 40 fC hits 300 ns apart read
-  617 / 627 mV in the model and 655 / 707 mV on the transistors, and two 60 fC
-  hits 919 / 983 mV against 1009 / 1073 mV (``signoff sim
-  records/records.toml two_pulse --corner ss_cold --samples 0 --at
-  qfc=5,40,60``, extracted CSA core). The model's pile-up of periodic hits at
-  ss_cold meets the same floor and carries the same caveat. It moves 3 % from
-  its isolated peak at 1.6 MHz, against 2.5 MHz without the floor, and no
-  transistor run of periodic hits checks it.
+  670 / 667 mV in the model and 760 / 827 mV on the transistors, and two 60 fC
+  hits 982 / 1037 mV against 1108 / 1180 mV (``make model-records`` against
+  ``signoff sim records/records.toml two_pulse --corner ss_cold --samples 0
+  --at qfc=5,40,60``, extracted CSA core, peaks from the baseline before the
+  first hit). The transistors' first 40 fC peak already lies 8 % above eight
+  times their 5 fC peak, which the model does not carry. The model's pile-up
+  of periodic hits at ss_cold meets the same floor and carries the same
+  caveat. Its peak moves 3 % from the isolated peak at 1.66 MHz and falls by
+  up to 5.5 % near 2 MHz, and no transistor run of periodic hits checks it.
 - At DC the dummy input follows ``csa_p``, and the macro's loop breaks when
   the input pair's common mode passes its limit. The bench reports the
   current at which this happens, and the model does not carry it.
-- The model's ENC at 5 pF lies 2 to 4 % above the transistor channel's
+- The model's ENC at 5 pF lies 3 to 6 % above the transistor channel's
   (table above). Its ENC against strip capacitance carries that offset.
-- The fitted step from code 0 to code 1 reads 6.4 %, above the 6 % that the
-  specification sets for the time constants. This is the circuit's and not
-  the fit's: the −45° points of the stage ratios in the same runs give τ2 a
-  step of 6.9 % from code 0 to 1 and τ3 one of 6.3 % from code 3 to 4 at tt,
-  while R3 itself steps 6.0 % and the peaking time at most 4.4 %. The item
-  stands in ``signoff/pending``.
+- The code steps are common to the three time constants. The stages' own
+  fits in the bench step by up to 5.6 % between codes (row ``trim_step``),
+  where the common fit reads up to 5.5 %.

@@ -144,8 +144,8 @@ corner. Every figure comes from the runs of ``signoff sim signoff/angcsa.toml
 noise --corner CORNER`` on the schematic CSA core, on the netlists as they
 stood before the core was drawn and before τ1 and τ3 moved onto MOS
 capacitors. The sign-off run quoted in the README, on the drawn core and the
-present shaper, reads a ratio of 0.91, 0.92 and 0.90 at tt, ss_cold and ff_hot,
-with an ENC of 447, 381 and 570 e.
+present shaper, reads a ratio of 0.92, 0.94 and 0.91 at tt, ss_cold and ff_hot,
+with an ENC of 424, 353 and 538 e.
 
 .. list-table::
    :header-rows: 1

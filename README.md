@@ -42,43 +42,45 @@ high) and ff_hot (ff, 1.89 V, 85 °C, res and cap low).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| enc (e rms, 5 pF, 1 nA, trimmed code) | ≤ 750 | 447 | 381 | 570 | met |
-| enc_stretch (e rms) | ≤ 550, stretch | 447 | 381 | 570 | missed at ff_hot, listed in `signoff/pending` |
-| enc_working (formula over ngspice, own row) | 0.5 to 2 | 0.91 | 0.92 | 0.90 | met |
-| peaking_time after trim (ns) | 95 to 105 | 100.9 (code 3) | 97.9 (code 1) | 99.4 (code 4) | met |
-| charge_gain (mV/fC, mid code) | 12 to 18 | 15.08 | 16.18 | 13.72 | met |
-| channel_peak (mV, 10 fC, mid code) | 120 to 180, tt | 150.8 | | | met |
-| inl (% of full scale, 0.5 to 20 fC) | ≤ 1, tt | 0.040 | | | met |
+| enc (e rms, 5 pF, 1 nA, trimmed code) | ≤ 750 | 424 | 353 | 538 | met |
+| enc_stretch (e rms) | ≤ 550, stretch | 424 | 353 | 538 | met |
+| enc_working (formula over ngspice, own row) | 0.5 to 2 | 0.92 | 0.94 | 0.91 | met |
+| peaking_time after trim (ns) | 95 to 105 | 99.4 (code 3) | 100.3 (code 2) | 101.0 (code 5) | met |
+| charge_gain (mV/fC, mid code) | 12 to 18 | 16.25 | 17.66 | 14.54 | met |
+| channel_peak (mV, 10 fC, mid code) | 120 to 180, tt | 162.5 | | | met |
+| inl (% of full scale, 0.5 to 20 fC) | ≤ 1, tt | 0.11 | | | met |
 | csa_pm (deg), cdet 0 / 10 pF | ≥ 60 | 75.1 / 90.2 | 72.6 / 89.4 | 78.4 / 91.4 | met |
 | csa_cm_pm (deg) | ≥ 55 | 85.0 | 92.7 | 81.7 | met |
-| shaper_pm (deg) | ≥ 60 | 68.8 | 69.5 | 70.5 | met |
-| shaper_cm_pm (deg) | ≥ 55 | 63.8 | 64.8 | 62.2 | met |
-| startup (µs after the ramp) | ≤ 500 | 129 | 95 | 177 | met |
+| shaper_pm (deg) | ≥ 60 | 70.6 | 72.2 | 71.2 | met |
+| shaper_cm_pm (deg) | ≥ 55 | 60.0 | 61.4 | 58.3 | met |
+| startup (µs after the ramp) | ≤ 500 | 125 | 95 | 177 | met |
 | startup_latch (flag, own row) | 0 | 0 | 0 | 0 | met |
-| tail (% of peak, 1 µs after 20 fC, worst of codes 0, 3, 7) | ≤ 1 | 0.09 | 0.57 | 0.45 | met |
-| tail_mismatch (% of peak, 20 samples) | ≤ 1, tt | 0.41 worst | | | met |
+| tail (% of peak, 1 µs after 20 fC, worst of codes 0, 3, 7) | ≤ 1 | 0.06 | 0.51 | 0.59 | met |
+| tail_mismatch (% of peak, 20 samples) | ≤ 1, tt | 0.35 worst | | | met |
 | power (mW, idle) | ≤ 3, tt | 2.66 | | | met |
-| 10 fC from tp, 0.2 V on Cinj (mV, pulse bench) | none | 150.5 | 187.0 | 117.1 | printed, no row, follows the MIM corner |
-| CSA 10 to 90 % rise (ns, pulse bench) | target 25, no row | 29.0 | 25.2 | 34.5 | printed, above target at every corner |
-| model_agreement (%, model's 10 fC peak against the transistors) | ≤ 3, tt | 0.33 | 0.76 | 0.58 | met |
-| trim_monotonic (%, least step of the time constants between codes, model bench, own row) | ≥ 1 | 4.66 | 4.65 | 4.68 | met |
+| 10 fC from tp, 0.2 V on Cinj (mV, pulse bench) | none | 162.0 | 204.1 | 124.2 | printed, no row, follows the MIM corner |
+| CSA 10 to 90 % rise (ns, pulse bench) | target 25, no row | 41.6 | 36.0 | 49.2 | printed, above target at every corner |
+| model_agreement (%, model's 10 fC peak against the transistors) | ≤ 3, tt | 0.02 | 0.18 | 0.36 | met |
+| trim_monotonic (%, least step of the time constants between codes, model bench, own row) | ≥ 1 | 4.08 | 3.99 | 4.11 | met |
+| trim_step (%, largest step of τ1, τ2 or τ3 between codes, model bench, own row) | ≤ 6 | 5.57 | 5.55 | 5.54 | met |
 
-The verdict of that run is `SIGNOFF PASS`: every gating row above is met,
-and the stretch row enc_stretch, which gates nothing, is missed at ff_hot.
-That row stands in `signoff/pending` with the trim miss at one crossing, the
-time-constant steps above 6 % between some codes, and the model's miss of
-a clip at ss_cold (see the datasheet's open items). The planted faults
-`pz_copy_dropped`, `shaper_start_up_removed` and `trim_msb_leg_short` (the
-msb leg of the trim resistor given the 2-lsb length, caught by
-trim_monotonic at −5.4 %) were caught. `signoff run signoff/csa_core.toml`
-passes DRC, LVS and extraction of the drawn core and of `reset_stack`, its own
-phase-margin row (the csa_pm figures above) and the planted layout fault
-`pair_drains_crossed`. The core takes 257 × 317 µm.
+The verdict of that run is `SIGNOFF OPEN`: every row above is met, and the
+one item that fails is on the pending list. The planted faults
+`pz_copy_dropped` (caught by tail) and `trim_msb_leg_short` (the msb leg of
+the trim resistor given the 2-lsb length, caught by trim_monotonic at
+−4.5 to −4.7 %) were caught. The third circuit fault,
+`shaper_start_up_removed`, was not: since the pole-zero network has eight
+copies the shaper no longer latches without its anti-latch devices, and the
+fault stands in `signoff/pending` as a listed miss beside the trim miss at
+two crossings (see the datasheet's open items). `signoff run
+signoff/csa_core.toml` passes DRC, LVS and extraction of the drawn core and
+of `reset_stack`, its own phase-margin row (the csa_pm figures above) and the
+planted layout fault `pair_drains_crossed`. The core takes 257 × 317 µm.
 
 The same mismatch run (tt, 20 samples, fixed seeds) prints the DC offsets
 that take output swing and pile-up headroom. The CSA's differential output
-offset lies between 5.7 and 12.5 mV and the shaper's between −44.8 and
-+42.3 mV. At nominal the shaper output offset is 1.9 to 2.4 mV and the CSA's
+offset lies between 5.7 and 12.5 mV and the shaper's between −21.4 and
++25.4 mV. At nominal the shaper output offset is 2.0 to 2.5 mV and the CSA's
 5.5 to 11.3 mV over the three corners.
 
 The trim bench also reports the spread before trim and the drift from a trim
@@ -86,22 +88,22 @@ made at 27 °C:
 
 | Trim, same run (ns) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| peaking time at mid code 3 | 100.9 | 106.2 | 95.5 |
-| code 0 / code 7 | 89.5 / 116.5 | 93.9 / 123.1 | 85.2 / 109.6 |
-| chosen code, peaking time | 3, 100.9 | 1, 97.9 | 4, 99.4 |
-| code of a 27 °C trim, peaking time at the corner | 3, 100.9 | 0, 93.9 | 6, 106.3 |
+| peaking time at mid code 3 | 99.4 | 103.9 | 94.7 |
+| code 0 / code 7 | 89.2 / 112.9 | 93.2 / 118.4 | 85.4 / 107.1 |
+| chosen code, peaking time | 3, 99.4 | 2, 100.3 | 5, 101.0 |
+| code of a 27 °C trim, peaking time at the corner | 3, 99.4 | 0, 93.2 | 7, 107.1 |
 
 The noise bench splits the ENC by device group in the same run:
 
 | ENC by group (e rms) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| input pair | 269 | 227 | 341 |
-| folding sinks with their degeneration | 207 | 154 | 297 |
-| reset stacks and leakage shot noise | 154 | 151 | 158 |
-| R1 | 116 | 101 | 138 |
-| rest of the shaper | 172 | 153 | 202 |
-| rest of the CSA and the bias | 135 | 116 | 189 |
-| total | 447 | 381 | 570 |
+| input pair | 269 | 222 | 336 |
+| folding sinks with their degeneration | 207 | 150 | 292 |
+| reset stacks and leakage shot noise | 153 | 151 | 158 |
+| R1 | 74 | 63 | 88 |
+| rest of the shaper | 132 | 117 | 155 |
+| rest of the CSA and the bias | 135 | 113 | 186 |
+| total | 424 | 353 | 538 |
 
 The tail depends on how well the strip matches the 5 pF dummy on the CSA's
 other input (see the design notes). With the drawn core, no mismatch and the
