@@ -48,7 +48,7 @@ Benches
 -------
 
 Every figure below is from one ``make crossings`` run on the committed
-netlists (extracted CSA core), which calls ``signoff sim
+netlists (extracted CSA core, schematic shaper), which calls ``signoff sim
 crossings/crossings.toml`` for each bench at all five crossings with
 ``--samples 0``, and the CSA loop bench with ``--at cdet=0,10p``.
 
@@ -74,41 +74,41 @@ crossings/crossings.toml`` for each bench at all five crossings with
      - 92.7
      - 83.2
    * - shaper_pm / shaper_cm_pm (≥ 60° / 55°)
-     - 72.3 / 62.7
-     - 73.0 / 66.7
-     - 65.6 / 60.0
-     - 70.0 / 64.5
-     - 68.1 / 62.8
+     - 72.8 / 59.7
+     - 74.4 / 63.8
+     - 68.0 / 55.5
+     - 71.8 / 61.8
+     - 70.1 / 58.1
    * - startup (≤ 500 µs), latched flag (0)
-     - 181, 0
+     - 185, 0
      - 206, 0
-     - 87, 0
-     - 223, 0
-     - 86, 0
+     - 89, 0
+     - 236, 0
+     - 80, 0
    * - tail at code 0 / 3 / 7 (≤ 1 %)
-     - 0.38 / 0.45 / 0.57
-     - 0.15 / 0.17 / 0.20
-     - 0.46 / 0.54 / 0.65
-     - 0.16 / 0.18 / 0.21
-     - 0.33 / 0.37 / 0.41
+     - 0.55 / 0.65 / 0.78
+     - 0.04 / 0.04 / 0.04
+     - 0.58 / 0.65 / 0.74
+     - 0.26 / 0.30 / 0.35
+     - 0.36 / 0.39 / 0.41
    * - charge gain at mid code (12 to 18 mV/fC)
-     - 13.43
-     - 15.92
-     - 14.18
-     - 16.01
-     - 13.88
+     - 13.36
+     - 16.07
+     - 14.36
+     - 16.28
+     - 13.99
    * - peaking time at mid code (ns)
-     - 96.7
-     - 122.7
-     - 82.7
-     - 117.7
-     - 86.7
+     - 101.7
+     - 127.7
+     - 85.7
+     - 121.7
+     - 89.7
    * - CSA 10 to 90 % rise (ns, no row)
-     - 36.9
-     - 36.8
-     - 24.8
-     - 35.3
-     - 26.0
+     - 52.4
+     - 52.1
+     - 35.9
+     - 49.2
+     - 37.7
    * - idle power (mW, no row at these corners)
      - 2.54
      - 2.86
@@ -116,23 +116,26 @@ crossings/crossings.toml`` for each bench at all five crossings with
      - 2.52
      - 2.82
    * - ENC at the trimmed code (≤ 750 e rms)
-     - 584
-     - 518
-     - 411
-     - 501
-     - 422
+     - 556
+     - 485
+     - 382
+     - 463
+     - 398
    * - ENC formula over ngspice (0.5 to 2)
-     - 0.90
-     - 0.90
+     - 0.91
+     - 0.91
      - 0.94
-     - 0.89
-     - 0.93
+     - 0.91
+     - 0.94
 
 Every bench keeps working at every crossing, and every figure with a row in
-the specification stays inside that row's limit. The CSA rise is longer than
-the 25 ns target when hot, which is part of the unscaled delay that the trim
-below must absorb. The ENC at ff_hot_low_supply is above the 550 e stretch
-goal.
+the specification stays inside that row's limit. The closest is the common-mode
+phase margin of OTA1's loop at ss_cold_rc_low, 55.5° against 55°. The CSA rise
+is longer than the 25 ns target at every crossing, and longest when hot
+(52.4 ns), which is part of the unscaled delay that the trim below must absorb.
+The rise includes the load of the pole-zero network (eight copies of Mf and
+Cf), and this record does not split it between the core and that load. The
+ENC at ff_hot_low_supply (556 e) is above the 550 e stretch goal.
 
 Trim
 ----
@@ -149,39 +152,44 @@ The trim bench in the same run picks the code whose peaking time lies in the
      - Chosen code, peaking time (ns)
      - Window 95 to 105 ns
    * - ff_hot_low_supply
-     - 97.0
-     - 86.8 / 111.0
-     - 4, 101.0
+     - 101.3
+     - 91.6 / 114.4
+     - 3, 101.3
      - met
    * - ff_hot_rc_high
-     - 122.9
-     - 109.2 / 141.6
-     - 0, 109.2
-     - missed by 4.2 ns
+     - 127.4
+     - 114.0 / 145.0
+     - 0, 114.0
+     - missed by 9.0 ns
    * - ss_cold_rc_low
-     - 82.4
-     - 73.1 / 95.1
-     - 7, 95.1
-     - met, 0.1 ns inside
+     - 85.8
+     - 77.5 / 97.3
+     - 7, 97.3
+     - met, 2.3 ns inside
    * - ss_hot_rc_high
-     - 117.5
-     - 104.8 / 135.1
-     - 0, 104.8
-     - met, 0.2 ns inside
+     - 122.0
+     - 110.6 / 137.8
+     - 0, 110.6
+     - missed by 5.6 ns
    * - ff_cold_rc_low
-     - 86.3
-     - 76.4 / 99.8
-     - 7, 99.8
+     - 89.7
+     - 79.9 / 102.4
+     - 6, 99.1
      - met
 
-The code range is 1.30 (code 7 over code 0) at every crossing, while the
-mid-code peaking time spreads by 122.9/82.4 = 1.49 between the two passive
-crossings. Landing both in the window needs a code range of at least
-1.49/(105/95) = 1.35. Eight codes with steps of at most 6 % reach at most
-1.06⁷ = 1.50 (1.42 with equal binary steps), so the bound allows it, but the
-present binary legs of 5.96 % give 1.42 in resistance and 1.30 in peaking
-time, because part of the delay (the CSA rise and the amplifiers' bandwidth)
-is not scaled by the code.
+Two crossings miss the window, both with the passives high and the
+temperature at 85 °C, and both at code 0, the fastest code. The code range is
+1.25 to 1.28 (code 7 over code 0) across the crossings, while the mid-code
+peaking time spreads by 127.4/85.8 = 1.48 between the two passive crossings.
+Landing both in the window needs a code range of at least 1.48/(105/95) = 1.34.
+Eight codes with steps of at most 6 % reach at most 1.06⁷ = 1.50 (1.42 with
+equal binary steps of 6 % of code 0), so the bound allows it. The present
+binary legs of 5.3 % give 1.37 in resistance and 1.25 to 1.28 in peaking time,
+because part of the delay (the CSA rise and the amplifiers' bandwidth) is not
+scaled by the code. The lsb is 5.3 % and not 6 %, because a time constant steps
+by up to 0.6 % more than its resistor, and at 5.3 % the largest step of τ1, τ2
+or τ3 already reads 5.77 % at ff_hot (design notes, section "Time-constant
+steps above 6 %").
 
 The spread was 1.71 before τ1 and τ3 moved off the MIM capacitors. The three
 attempts and their figures are in the design notes (section "Trim range at
@@ -189,7 +197,7 @@ the crossings of passives against process"): wider trim legs against the
 poly-width corner, τ3 on a MOS capacitor behind OTA2, and C1 as a series pair
 of MOS capacitors. What is left of the spread comes from res_high_po
 (+13.8/−14.7 % at the passive extremes, 5.5 % more over −20 to 85 °C from its
-tc1) and from the CSA rise, which grows from 24.8 ns to 36.8 ns between the
+tc1) and from the CSA rise, which grows from 35.9 ns to 52.1 ns between the
 two passive crossings. The MOS oxide spread, which the kit's models leave out
 and which is not in the figures above, is worked in by hand below.
 
@@ -198,13 +206,21 @@ Why the passive crossings miss
 
 Every crossing lands in the window only if the code-0 peaking time at
 ff_hot_rc_high is at most 105/95 = 1.105 times the code-7 peaking time at
-ss_cold_rc_low. Call that ratio X. It is 109.2/95.1 = 1.148 in the table
-above. The bound of 1.35 on the code range leaves out that the delay outside
-the code does not scale, so X is the sharper test.
+ss_cold_rc_low. Call that ratio X. It is 114.0/97.3 = 1.171 in the table
+above. The bound of 1.34 on the code range leaves out that the delay outside
+the code does not scale, so X is the sharper test. The same test between
+ss_hot_rc_high at code 0 and ss_cold_rc_low at code 7 gives 110.6/97.3 =
+1.137, so if every code moved by the same factor, no placement of the code
+range would land ss_hot_rc_high and ss_cold_rc_low in the window together.
 
-Between those two crossings the shaping elements spread as below. The figures
-come from DC and AC runs of single kit devices with each crossing's model
-files (not committed).
+Between those two crossings the shaping elements spread as below. The kit
+device rows come from DC and AC runs of single kit devices with each crossing's
+model files (not committed), and they do not depend on the design, so they were
+not run again for this record. The trim_res row was measured again for the
+present legs, with a DC run of its own deck (not committed) at tt that holds
+each trim_res size of the shaper (40k, 58k, 80k and 200k units) at 0.6 V with
+10 mV across it, at code 0 and at code 7. It reads 1.366 for the 200k unit
+and 1.374 for the 40k unit.
 
 .. list-table::
    :header-rows: 1
@@ -224,21 +240,23 @@ files (not committed).
    * - the same with the oxide spread (+3.7 % at ff, −3.6 % at ss) added by hand
      - 1.105
    * - trim_res, code 7 over code 0 (tt)
-     - 1.418
+     - 1.37
 
 The kit ties the poly width of res_high_po to the fet corner (11 nm wider at
 ss, narrower at ff), so a narrow resistor moves up at ff and down at ss, in
 the direction of the passive crossings. With all three time constants on MOS
 capacitors and no delay outside the code, X would be
-1.455 × 1.027 / 1.418 = 1.054 as simulated, and 1.455 × 1.105 / 1.418 = 1.134
+1.455 × 1.027 / 1.37 = 1.091 as simulated, and 1.455 × 1.105 / 1.37 = 1.174
 with the oxide spread, which misses whatever the rest of the design does.
 Even a geometric code set spanning 1.50 would leave 1.455 × 1.105 / 1.50 =
 1.072, about 3 % for every delay that no code scales.
 
-Runs of netlist copies with the trim bench's deck at the end codes (the
-committed netlists with the extracted core, schematic elsewhere, not
-committed) give the size of each remaining part. They read about 0.7 ns above
-the table at ff_hot_rc_high.
+Runs of netlist copies with the trim bench's deck at the end codes give the
+size of each remaining part. They were made on the shaper before the present
+trim legs, pole-zero network, R2 and OTA1 (commit 8165ed3, lsb 5.96 %), with
+the extracted core and schematic elsewhere (not committed), and they were not
+repeated for the present shaper. They read about 0.7 ns above that shaper's
+own trim table at ff_hot_rc_high.
 
 .. list-table::
    :header-rows: 1
@@ -247,7 +265,7 @@ the table at ff_hot_rc_high.
      - ff_hot_rc_high, code 0 (ns)
      - ss_cold_rc_low, code 7 (ns)
      - X
-   * - as committed
+   * - as committed at 8165ed3
      - 109.9
      - 95.1
      - 1.156
@@ -264,10 +282,16 @@ the table at ff_hot_rc_high.
      - 88.7
      - 1.114
 
-With the oxide spread the other two crossings keep the window
-(ss_hot_rc_high 102.6 ns at code 0, ff_cold_rc_low 103.0 ns at code 7 in the
-same copies). The charge amplifier's delay adds about 3 % to X and the shaper
-amplifiers' about 4 %, and neither a faster charge amplifier nor ideal shaper
-amplifiers bring X to 1.105 once the oxide spread is counted. The two passive
-crossings are out of reach with the kit's passives and eight binary codes of
-at most 6 %, and they stay listed with their best figures.
+In those copies the charge amplifier's delay added about 3 % to X and the
+shaper amplifiers' about 4 %, and neither a faster charge amplifier nor ideal
+shaper amplifiers brought X to 1.105 once the oxide spread was counted. The
+present shaper reads X = 1.171 without the oxide spread, and its CSA rise at
+ff_hot_rc_high is 52.1 ns against 36.8 ns then, so the shares of the two
+delays in the present X are not known from these runs. The element
+arithmetic above does not depend on them: with the present range of 1.37 and
+the oxide spread, X cannot come below 1.174 even with no delay outside the
+code. ff_hot_rc_high and ss_cold_rc_low therefore cannot both land in the
+window with the kit's passives and the present codes, and, if every code moves
+by the same factor, neither can ss_hot_rc_high and ss_cold_rc_low. The two hot
+crossings with high passives stay listed with their best figures, code 0 at
+114.0 ns (ff_hot_rc_high) and 110.6 ns (ss_hot_rc_high).

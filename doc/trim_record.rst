@@ -25,8 +25,8 @@ which runs ``signoff sim records/records.toml trim_sweep --corner
 tt,ss_cold,ff_hot --samples 0 -j 2``. The bench simulates each code once with
 a 10 fC hit from the 5 pF detector model, then runs the trim procedure on those
 codes, then the 27 °C trim. ``doc/plot_trim_sweep.py`` writes the table
-``doc/trim_sweep.csv`` and the plot below from that run. The simulation took 4 min 24 s
-on two cores.
+``doc/trim_sweep.csv`` and the plot below from that run. The run took 6 min 36 s
+on two cores, while the crossings ran on a third.
 
 .. figure:: trim_sweep.png
 
@@ -35,7 +35,7 @@ on two cores.
    code chosen at that corner and the cross the code of a 27 °C trim with the
    corner's own process and supply, where the two differ.
 
-.. list-table:: Peaking time (ns), ``make trim-sweep``, extracted CSA core
+.. list-table:: Peaking time (ns), ``make trim-sweep``, extracted CSA core, schematic shaper
    :header-rows: 1
 
    * - Code
@@ -43,51 +43,55 @@ on two cores.
      - ss_cold
      - ff_hot
    * - 0
-     - 89.51
-     - 93.88
-     - 85.22
+     - 93.87
+     - 98.14
+     - 89.73
    * - 1
-     - 93.24
-     - 97.92
-     - 88.60
+     - 97.51
+     - 101.97
+     - 93.09
    * - 2
-     - 97.20
-     - 102.19
-     - 92.18
+     - 101.06
+     - 105.76
+     - 96.37
    * - 3 (mid)
-     - 100.90
-     - 106.21
-     - 95.52
+     - 104.69
+     - 109.58
+     - 99.70
    * - 4
-     - 105.16
-     - 110.84
-     - 99.40
+     - 108.32
+     - 113.55
+     - 103.02
    * - 5
-     - 108.85
-     - 114.85
-     - 102.71
+     - 111.93
+     - 117.36
+     - 106.33
    * - 6
-     - 112.80
-     - 119.15
-     - 106.28
+     - 115.47
+     - 121.16
+     - 109.57
    * - 7
-     - 116.45
-     - 123.12
-     - 109.55
+     - 119.06
+     - 124.97
+     - 112.86
    * - Largest step
-     - 4.24 %
-     - 4.36 %
-     - 4.07 %
+     - 3.88 %
+     - 3.90 %
+     - 3.74 %
 
 The peaking time rises with the code at every corner, and no step exceeds
-4.4 %, against the limit of 6 %. Code 7 reads 1.29 to 1.31 times code 0. Before trim, mid code 3 spreads from 95.52 ns at ff_hot to 106.21 ns
-at ss_cold, 5.3 % either side of 100.9 ns at tt.
+3.9 %, against the limit of 6 %. The largest step is the first one, from code 0
+to code 1, at every corner. Code 7 reads 1.26 to 1.27 times code 0. Before trim,
+mid code 3 spreads from 99.70 ns at ff_hot to 109.58 ns at ss_cold, 4.8 % below
+and 4.7 % above 104.69 ns at tt. Note that the mid code lies 4.7 ns above
+the 100 ns target at tt, so the range is not centred on the target. tt trims to
+code 2, and ss_cold to code 0, the fastest code.
 
-The peak of the 10 fC pulse rises by 3 to 5 % from code 0 to code 7 and dips
-once, by 0.2 to 0.5 %, at the step from code 3 to code 4 (011 to 100), where
-all three switches change:
+The peak of the 10 fC pulse rises with the code at every corner, by 2.2 % at
+ss_cold, 3.9 % at tt and 5.6 % at ff_hot from code 0 to code 7, and no step
+between neighbouring codes is negative (the smallest is 0.27 mV, at ss_cold):
 
-.. list-table:: Peak of outp − outn (mV), 10 fC, ``make trim-sweep``, extracted CSA core
+.. list-table:: Peak of outp − outn (mV), 10 fC, ``make trim-sweep``, extracted CSA core, schematic shaper
    :header-rows: 1
 
    * - Code
@@ -100,32 +104,32 @@ all three switches change:
      - 6
      - 7
    * - tt
-     - 147.07
-     - 148.76
-     - 149.47
-     - 150.80
-     - 150.18
-     - 151.43
+     - 149.69
+     - 150.85
      - 151.81
-     - 152.87
+     - 152.74
+     - 153.40
+     - 154.20
+     - 154.87
+     - 155.53
    * - ss_cold
-     - 158.42
-     - 160.01
-     - 160.61
-     - 161.87
-     - 161.03
-     - 162.24
-     - 162.53
-     - 163.52
+     - 164.09
+     - 164.66
+     - 165.38
+     - 165.81
+     - 166.62
+     - 166.95
+     - 167.41
+     - 167.68
    * - ff_hot
      - 133.09
-     - 134.83
-     - 135.71
-     - 137.13
-     - 136.85
-     - 138.15
-     - 138.67
-     - 139.79
+     - 134.55
+     - 135.72
+     - 136.94
+     - 137.71
+     - 138.77
+     - 139.60
+     - 140.53
 
 Chosen code at each corner
 --------------------------
@@ -134,7 +138,7 @@ The trim chooses these codes in the same run, and the sign-off's own trim bench
 (``signoff sim signoff/angcsa.toml trim --corner tt,ss_cold,ff_hot -j 2``)
 chose the same codes with the same peaking times:
 
-.. list-table:: Trim at each corner, ``make trim-sweep``, extracted CSA core
+.. list-table:: Trim at each corner, ``make trim-sweep``, extracted CSA core, schematic shaper
    :header-rows: 1
 
    * - Corner
@@ -142,22 +146,24 @@ chose the same codes with the same peaking times:
      - Peaking time (ns)
      - In 95 to 105 ns
    * - tt
-     - 3
-     - 100.90
+     - 2
+     - 101.06
      - yes
    * - ss_cold
-     - 1
-     - 97.92
+     - 0
+     - 98.14
      - yes
    * - ff_hot
-     - 4
-     - 99.40
+     - 3
+     - 99.70
      - yes
 
-At ss_cold the next code up, code 2, reads 102.19 ns, 2.19 ns from the target
-against 2.08 ns for code 1. If every code moved by the same factor, the range
-would still reach the window for a channel 11.8 % slower than ss_cold (code 0
-at 93.88 ns) or 13.3 % faster than ff_hot (code 7 at 109.55 ns).
+At ss_cold the trim lands on the end of the range. Code 0 reads 98.14 ns,
+3.14 ns inside the window, and the next code up, code 1, reads 101.97 ns. If
+every code moved by the same factor, the range would still reach the window for
+a channel 7.0 % slower than ss_cold (code 0 at 98.14 ns) or 15.8 % faster than
+ff_hot (code 7 at 112.86 ns), so the margin at the slow end is less than half
+the margin at the fast end.
 
 Drift of a trim made at 27 °C
 -----------------------------
@@ -168,7 +174,7 @@ at 27 °C with the corner's process, supply and passives, and its code is then
 simulated at the corner's temperature. At tt the two are the same run, so the
 drift there is zero by definition.
 
-.. list-table:: 27 °C trim with the corner's process and supply, ``make trim-sweep``, extracted CSA core
+.. list-table:: 27 °C trim with the corner's process and supply, ``make trim-sweep``, extracted CSA core, schematic shaper
    :header-rows: 1
 
    * - Corner
@@ -177,56 +183,58 @@ drift there is zero by definition.
      - Same code at the corner's temperature (ns)
      - Drift (ns)
    * - tt (27 °C)
-     - 3
-     - 100.90
-     - 100.90
+     - 2
+     - 101.06
+     - 101.06
      - 0
    * - ss_cold (−20 °C)
      - 0
-     - 98.42
-     - 93.88
-     - −4.54
+     - 103.37
+     - 98.14
+     - −5.23
    * - ff_hot (85 °C)
-     - 6
-     - 100.62
-     - 106.28
-     - +5.66
+     - 5
+     - 100.33
+     - 106.33
+     - +6.00
 
 The second definition keeps the tt process and 1.8 V and applies the code
-chosen at tt (code 3) at −20 °C and 85 °C. It comes from ``signoff sim
-records/records.toml trim_sweep --corner tt --at temp=-20,85 --samples 0 -j 2``
-on the same netlists:
+chosen at tt (code 2) at −20 °C and 85 °C. It comes from ``signoff sim
+records/records.toml trim_sweep --corner tt --at temp=-20,85 --samples 0 -j 2
+--out build/trim_sweep_temp`` on the same netlists:
 
-.. list-table:: Code 3 of the tt trim at other temperatures, tt process, 1.8 V, extracted CSA core
+.. list-table:: Code 2 of the tt trim at other temperatures, tt process, 1.8 V, extracted CSA core, schematic shaper
    :header-rows: 1
 
    * - Temperature
-     - Peaking time at code 3 (ns)
+     - Peaking time at code 2 (ns)
      - Drift (ns)
      - Code a trim there would choose
    * - 27 °C
-     - 100.90
+     - 101.06
      - 0
-     - 3 (100.90 ns)
+     - 2 (101.06 ns)
    * - −20 °C
-     - 96.75
-     - −4.15
-     - 4 (100.91 ns)
+     - 96.44
+     - −4.63
+     - 3 (100.10 ns)
    * - 85 °C
-     - 106.74
-     - +5.85
-     - 1 (98.91 ns)
+     - 107.43
+     - +6.37
+     - 0 (100.11 ns)
 
-Both definitions give −4.2 to −4.5 ns from 27 °C to −20 °C and +5.7 to
-+5.8 ns from 27 °C to 85 °C, about +0.1 %/K. The body of res_high_po
-(+514 ppm/K in the kit's model) accounts for about 3 % of the 5.8 % from
+Both definitions give −4.6 to −5.2 ns from 27 °C to −20 °C and +6.0 to
++6.4 ns from 27 °C to 85 °C, about +0.1 %/K (−0.098 and −0.111 ns/K to the cold
+end, +0.103 and +0.110 ns/K to the hot end). The body of res_high_po
+(+514 ppm/K in the kit's model) accounts for about 3 % of the 6.0 to 6.3 % from
 27 °C to 85 °C. The rest was not split between the MOS capacitors and the
-amplifiers in this record. A trim made at 27 °C
-therefore does not hold the 95 to 105 ns window at the hot end: the channel
-reads 106.3 ns at ff_hot and 106.7 ns at 85 °C on the tt process. At the cold
-end it holds at −20 °C on the tt process (96.7 ns) and misses at ss_cold
-(93.9 ns). The specification asks for the window after a trim at the corner
-itself, which every corner meets, and asks only that this drift be reported.
+amplifiers in this record. A trim made at 27 °C therefore does not hold the 95
+to 105 ns window at the hot end: the channel reads 106.3 ns at ff_hot and
+107.4 ns at 85 °C on the tt process. At the cold end it holds at −20 °C on the
+tt process (96.4 ns) and at ss_cold (98.1 ns). A trim made at 85 °C on the tt
+process chooses code 0, the end of the range. The specification asks for
+the window after a trim at the corner itself, which every corner meets, and
+asks only that this drift be reported.
 
 Limits of the record
 --------------------
@@ -236,5 +244,5 @@ shaper's time constants rest on MOS capacitors. The spread before trim at
 ss_cold and ff_hot is therefore smaller in simulation than the process spread
 that the kit declares, by up to its thin-oxide spread of +3.7/−3.6 %. The record covers the three corners
 of the specification. The crossings of process, supply, temperature and
-passives, where the trim misses the window at one of them, are recorded in
+passives, where the trim misses the window at two of them, are recorded in
 the document Crossings.
