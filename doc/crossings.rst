@@ -74,35 +74,35 @@ crossings/crossings.toml`` for each bench at all five crossings with
      - 92.7
      - 83.2
    * - shaper_pm / shaper_cm_pm (≥ 60° / 55°)
-     - 72.8 / 59.7
-     - 74.4 / 63.8
-     - 68.0 / 55.5
-     - 71.8 / 61.8
-     - 70.1 / 58.1
+     - 72.5 / 59.5
+     - 74.1 / 63.7
+     - 67.8 / 55.4
+     - 71.6 / 61.7
+     - 69.9 / 58.0
    * - startup (≤ 500 µs), latched flag (0)
      - 185, 0
      - 206, 0
-     - 89, 0
+     - 88, 0
      - 236, 0
      - 80, 0
    * - tail at code 0 / 3 / 7 (≤ 1 %)
-     - 0.55 / 0.65 / 0.78
+     - 0.52 / 0.60 / 0.73
      - 0.04 / 0.04 / 0.04
-     - 0.58 / 0.65 / 0.74
-     - 0.26 / 0.30 / 0.35
-     - 0.36 / 0.39 / 0.41
+     - 0.55 / 0.62 / 0.71
+     - 0.25 / 0.28 / 0.32
+     - 0.35 / 0.38 / 0.40
    * - charge gain at mid code (12 to 18 mV/fC)
-     - 13.36
-     - 16.07
-     - 14.36
-     - 16.28
-     - 13.99
+     - 14.17
+     - 17.09
+     - 15.26
+     - 17.32
+     - 14.87
    * - peaking time at mid code (ns)
-     - 101.7
-     - 127.7
-     - 85.7
-     - 121.7
-     - 89.7
+     - 96.7
+     - 120.7
+     - 81.7
+     - 115.7
+     - 84.7
    * - CSA 10 to 90 % rise (ns, no row)
      - 52.4
      - 52.1
@@ -116,26 +116,28 @@ crossings/crossings.toml`` for each bench at all five crossings with
      - 2.52
      - 2.82
    * - ENC at the trimmed code (≤ 750 e rms)
-     - 556
-     - 485
-     - 382
-     - 463
-     - 398
+     - 559
+     - 495
+     - 387
+     - 472
+     - 400
    * - ENC formula over ngspice (0.5 to 2)
      - 0.91
-     - 0.91
+     - 0.90
      - 0.94
-     - 0.91
+     - 0.90
      - 0.94
 
 Every bench keeps working at every crossing, and every figure with a row in
-the specification stays inside that row's limit. The closest is the common-mode
-phase margin of OTA1's loop at ss_cold_rc_low, 55.5° against 55°. The CSA rise
+the specification stays inside that row's limit. The closest are the common-mode
+phase margin of OTA1's loop at ss_cold_rc_low, 55.4° against 55°, and the
+charge gain with the passives high, 17.32 mV/fC at ss_hot_rc_high and
+17.09 mV/fC at ff_hot_rc_high against 18 mV/fC. The CSA rise
 is longer than the 25 ns target at every crossing, and longest when hot
 (52.4 ns), which is part of the unscaled delay that the trim below must absorb.
 The rise includes the load of the pole-zero network (eight copies of Mf and
 Cf), and this record does not split it between the core and that load. The
-ENC at ff_hot_low_supply (556 e) is above the 550 e stretch goal.
+ENC at ff_hot_low_supply (559 e) is above the 550 e stretch goal.
 
 Trim
 ----
@@ -152,39 +154,43 @@ The trim bench in the same run picks the code whose peaking time lies in the
      - Chosen code, peaking time (ns)
      - Window 95 to 105 ns
    * - ff_hot_low_supply
-     - 101.3
-     - 91.6 / 114.4
-     - 3, 101.3
+     - 96.3
+     - 87.1 / 108.6
+     - 4, 99.6
      - met
    * - ff_hot_rc_high
-     - 127.4
-     - 114.0 / 145.0
-     - 0, 114.0
-     - missed by 9.0 ns
+     - 121.1
+     - 108.4 / 137.6
+     - 0, 108.4
+     - missed by 3.4 ns
    * - ss_cold_rc_low
-     - 85.8
-     - 77.5 / 97.3
-     - 7, 97.3
-     - met, 2.3 ns inside
+     - 81.4
+     - 73.6 / 92.1
+     - 7, 92.1
+     - missed by 2.9 ns
    * - ss_hot_rc_high
-     - 122.0
-     - 110.6 / 137.8
-     - 0, 110.6
-     - missed by 5.6 ns
+     - 116.0
+     - 105.2 / 130.8
+     - 0, 105.2
+     - missed by 0.2 ns
    * - ff_cold_rc_low
-     - 89.7
-     - 79.9 / 102.4
-     - 6, 99.1
-     - met
+     - 85.1
+     - 75.9 / 97.0
+     - 7, 97.0
+     - met, 2.0 ns inside
 
-Two crossings miss the window, both with the passives high and the
-temperature at 85 °C, and both at code 0, the fastest code. The code range is
-1.25 to 1.28 (code 7 over code 0) across the crossings, while the mid-code
-peaking time spreads by 127.4/85.8 = 1.48 between the two passive crossings.
-Landing both in the window needs a code range of at least 1.48/(105/95) = 1.34.
+Three crossings miss the window. The two with the passives high and the
+temperature at 85 °C miss above it at code 0, the fastest code, and
+ss_cold_rc_low misses below it at code 7, the slowest code. At ss_hot_rc_high
+the miss is only 0.19 ns. The range is centred on 100 ns at tt (mid code 3 at
+99.4 ns in the document Trim record), so it lies between the two passive
+crossings and reaches neither. The code range is 1.24 to 1.28 (code 7 over
+code 0) across the crossings, while the mid-code peaking time spreads by
+121.1/81.4 = 1.49 between the two passive crossings. Landing both in the
+window needs a code range of at least 1.49/(105/95) = 1.35.
 Eight codes with steps of at most 6 % reach at most 1.06⁷ = 1.50 (1.42 with
 equal binary steps of 6 % of code 0), so the bound allows it. The present
-binary legs of 5.3 % give 1.37 in resistance and 1.25 to 1.28 in peaking time,
+binary legs of 5.3 % give 1.37 in resistance and 1.24 to 1.28 in peaking time,
 because part of the delay (the CSA rise and the amplifiers' bandwidth) is not
 scaled by the code. The lsb is 5.3 % and not 6 %, because a time constant steps
 by up to 0.6 % more than its resistor, and at 5.3 % the largest step of τ1, τ2
@@ -206,21 +212,26 @@ Why the passive crossings miss
 
 Every crossing lands in the window only if the code-0 peaking time at
 ff_hot_rc_high is at most 105/95 = 1.105 times the code-7 peaking time at
-ss_cold_rc_low. Call that ratio X. It is 114.0/97.3 = 1.171 in the table
-above. The bound of 1.34 on the code range leaves out that the delay outside
+ss_cold_rc_low. Call that ratio X. It is 108.4/92.1 = 1.176 in the table
+above. The bound of 1.35 on the code range leaves out that the delay outside
 the code does not scale, so X is the sharper test. The same test between
-ss_hot_rc_high at code 0 and ss_cold_rc_low at code 7 gives 110.6/97.3 =
-1.137, so if every code moved by the same factor, no placement of the code
+ss_hot_rc_high at code 0 and ss_cold_rc_low at code 7 gives 105.2/92.1 =
+1.142, so if every code moved by the same factor, no placement of the code
 range would land ss_hot_rc_high and ss_cold_rc_low in the window together.
+Because X exceeds 1.105, a common shift of the range that brings
+ff_hot_rc_high into the window moves ss_cold_rc_low further out of it, and
+the reverse.
 
 Between those two crossings the shaping elements spread as below. The kit
 device rows come from DC and AC runs of single kit devices with each crossing's
 model files (not committed), and they do not depend on the design, so they were
-not run again for this record. The trim_res row was measured again for the
-present legs, with a DC run of its own deck (not committed) at tt that holds
-each trim_res size of the shaper (40k, 58k, 80k and 200k units) at 0.6 V with
-10 mV across it, at code 0 and at code 7. It reads 1.366 for the 200k unit
-and 1.374 for the 40k unit.
+not run again for this record. The trim_res row comes from a DC run of its
+own deck (not committed) at tt that holds each trim_res size of the shaper
+(40k, 58k, 80k and 200k units) at 0.6 V with 10 mV across it, at code 0 and at
+code 7. It reads 1.366 for the 200k unit and 1.374 for the 40k unit. That run
+was made on the sources of commit 3fcde84, whose trim legs the present shaper
+keeps unchanged, and the capacitors do not enter it, so it was not repeated
+for the present capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -253,9 +264,9 @@ Even a geometric code set spanning 1.50 would leave 1.455 × 1.105 / 1.50 =
 
 Runs of netlist copies with the trim bench's deck at the end codes give the
 size of each remaining part. They were made on the shaper before the present
-trim legs, pole-zero network, R2 and OTA1 (commit 8165ed3, lsb 5.96 %), with
-the extracted core and schematic elsewhere (not committed), and they were not
-repeated for the present shaper. They read about 0.7 ns above that shaper's
+trim legs, pole-zero network, R2, OTA1 and capacitors (commit 8165ed3, lsb
+5.96 %), with the extracted core and schematic elsewhere (not committed), and
+they were not repeated for the present shaper. They read about 0.7 ns above that shaper's
 own trim table at ff_hot_rc_high.
 
 .. list-table::
@@ -285,13 +296,14 @@ own trim table at ff_hot_rc_high.
 In those copies the charge amplifier's delay added about 3 % to X and the
 shaper amplifiers' about 4 %, and neither a faster charge amplifier nor ideal
 shaper amplifiers brought X to 1.105 once the oxide spread was counted. The
-present shaper reads X = 1.171 without the oxide spread, and its CSA rise at
+present shaper reads X = 1.176 without the oxide spread, and its CSA rise at
 ff_hot_rc_high is 52.1 ns against 36.8 ns then, so the shares of the two
 delays in the present X are not known from these runs. The element
 arithmetic above does not depend on them: with the present range of 1.37 and
 the oxide spread, X cannot come below 1.174 even with no delay outside the
 code. ff_hot_rc_high and ss_cold_rc_low therefore cannot both land in the
 window with the kit's passives and the present codes, and, if every code moves
-by the same factor, neither can ss_hot_rc_high and ss_cold_rc_low. The two hot
-crossings with high passives stay listed with their best figures, code 0 at
-114.0 ns (ff_hot_rc_high) and 110.6 ns (ss_hot_rc_high).
+by the same factor, neither can ss_hot_rc_high and ss_cold_rc_low. The three
+crossings stay listed with their best figures, code 0 at 108.4 ns
+(ff_hot_rc_high) and 105.2 ns (ss_hot_rc_high), and code 7 at 92.1 ns
+(ss_cold_rc_low).
