@@ -25,8 +25,8 @@ which runs ``signoff sim records/records.toml trim_sweep --corner
 tt,ss_cold,ff_hot --samples 0 -j 2``. The bench simulates each code once with
 a 10 fC hit from the 5 pF detector model, then runs the trim procedure on those
 codes, then the 27 °C trim. ``doc/plot_trim_sweep.py`` writes the table
-``doc/trim_sweep.csv`` and the plot below from that run. The simulation took 4 min 24 s
-on two cores.
+``doc/trim_sweep.csv`` and the plot below from that run. The run took 6 min 11 s
+on two cores, while the crossings ran on a third.
 
 .. figure:: trim_sweep.png
 
@@ -35,7 +35,7 @@ on two cores.
    code chosen at that corner and the cross the code of a 27 °C trim with the
    corner's own process and supply, where the two differ.
 
-.. list-table:: Peaking time (ns), ``make trim-sweep``, extracted CSA core
+.. list-table:: Peaking time (ns), ``make trim-sweep``, extracted CSA core, schematic shaper
    :header-rows: 1
 
    * - Code
@@ -43,51 +43,56 @@ on two cores.
      - ss_cold
      - ff_hot
    * - 0
-     - 89.51
-     - 93.88
-     - 85.22
+     - 89.20
+     - 93.19
+     - 85.35
    * - 1
-     - 93.24
-     - 97.92
-     - 88.60
+     - 92.63
+     - 96.79
+     - 88.52
    * - 2
-     - 97.20
-     - 102.19
-     - 92.18
+     - 95.97
+     - 100.35
+     - 91.61
    * - 3 (mid)
-     - 100.90
-     - 106.21
-     - 95.52
+     - 99.38
+     - 103.93
+     - 94.75
    * - 4
-     - 105.16
-     - 110.84
-     - 99.40
+     - 102.79
+     - 107.66
+     - 97.88
    * - 5
-     - 108.85
-     - 114.85
-     - 102.71
+     - 106.18
+     - 111.23
+     - 100.99
    * - 6
-     - 112.80
-     - 119.15
-     - 106.28
+     - 109.50
+     - 114.79
+     - 104.03
    * - 7
-     - 116.45
-     - 123.12
-     - 109.55
+     - 112.87
+     - 118.35
+     - 107.13
    * - Largest step
-     - 4.24 %
-     - 4.36 %
-     - 4.07 %
+     - 3.84 %
+     - 3.86 %
+     - 3.71 %
 
 The peaking time rises with the code at every corner, and no step exceeds
-4.4 %, against the limit of 6 %. Code 7 reads 1.29 to 1.31 times code 0. Before trim, mid code 3 spreads from 95.52 ns at ff_hot to 106.21 ns
-at ss_cold, 5.3 % either side of 100.9 ns at tt.
+3.9 %, against the limit of 6 %. The largest step is the first one, from code 0
+to code 1, at every corner. Code 7 reads 1.26 to 1.27 times code 0. Before trim,
+mid code 3 spreads from 94.75 ns at ff_hot to 103.93 ns at ss_cold, 4.7 % below
+and 4.6 % above 99.38 ns at tt. The mid code lies 0.6 ns below the 100 ns
+target at tt, so the range is centred on the target within one step. tt trims to
+the mid code, ss_cold to code 2 and ff_hot to code 5, and no corner trims to an
+end code.
 
-The peak of the 10 fC pulse rises by 3 to 5 % from code 0 to code 7 and dips
-once, by 0.2 to 0.5 %, at the step from code 3 to code 4 (011 to 100), where
-all three switches change:
+The peak of the 10 fC pulse rises with the code at every corner, by 2.4 % at
+ss_cold, 4.2 % at tt and 5.9 % at ff_hot from code 0 to code 7, and no step
+between neighbouring codes is negative (the smallest is 0.33 mV, at ss_cold):
 
-.. list-table:: Peak of outp − outn (mV), 10 fC, ``make trim-sweep``, extracted CSA core
+.. list-table:: Peak of outp − outn (mV), 10 fC, ``make trim-sweep``, extracted CSA core, schematic shaper
    :header-rows: 1
 
    * - Code
@@ -100,32 +105,32 @@ all three switches change:
      - 6
      - 7
    * - tt
-     - 147.07
-     - 148.76
-     - 149.47
-     - 150.80
-     - 150.18
-     - 151.43
-     - 151.81
-     - 152.87
+     - 159.01
+     - 160.33
+     - 161.42
+     - 162.48
+     - 163.21
+     - 164.14
+     - 164.89
+     - 165.65
    * - ss_cold
-     - 158.42
-     - 160.01
-     - 160.61
-     - 161.87
-     - 161.03
-     - 162.24
-     - 162.53
-     - 163.52
+     - 174.59
+     - 175.28
+     - 176.11
+     - 176.64
+     - 177.53
+     - 177.94
+     - 178.48
+     - 178.81
    * - ff_hot
-     - 133.09
-     - 134.83
-     - 135.71
-     - 137.13
-     - 136.85
-     - 138.15
-     - 138.67
-     - 139.79
+     - 141.03
+     - 142.67
+     - 143.98
+     - 145.35
+     - 146.20
+     - 147.40
+     - 148.33
+     - 149.37
 
 Chosen code at each corner
 --------------------------
@@ -134,7 +139,7 @@ The trim chooses these codes in the same run, and the sign-off's own trim bench
 (``signoff sim signoff/angcsa.toml trim --corner tt,ss_cold,ff_hot -j 2``)
 chose the same codes with the same peaking times:
 
-.. list-table:: Trim at each corner, ``make trim-sweep``, extracted CSA core
+.. list-table:: Trim at each corner, ``make trim-sweep``, extracted CSA core, schematic shaper
    :header-rows: 1
 
    * - Corner
@@ -143,21 +148,22 @@ chose the same codes with the same peaking times:
      - In 95 to 105 ns
    * - tt
      - 3
-     - 100.90
+     - 99.38
      - yes
    * - ss_cold
-     - 1
-     - 97.92
+     - 2
+     - 100.35
      - yes
    * - ff_hot
-     - 4
-     - 99.40
+     - 5
+     - 100.99
      - yes
 
-At ss_cold the next code up, code 2, reads 102.19 ns, 2.19 ns from the target
-against 2.08 ns for code 1. If every code moved by the same factor, the range
-would still reach the window for a channel 11.8 % slower than ss_cold (code 0
-at 93.88 ns) or 13.3 % faster than ff_hot (code 7 at 109.55 ns).
+Every chosen code leaves two codes or more towards each end of the range. If
+every code moved by the same factor, the range would still reach the window
+for a channel 12.7 % slower than ss_cold (code 0 at 93.19 ns) or 11.3 % faster
+than ff_hot (code 7 at 107.13 ns), so the margins at the two ends are close to
+equal.
 
 Drift of a trim made at 27 °C
 -----------------------------
@@ -168,7 +174,7 @@ at 27 °C with the corner's process, supply and passives, and its code is then
 simulated at the corner's temperature. At tt the two are the same run, so the
 drift there is zero by definition.
 
-.. list-table:: 27 °C trim with the corner's process and supply, ``make trim-sweep``, extracted CSA core
+.. list-table:: 27 °C trim with the corner's process and supply, ``make trim-sweep``, extracted CSA core, schematic shaper
    :header-rows: 1
 
    * - Corner
@@ -178,26 +184,30 @@ drift there is zero by definition.
      - Drift (ns)
    * - tt (27 °C)
      - 3
-     - 100.90
-     - 100.90
+     - 99.38
+     - 99.38
      - 0
    * - ss_cold (−20 °C)
      - 0
-     - 98.42
-     - 93.88
-     - −4.54
+     - 98.26
+     - 93.19
+     - −5.07
    * - ff_hot (85 °C)
-     - 6
-     - 100.62
-     - 106.28
-     - +5.66
+     - 7
+     - 101.23
+     - 107.13
+     - +5.89
+
+At 27 °C the ss process with 1.71 V trims to code 0 and the ff process with
+1.89 V to code 7, so a 27 °C trim with either corner's process and supply lands
+on an end code.
 
 The second definition keeps the tt process and 1.8 V and applies the code
 chosen at tt (code 3) at −20 °C and 85 °C. It comes from ``signoff sim
-records/records.toml trim_sweep --corner tt --at temp=-20,85 --samples 0 -j 2``
-on the same netlists:
+records/records.toml trim_sweep --corner tt --at temp=-20,85 --samples 0 -j 2
+--out build/trim_sweep_temp`` on the same netlists:
 
-.. list-table:: Code 3 of the tt trim at other temperatures, tt process, 1.8 V, extracted CSA core
+.. list-table:: Code 3 of the tt trim at other temperatures, tt process, 1.8 V, extracted CSA core, schematic shaper
    :header-rows: 1
 
    * - Temperature
@@ -205,28 +215,32 @@ on the same netlists:
      - Drift (ns)
      - Code a trim there would choose
    * - 27 °C
-     - 100.90
+     - 99.38
      - 0
-     - 3 (100.90 ns)
+     - 3 (99.38 ns)
    * - −20 °C
-     - 96.75
-     - −4.15
-     - 4 (100.91 ns)
+     - 94.91
+     - −4.46
+     - 5 (101.59 ns)
    * - 85 °C
-     - 106.74
-     - +5.85
-     - 1 (98.91 ns)
+     - 105.53
+     - +6.15
+     - 1 (98.67 ns)
 
-Both definitions give −4.2 to −4.5 ns from 27 °C to −20 °C and +5.7 to
-+5.8 ns from 27 °C to 85 °C, about +0.1 %/K. The body of res_high_po
-(+514 ppm/K in the kit's model) accounts for about 3 % of the 5.8 % from
+Both definitions give −4.5 to −5.1 ns from 27 °C to −20 °C and +5.9 to
++6.2 ns from 27 °C to 85 °C, about +0.1 %/K (−0.095 and −0.108 ns/K to the cold
+end, +0.102 and +0.106 ns/K to the hot end). The body of res_high_po
+(+514 ppm/K in the kit's model) accounts for about 3 % of the 5.8 to 6.2 % from
 27 °C to 85 °C. The rest was not split between the MOS capacitors and the
-amplifiers in this record. A trim made at 27 °C
-therefore does not hold the 95 to 105 ns window at the hot end: the channel
-reads 106.3 ns at ff_hot and 106.7 ns at 85 °C on the tt process. At the cold
-end it holds at −20 °C on the tt process (96.7 ns) and misses at ss_cold
-(93.9 ns). The specification asks for the window after a trim at the corner
-itself, which every corner meets, and asks only that this drift be reported.
+amplifiers in this record. A trim made at 27 °C lands within 1.8 ns of
+100 ns, and a drift of 4.5 to 6.2 ns then takes the channel out of the 95 to
+105 ns window at both ends. At the hot end the
+channel reads 107.1 ns at ff_hot and 105.5 ns at 85 °C on the tt process. At
+the cold end it reads 93.2 ns at ss_cold and 94.9 ns at −20 °C on the tt
+process, 0.09 ns outside. A trim made at the temperature itself chooses a code
+inside the range at −20 °C and 85 °C on the tt process. The specification asks
+for the window after a trim at the corner itself, which every corner meets, and
+asks only that this drift be reported.
 
 Limits of the record
 --------------------
@@ -234,7 +248,7 @@ Limits of the record
 The kit does not model the thin-oxide spread of its MOS capacitors, and the
 shaper's time constants rest on MOS capacitors. The spread before trim at
 ss_cold and ff_hot is therefore smaller in simulation than the process spread
-that the kit declares, by up to its thin-oxide spread of +3.7/−3.6 %. The record covers the three corners
-of the specification. The crossings of process, supply, temperature and
-passives, where the trim misses the window at one of them, are recorded in
-the document Crossings.
+that the kit declares, by up to its thin-oxide spread of +3.7/−3.6 %. The
+record covers the three corners of the specification. The crossings of
+process, supply, temperature and passives, where the trim misses the window at
+three of them, are recorded in the document Crossings.
