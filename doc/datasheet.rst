@@ -316,10 +316,12 @@ core):
 The 27 °C trim in this table runs with the corner's own process, supply and
 passives, and its code is then simulated at the corner's temperature.
 
-A trim made at 27 °C drifts by about +0.1 %/K: −4.2 to −4.5 ns from 27 °C to
-−20 °C and +5.7 to +5.8 ns from 27 °C to 85 °C (``make trim-sweep``,
-document Trim record). A channel trimmed at room temperature therefore reads
-up to 106.7 ns when hot. If you run the chip hot, trim it hot.
+A trim made at 27 °C drifts by about +0.1 %/K: −4.5 to −5.1 ns from 27 °C to
+−20 °C and +5.9 to +6.2 ns from 27 °C to 85 °C (``make trim-sweep``,
+document Trim record). A channel trimmed at room temperature therefore leaves
+the window at both ends of the temperature range, up to 107.1 ns when hot and
+down to 93.2 ns when cold. Trim the chip at the temperature at which you run
+it.
 
 Rate limit
 ----------
@@ -390,15 +392,9 @@ Every item below stands in ``signoff/pending``, which CI prints.
    * - Item
      - Figure
      - Reason
-   * - ``enc_stretch``
-     - 570 e at ff_hot against the stretch target of 550 e
-     - the input pair (341 e) and the folding sinks (297 e) lead at ff_hot; the row gates nothing
    * - ``crossings``
-     - 109.2 ns at code 0 at ff, 1.89 V, 85 °C, res and cap high
-     - the eight codes of at most 6 % cannot span the passives crossed against process and temperature; three attempts and the arithmetic are recorded in the documents Design notes and Crossings
-   * - ``trim_step``
-     - τ2 steps 6.9 % from code 0 to 1 and τ3 6.3 % from code 3 to 4, against 6 %
-     - R3 itself steps 6.0 % and the peaking time at most 4.4 %; a smaller step would shrink the code range that the crossings already lack
-   * - ``model_two_pulse``
-     - the model reads a second 20 fC hit 300 ns after the first at ss_cold 4.3 % higher than the transistors
-     - the model's output limit is symmetric, while the falling CSA output clips first; this sheet takes the ss_cold limit from the transistor record
+     - 108.4 ns at code 0 at ff, 1.89 V, 85 °C, res and cap high, 105.2 ns at code 0 at ss, 1.71 V, 85 °C, res and cap high, and 92.1 ns at code 7 at ss, 1.71 V, −20 °C, res and cap low
+     - eight codes with steps under 6 % cannot span the passives crossed against process and temperature; three attempts and the arithmetic are recorded in the documents Design notes and Crossings
+   * - ``shaper_start_up_removed`` (planted fault)
+     - the startup bench reads no latch with the fault applied
+     - since the pole-zero network has eight copies, the shaper no longer latches without its anti-latch devices at any corner; the devices stay as margin, and the fault is a listed miss

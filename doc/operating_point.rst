@@ -27,7 +27,7 @@ Tails
    * - OTA1 input pair
      - 0.328
    * - OTA2 input pair
-     - 0.323
+     - 0.322
    * - OTA1 common-mode feedback pairs
      - 0.247
    * - OTA2 common-mode feedback pairs
@@ -72,9 +72,9 @@ and well on vdd, and their threshold magnitude reads 0.556 V.
      - 0.342
      - 0.842
    * - negative
-     - 0.562
-     - 0.342
-     - 0.842
+     - 0.563
+     - 0.341
+     - 0.841
 
 Every overdrive stays above the 0.25 V that keeps the capacitors in strong
 inversion.

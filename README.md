@@ -72,7 +72,7 @@ the trim resistor given the 2-lsb length, caught by trim_monotonic at
 `shaper_start_up_removed`, was not: since the pole-zero network has eight
 copies the shaper no longer latches without its anti-latch devices, and the
 fault stands in `signoff/pending` as a listed miss beside the trim miss at
-two crossings (see the datasheet's open items). `signoff run
+three crossings (see the datasheet's open items). `signoff run
 signoff/csa_core.toml` passes DRC, LVS and extraction of the drawn core and
 of `reset_stack`, its own phase-margin row (the csa_pm figures above) and the
 planted layout fault `pair_drains_crossed`. The core takes 257 × 317 µm.
@@ -278,13 +278,13 @@ deck, ngspice log and raw file stay in `trim_codeN` beside it (`room/` for the
 
     step: trim from mid code 3
     simulating code 3 at 27 C (trim)
-    code 3 at 27 C: peak 150.80 mV at 100.898 ns (13 s)
-    predicted code 3 at 100.898 ns from mid code 3 at 100.898 ns
+    code 3 at 27 C: peak 162.48 mV at 99.378 ns (28 s)
+    predicted code 3 at 99.378 ns from mid code 3 at 99.378 ns
     ...
-    chose code 3 at 100.898 ns from codes [2, 3, 4]
-    confirmed: no neighbour is closer to 100 ns (code 2 at 97.194 ns, code 4 at 105.164 ns)
+    chose code 3 at 99.378 ns from codes [2, 3, 4]
+    confirmed: no neighbour is closer to 100 ns (code 2 at 95.972 ns, code 4 at 102.788 ns)
     ...
-    TRIMMED: code 3 gives 100.898 ns, inside 95 to 105 ns (66 s in all)
+    TRIMMED: code 3 gives 99.378 ns, inside 95 to 105 ns (114 s in all)
 
 The last line is the verdict. A code that misses the 95 to 105 ns window ends
 the log with `WINDOW MISSED: the best code N gives T ns, outside 95 to 105 ns`,
@@ -319,7 +319,7 @@ row must receive the figure to judge it, and signoff takes a non-zero exit
 for a failed simulation. Outside the sign-off the command itself is the verdict,
 so a miss exits with 3. For example, `python3 benches/trim.py --local
 --corner ff_hot_rc_high` (schematic) ends with `WINDOW MISSED: the best code 0
-gives 107.815 ns, outside 95 to 105 ns` and exits with 3. A measurement fails, with exit code 1, when ngspice
+gives 107.145 ns, outside 95 to 105 ns` and exits with 3. A measurement fails, with exit code 1, when ngspice
 exits non-zero or logs an error (for example a time step too small or an
 unknown subcircuit), when a raw file is missing, cut short or garbled, when
 the run's temperature is not the corner's, when the waveform is not finite,
@@ -329,14 +329,12 @@ peak before the hit, or when the peaking time does not rise with the code.
 The trim alone sees the last fault only between the codes it simulates, and
 `--sweep` sees it between every pair of codes.
 
-Each code takes 11 to 15 s on the extracted CSA core. The trim at tt
-simulates five codes in 66 s, and the trims at ss_cold and ff_hot, which add
-the 27 °C trim, take 119 s and 124 s (`signoff sim signoff/angcsa.toml trim
---corner tt,ss_cold,ff_hot -j 2`, 3 min 25 s for all three corners with the
-sign-off's own preparation). A run with `--sweep` takes 99 s at tt and about
-150 s at ss_cold and ff_hot. Outside the sign-off, `python3 benches/trim.py
---local --corner tt` took 61 s on the schematic and chose code 3 at 99.24 ns,
-against 100.90 ns on the extracted core, so quote figures from the sign-off's
+Each code took 15 to 28 s on the extracted CSA core in the sign-off run, on
+a machine shared with other runs. The trim at tt simulated five codes in
+114 s, and the trims at ss_cold and ff_hot, which add the 27 °C trim, took
+184 s and 176 s. Outside the sign-off, `python3 benches/trim.py --local
+--corner tt` took 73 s on the schematic and chose code 4 at 101.26 ns, against
+code 3 at 99.38 ns on the extracted core, so quote figures from the sign-off's
 run.
 
 ## Documents
@@ -348,6 +346,6 @@ run.
 - `doc/design_notes.rst`: design failures met while building the channel, with cause and fix.
 - `doc/operating_point.rst`: the recorded operating point at ss_cold.
 - `doc/noise_working.rst`: the ENC formula worked from the operating point, against ngspice.
-- `doc/crossings.rst`: every bench at the five crossings, and the trim that misses the window at one of them.
+- `doc/crossings.rst`: every bench at the five crossings, and the trim that misses the window at three of them.
 - `doc/transistor_records.rst`: pulse at the three corners, two-pulse clipping, output load and strip capacitance, on the extracted CSA core.
 - `signoff/pending`: every figure and part that is not met or not built yet.
