@@ -134,7 +134,7 @@ load-sweep: setup
 
 # tail against the strip capacitance, then finer near the edges that the first run found
 STRIPS := 3p,3.5p,4p,5p,6p,6.25p,6.5p,7p
-EDGE_STRIPS := 3.25p,6.125p
+EDGE_STRIPS := 2.5p,2.75p,3.125p,5.5p,5.75p,5.875p
 strip-sweep: setup
 	$(SIM) tail --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at cstrip=$(STRIPS) --out $(RECORD_RUNS)/strip
 	$(SIM) tail --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at cstrip=$(EDGE_STRIPS) --out $(RECORD_RUNS)/strip_edges

@@ -75,13 +75,13 @@ Operating conditions
      - 10 µA into ``ibias``
      - specification
    * - Strip capacitance
-     - 3.1 to 6.2 pF for a tail under 1 % at every corner, no mismatch
+     - 2.9 to 5.8 pF for a tail under 1 % at every corner, no mismatch
      - ``make strip-sweep``, extracted
    * - Strip leakage
      - up to 1 nA
      - specification
    * - Load on each output
-     - up to 1 pF for the charge gain at every corner, up to about 2.4 pF for the trim
+     - up to 2 pF for the charge gain and the trim at every corner (the trim misses the window at ss_cold from about 2.35 pF)
      - ``make load-sweep``, extracted
    * - Mean rate of 20 fC hits
      - up to 1.0 MHz at every corner (see Rate limit)
@@ -89,8 +89,10 @@ Operating conditions
 
 The tail rests on how well the strip matches the 5 pF dummy on the CSA's
 other input, and the strip range above has no mismatch in it, so keep your
-strip near 5 pF. A load above 1 pF already takes ss_cold to code 0, which
-leaves the trim no room.
+strip near 5 pF. A load of 2 pF takes tt and ss_cold to code 0, which leaves
+the trim no room against other slow spreads, so keep the load under 1 pF
+where you can: there the trim keeps at least one code of room at every
+corner.
 
 Performance
 -----------
@@ -267,19 +269,19 @@ against 0.2 V on ``tp`` in the same run:
      - Charge of 0.2 V (fC)
      - Cinj (fF)
    * - tt
-     - 150.8
-     - 150.5
-     - 9.98
-     - 49.9
+     - 162.5
+     - 162.0
+     - 9.96
+     - 49.8
    * - ss_cold
-     - 161.8
-     - 187.0
-     - 11.56
+     - 176.6
+     - 204.1
+     - 11.55
      - 57.8
    * - ff_hot
-     - 137.2
-     - 117.1
-     - 8.53
+     - 145.4
+     - 124.2
+     - 8.54
      - 42.7
 
 Trimming
@@ -367,11 +369,15 @@ The last row holds the mean current that the loop still carried at DC (90,
 500 kHz.
 
 Keep the mean rate of 20 fC hits under 1.0 MHz per channel. Random hits
-closer than the pulse length pile up at any rate. Note also that at ss_cold a
-second 20 fC hit 300 ns after the first reads 4.3 % short, because the falling
-CSA output runs into its nfet cascode (document Transistor records, section
-Two hits 300 ns apart). The model does not show this, so at ss_cold treat
-hits closer than about 300 ns as piled up.
+closer than the pulse length pile up at any rate. At ss_cold a second 20 fC
+hit 300 ns after the first reads 3.0 % short of linear on the transistors,
+because the falling CSA output runs into its nfet cascode, and 3.6 % short in
+the model, which carries that floor (``make two-pulse``, extracted CSA core,
+against ``make model-records``; document Transistor records, section Two hits
+300 ns apart). At tt and ff_hot the second hit reads 1.8 and 2.7 % above
+linear on the transistors. On the transistors at tt a second hit falls 3 %
+short from 62.8 fC per hit, so at ss_cold treat 20 fC hits closer than about
+300 ns as piled up, and at tt keep pairs of hits that close under 60 fC.
 
 Power and area
 --------------

@@ -490,7 +490,11 @@ stays within 1.2 % of linear. The fix is a higher CSA output common mode, or
 a lower folding node, so that the falling side gets the room that the rising
 side does not use. It is not applied in the committed netlists. Once it is,
 the pulse, tail and loop benches must be run again, because the pole-zero
-networks carry the CSA's common mode into the shaper's input.
+networks carry the CSA's common mode into the shaper's input. On the shaper
+with eight pole-zero copies and the re-centred capacitors the same run reads
+the second peak 3.0 % short at ss_cold (document Transistor records), and
+the model carries that floor (entry Symmetric output limit missed the ss_cold
+clip below).
 
 Trim bench ignored the deck parameters
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -75,12 +75,12 @@ project today.
    * - S1
      - OTA1 latches with its outputs at vdd when vdd rises before ibias, and a settling time measured against the output's own final value passes it
      - blocks the channel after power-up
-     - Anti-latch pull-ups and a start-up pull-down in ``shaper_ota``. The startup bench also runs with ibias 10 µs late and fails unless every output ends within 0.1 V of its reference. Without those devices the channel stays latched at ss_cold
-     - startup and startup_latch rows at every corner, and the planted fault ``shaper_start_up_removed``
-     - yes
+     - Anti-latch pull-ups and a start-up pull-down in ``shaper_ota``. The startup bench also runs with ibias 10 µs late and fails unless every output ends within 0.1 V of its reference. Without those devices the channel stayed latched at ss_cold until the pole-zero network grew to eight copies, whose stacks now hold OTA1's summing nodes near the CSA outputs during the supply ramp, so that the channel no longer latches without them at tt, ss_cold or ff_hot
+     - startup and startup_latch rows at every corner. The planted fault ``shaper_start_up_removed`` is no longer caught and stands in ``signoff/pending`` as a listed miss
+     - partly
    * - S2
      - The pile-up model and the rate limit leave out clipping at the CSA output, which a second 20 fC hit 300 ns after the first can reach
      - wrong datasheet rate limit
      - The model must take the CSA's output swing limit from a block sweep, one two-pulse transistor run checks it, and the rate limit comes from both effects
-     - The model's output limit comes from a sweep of hits of 10 to 250 fC. The two-pulse transistor run (``make two-pulse``) agrees with the model within 0.7 % at tt and 1.1 % at ff_hot, and clips 4.3 % at ss_cold where the model does not, because the falling CSA output meets its cascode first. That miss stands in ``signoff/pending`` (model_two_pulse), and the datasheet takes the ss_cold limit from the transistor run
-     - partly
+     - The model's output limit comes from a sweep of hits of 10 to 250 fC. The two-pulse transistor run (``make two-pulse``) and the model carries the floor that the falling CSA output meets at ss_cold, fitted from the same sweep. On two 20 fC hits 300 ns apart the model's second peak lies within 1.1 % of the transistors' at each corner (332.2 against 335.8 mV at tt, 345.2 against 348.5 mV at ss_cold, 299.2 against 302.2 mV at ff_hot; ``make model-records`` against ``make two-pulse``, extracted CSA core), and the rate limit takes the pile-up and the floor from the model. Larger hits at ss_cold read low in the model, the second of two 40 fC hits by 19 % (667 against 827 mV), because the transistors' peaks lie above linear there (document Behavioural model, section Limits of the model)
+     - yes

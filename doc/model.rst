@@ -194,13 +194,13 @@ charge:
      - 0.431 V, 0.813
      - none
    * - two 20 fC hits 300 ns apart, second peak, model / transistors (mV)
-     - 332.2 / @TT2@
-     - 345.2 / @SS2@
-     - 299.2 / @FF2@
+     - 332.2 / 335.8
+     - 345.2 / 348.5
+     - 299.2 / 302.2
    * - second peak short of linear, model / transistors (%)
-     - −1.3 / @TTS@
-     - 3.6 / @SSS@
-     - −1.8 / @FFS@
+     - −1.3 / −1.8
+     - 3.6 / 3.0
+     - −1.8 / −2.7
    * - DC input current that the CSA loop holds (nA)
      - 90
      - 140

@@ -53,10 +53,11 @@ corners, prints the table below and draws the differential output. The
 peaking time is taken from the middle of the hit's 1 ns rise and found in the
 bench's waveform with the trim bench's own peak search, which fits a parabola
 between the simulator's time points. (The pulse bench's ``tpeak_ns`` reads
-the nearest time point, about 1 ns apart, and gives 100.7, 105.7 and
-95.7 ns.) The test charge is 0.2 V on the 50 fF Cinj, 1.2 µs after the hit.
-The trim is not run here, so ss_cold and ff_hot show the spread that the trim
-takes out.
+the nearest time point, about 1 ns apart, and gives 99.7, 103.7 and
+94.7 ns.) The test charge is 0.2 V on the 50 fF Cinj, 1.2 µs after the hit.
+The trim is not run here, so the three peaking times show the spread that the
+trim takes out. The codes that the trim chooses are in the trim table under
+Output load (200 fF row).
 
 .. list-table:: 10 fC at mid code (``make pulse-corners``, extracted CSA core, schematic shaper)
    :header-rows: 1
@@ -67,20 +68,20 @@ takes out.
      - CSA 10 to 90 % rise (ns)
      - Test-charge peak (mV)
    * - tt
-     - 150.8
-     - 100.9
-     - 29.0
-     - 150.5
+     - 162.5
+     - 99.4
+     - 41.6
+     - 162.0
    * - ss_cold
-     - 161.8
-     - 106.2
-     - 25.2
-     - 187.0
+     - 176.6
+     - 103.9
+     - 36.0
+     - 204.1
    * - ff_hot
-     - 137.2
-     - 95.5
-     - 34.5
-     - 117.1
+     - 145.4
+     - 94.7
+     - 49.2
+     - 124.2
 
 .. figure:: pulse_corners.png
 
@@ -125,50 +126,54 @@ cascode drain-source voltage at rest.
      - 0.558 / 0.553
      - 0.686 / 0.675
    * - after hit 1 (V)
-     - 0.719 / 0.527
-     - 0.637 / 0.463
-     - 0.800 / 0.590
+     - 0.718 / 0.528
+     - 0.635 / 0.464
+     - 0.799 / 0.591
    * - after hit 2 (V)
-     - 0.832 / 0.468
-     - 0.723 / 0.406
-     - 0.950 / 0.541
+     - 0.829 / 0.469
+     - 0.718 / 0.406
+     - 0.948 / 0.544
    * - ``csa_n`` cascode VDS at rest / least (V)
      - 0.221 / 0.081
      - 0.158 / 0.033
-     - 0.284 / 0.152
+     - 0.284 / 0.155
    * - ``csa_p`` cascode VSD at rest / least (V)
-     - 0.768 / 0.561
-     - 0.843 / 0.680
-     - 0.707 / 0.447
+     - 0.768 / 0.563
+     - 0.843 / 0.685
+     - 0.707 / 0.449
    * - CSA step, hit 1 / hit 2 (mV)
-     - 183.7 / 176.1
-     - 167.0 / 149.6
-     - 198.1 / 192.2
+     - 182.0 / 173.5
+     - 165.1 / 146.0
+     - 196.3 / 190.5
    * - CSA step 2 / step 1 (5 fC)
-     - 0.959 (0.954)
-     - 0.896 (0.931)
-     - 0.971 (0.968)
+     - 0.953 (0.944)
+     - 0.884 (0.916)
+     - 0.970 (0.963)
    * - channel peak, hit 1 / hit 2 (mV)
-     - 302.0 / 307.6
-     - 322.1 / 315.1
-     - 274.5 / 279.9
+     - 326.4 / 335.8
+     - 353.8 / 348.5
+     - 291.8 / 302.2
    * - peak 2 / peak 1 (5 fC)
-     - 1.0186 (1.0134)
-     - 0.9783 (1.0152)
-     - 1.0198 (1.0082)
+     - 1.0289 (1.0165)
+     - 0.9850 (1.0182)
+     - 1.0355 (1.0121)
    * - peak 2 short of four times its 5 fC value (%)
-     - −0.7
-     - 4.3
-     - −1.2
+     - −1.8
+     - 3.0
+     - −2.7
 
-At tt and ff_hot the second 20 fC hit is not clipped. Its peak lies within
-1.2 % of four times the 5 fC run and its CSA step keeps the ratio of the 5 fC
-run. The falling output is close to its limit all the same (81 mV and 152 mV
-left on the cascode), and ``csa_p`` takes more of the second step, so the
-CSA's output common mode rises by about 30 mV. At ss_cold the cascode is left
-with 33 mV and the second hit is clipped. Its CSA step is
-3.8 % below the 5 fC ratio and its channel peak is 4.3 % short of linear. The
-rising output is far from its limit at every corner (at least 0.45 V).
+At tt and ff_hot the second 20 fC hit is not clipped. Its peak lies 1.8 %
+(tt) and 2.7 % (ff_hot) above four times the 5 fC run, and its CSA step ratio
+lies about 1 % above that of the 5 fC run. The falling output is close to its
+limit all the same (81 mV and 155 mV left on the cascode), and ``csa_p`` takes
+more of the second step, so the mean of the two CSA outputs after hit 2 lies
+31 mV (tt) and 66 mV (ff_hot) above its level at rest. At ss_cold the cascode
+is left with 33 mV and the second hit is clipped. Its CSA step is 3.5 % below
+the 5 fC ratio and its channel peak is 3.0 % short of linear. The rising
+output is far from its limit at every corner (at least 0.45 V). The model,
+which carries the floor of the falling output, reads the second peak at
+332.2, 345.2 and 299.2 mV at tt, ss_cold and ff_hot (``make model-records``),
+within 1.1 % of these runs (document Behavioural model, section Agreement).
 
 .. list-table:: Two hits 300 ns apart at tt, mid code, over the charge (``make two-pulse``, extracted CSA core, schematic shaper)
    :header-rows: 1
@@ -182,71 +187,74 @@ rising output is far from its limit at every corner (at least 0.45 V).
      - peak 2 short of linear (%)
    * - 5
      - 0.667 / 0.571
-     - 0.723 / 0.178
-     - 0.954
-     - 75 / 76
-     - 1.0134
+     - 0.724 / 0.179
+     - 0.944
+     - 81 / 82
+     - 1.0165
      - 0.0
    * - 20
-     - 0.832 / 0.468
-     - 0.561 / 0.081
-     - 0.959
-     - 302 / 308
-     - 1.0186
-     - −0.7
+     - 0.829 / 0.469
+     - 0.563 / 0.081
+     - 0.953
+     - 326 / 336
+     - 1.0289
+     - −1.8
    * - 40
-     - 1.156 / 0.420
-     - 0.244 / 0.045
-     - 0.979
-     - 607 / 629
-     - 1.0352
-     - −2.9
+     - 1.153 / 0.423
+     - 0.247 / 0.046
+     - 0.973
+     - 666 / 702
+     - 1.0532
+     - −6.3
    * - 60
-     - 1.489 / 0.392
-     - 0.070 / 0.032
-     - 0.960
-     - 890 / 901
-     - 1.0119
-     - 1.7
+     - 1.485 / 0.393
+     - 0.071 / 0.033
+     - 0.958
+     - 966 / 983
+     - 1.0171
+     - 0.7
    * - 65
-     - 1.561 / 0.386
-     - 0.057 / 0.030
-     - 0.941
-     - 941 / 941
-     - 1.0003
-     - 5.2
+     - 1.557 / 0.387
+     - 0.058 / 0.031
+     - 0.940
+     - 1014 / 1020
+     - 1.0059
+     - 4.8
    * - 70
-     - 1.612 / 0.380
-     - 0.049 / 0.028
+     - 1.611 / 0.381
+     - 0.050 / 0.029
      - 0.901
-     - 985 / 960
-     - 0.9747
-     - 10.2
+     - 1058 / 1039
+     - 0.9821
+     - 10.0
    * - 75
-     - 1.646 / 0.374
-     - 0.043 / 0.025
-     - 0.840
-     - 1023 / 959
-     - 0.9369
-     - 16.3
+     - 1.645 / 0.376
+     - 0.044 / 0.026
+     - 0.841
+     - 1097 / 1038
+     - 0.9464
+     - 16.1
    * - 80
-     - 1.669 / 0.363
+     - 1.668 / 0.365
      - 0.039 / 0.023
-     - 0.773
-     - 1058 / 947
-     - 0.8955
-     - 22.5
+     - 0.775
+     - 1134 / 1028
+     - 0.9070
+     - 22.1
 
-At tt the cascode under the falling output is left with 45 mV at 40 fC, but
-the differential loop moves the step onto ``csa_p`` and the second peak stays
-within 3 % of linear. The clip comes when the cascode above ``csa_p`` is also
-left with less than about 70 mV, at 60 fC and above, where ``csa_p`` passes
-1.5 V. The second peak falls 3 % short of linear at 61.8 fC per hit (by linear
-interpolation between the 60 and 65 fC runs). The ratio of the second peak to
-the first falls 3 % below its 5 fC value at 68.4 fC, because the first peak is
-itself compressed above 60 fC (890 mV against 905 mV for linear). Below 60 fC
-the second peak lies up to 2.9 % above linear (40 fC) and the first up to
-0.7 %.
+At tt the cascode under the falling output is left with 46 mV at 40 fC, but
+the differential loop moves the step onto ``csa_p`` and the second peak falls
+less than 1 % short of linear up to 60 fC (0.7 % there). Below that it lies
+above linear instead, by up to 6.3 % at 40 fC, where the first peak lies
+2.6 % above linear. The CSA's first step at 40 fC is within 0.3 % of eight
+times the 5 fC step (364.5 against 363.5 mV), so that excess is added between
+the CSA's outputs and the channel's. The clip comes when the cascode above
+``csa_p`` is also left with less than about 70 mV, from 65 fC up, where
+``csa_p`` passes 1.5 V. The second peak falls 3 % short of linear at 62.8 fC
+per hit (by linear interpolation between the 60 and 65 fC runs). The ratio of
+the second peak to the first falls 3 % below its 5 fC value at 69.2 fC,
+because the first peak is itself compressed above 60 fC (1014 mV against
+1055 mV for linear at 65 fC).
 
 .. figure:: two_pulse.png
 
@@ -259,7 +267,7 @@ the second peak lies up to 2.9 % above linear (40 fC) and the first up to
 Output load
 -----------
 
-Each output sits behind R3 (10 kΩ at mid code) on the 3.8 pF of τ3, so any
+Each output sits behind R3 (10 kΩ at mid code) on the 3.4 pF of τ3, so any
 load capacitance adds to τ3 and slows the pulse. The load on each output is
 the deck parameter ``cload`` of ``benches/fixture.sp``, 200 fF in every bench
 unless you set it, for example with ``--at cload=1p``. The trim and noise
@@ -282,30 +290,31 @@ the pulse bench's waveform as in the pulse record above.
      - ss_cold (ns / mV)
      - ff_hot (ns / mV)
    * - 0.1
-     - 100.2 / 152.1
-     - 105.5 / 163.3
-     - 94.9 / 138.3
+     - 98.7 / 163.9
+     - 103.2 / 178.2
+     - 94.1 / 146.6
    * - 0.2
-     - 100.9 / 150.8
-     - 106.2 / 161.8
-     - 95.5 / 137.2
+     - 99.4 / 162.5
+     - 103.9 / 176.6
+     - 94.7 / 145.4
    * - 0.5
-     - 102.8 / 147.0
-     - 108.2 / 157.7
-     - 97.2 / 133.8
+     - 101.4 / 158.5
+     - 106.1 / 172.1
+     - 96.6 / 141.9
    * - 1
-     - 105.7 / 141.1
-     - 111.4 / 151.2
-     - 99.9 / 128.5
+     - 104.5 / 152.1
+     - 109.5 / 164.9
+     - 99.5 / 136.4
    * - 2
-     - 111.0 / 130.6
-     - 117.1 / 139.8
-     - 104.8 / 119.0
+     - 110.1 / 140.7
+     - 115.5 / 152.3
+     - 104.7 / 126.5
 
-Each picofarad adds about 5 to 6 ns of peaking time at mid code and takes
-about 7 % off the peak. At 2 pF the peak at ff_hot is 119.0 mV, which is
-11.9 mV/fC against the specification's 12 mV/fC at mid code, so the charge
-gain holds up to 1 pF at every corner and not at 2 pF.
+Each picofarad adds about 5 to 7 ns of peaking time at mid code and takes
+about 7 to 8 % off the peak. At 2 pF the peak at ff_hot is 126.5 mV, which is
+12.65 mV/fC against the specification's lower limit of 12 mV/fC at mid code,
+and ss_cold reads 17.82 mV/fC at 0.1 pF against the upper limit of 18 mV/fC,
+so the charge gain holds at every corner from 0.1 to 2 pF, the range run.
 
 .. list-table:: Trim against the load on each output, chosen code and its peaking time, with codes 0 and 7 (``make load-sweep``, extracted CSA core, schematic shaper)
    :header-rows: 1
@@ -316,48 +325,50 @@ gain holds up to 1 pF at every corner and not at 2 pF.
      - ff_hot (ns)
      - 95 to 105 ns at every corner
    * - 0.1
-     - 3, 100.2 (89.0 to 115.7)
-     - 2, 101.5 (93.3 to 122.3)
-     - 4, 98.8 (84.7 to 108.8)
+     - 3, 98.7 (88.6 to 112.1)
+     - 2, 99.6 (92.5 to 117.5)
+     - 5, 100.3 (84.8 to 106.4)
      - yes
    * - 0.2
-     - 3, 100.9 (89.5 to 116.5)
-     - 1, 97.9 (93.9 to 123.1)
-     - 4, 99.4 (85.2 to 109.6)
+     - 3, 99.4 (89.2 to 112.9)
+     - 2, 100.3 (93.2 to 118.4)
+     - 5, 101.0 (85.4 to 107.1)
      - yes
    * - 0.5
-     - 2, 99.0 (91.1 to 118.7)
-     - 1, 99.7 (95.6 to 125.6)
-     - 4, 101.2 (86.7 to 111.6)
+     - 3, 101.4 (91.0 to 115.2)
+     - 1, 98.8 (95.1 to 120.9)
+     - 4, 99.8 (87.0 to 109.3)
      - yes
    * - 1
-     - 2, 101.8 (93.6 to 122.2)
-     - 0, 98.3 (98.3 to 129.4)
-     - 3, 100.0 (89.0 to 114.8)
+     - 2, 100.9 (93.7 to 118.9)
+     - 1, 101.9 (98.1 to 124.8)
+     - 3, 99.5 (89.6 to 112.6)
      - yes
    * - 2
-     - 0, 98.1 (98.1 to 128.6)
-     - 0, 103.1 (103.1 to 136.3)
-     - 2, 101.0 (93.1 to 120.6)
+     - 0, 98.6 (98.6 to 125.3)
+     - 0, 103.3 (103.3 to 131.9)
+     - 2, 101.2 (94.2 to 118.6)
      - yes
    * - 2.5
-     - 0, 100.1 (100.1 to 131.5)
-     - 0, 105.3 (105.3 to 139.4)
-     - 1, 98.9 (95.0 to 123.2)
+     - 0, 100.9 (100.9 to 128.3)
+     - 0, 105.7 (105.7 to 135.0)
+     - 1, 99.9 (96.2 to 121.3)
      - no
    * - 3
-     - 0, 102.0 (102.0 to 134.1)
-     - 0, 107.3 (107.3 to 142.4)
-     - 1, 100.8 (96.8 to 125.7)
+     - 0, 102.9 (102.9 to 131.0)
+     - 0, 107.9 (107.9 to 138.0)
+     - 0, 98.2 (98.2 to 123.8)
      - no
 
 The trim lands in the window at every corner up to 2 pF, the largest load
-run that passes. At 2.5 pF ss_cold is already at code 0, the fastest, and
-reads 105.3 ns. Interpolated between the 2 and 2.5 pF runs, ss_cold leaves the
-window at about 2.4 pF. Note that a load of 1 pF or more already takes
-ss_cold to code 0, so the trim has no room left at that corner against other
-slow spreads. The document Crossings records such a miss at 200 fF, where
-high res and cap at ff and 85 °C leave code 0 at 109.2 ns.
+run that passes. At 2 pF tt and ss_cold are at code 0, the fastest, and
+ss_cold reads 103.3 ns. Interpolated between the 2 and 2.5 pF runs, ss_cold
+leaves the window at about 2.35 pF, and tt, at code 0 from 2 pF up, reads
+102.9 ns at 3 pF, still inside. ff_hot stays in the window up to 3 pF. At
+the nominal 200 fF the trim chooses codes 2 to 5, so it keeps at least two
+codes of room at each of the three corners. The document Crossings records
+the misses where the passives' spread is crossed against process and
+temperature.
 
 Strip capacitance for the tail
 ------------------------------
@@ -369,10 +380,10 @@ the CSA's other input. You get the record with::
     make strip-sweep
 
 It runs the sign-off's tail bench (``benches/tail.sp``) over ``cstrip`` at the
-three corners, first from 3 to 7 pF and then at 3.25 and 6.125 pF, next to
-the edges that the first run found. Each edge below is interpolated linearly
-between the last strip that holds and the first that does not, on the worst
-corner at each strip.
+three corners, first from 3 to 7 pF and then at 2.5, 2.75, 3.125, 5.5, 5.75
+and 5.875 pF, next to the edges that the first run found and beyond its low
+end. Each edge below is interpolated linearly between the last strip that
+holds and the first that does not, on the worst corner at each strip.
 
 .. list-table:: Tail 1 µs after 20 fC in % of peak, worst of codes 0, 3 and 7 with the worst code in parentheses (``make strip-sweep``, extracted CSA core, schematic shaper)
    :header-rows: 1
@@ -382,61 +393,83 @@ corner at each strip.
      - ss_cold
      - ff_hot
      - 1 % held at every corner
-   * - 3
-     - 1.06 (7)
-     - 0.68 (7)
-     - 1.07 (7)
+   * - 2.5
+     - 1.21 (7)
+     - 0.58 (7)
+     - 1.48 (7)
      - no
-   * - 3.25
+   * - 2.75
+     - 1.06 (7)
+     - 0.59 (7)
+     - 1.20 (7)
+     - no
+   * - 3
      - 0.92 (7)
-     - 0.67 (7)
-     - 0.83 (7)
-     - yes
-   * - 3.5
-     - 0.79 (7)
-     - 0.66 (7)
-     - 0.60 (7)
-     - yes
-   * - 4
-     - 0.53 (7)
-     - 0.63 (7)
-     - 0.20 (7)
-     - yes
-   * - 5
-     - 0.09 (0)
-     - 0.57 (7)
-     - 0.45 (7)
-     - yes
-   * - 6
-     - 0.30 (7)
-     - 0.50 (7)
+     - 0.59 (7)
      - 0.94 (7)
      - yes
-   * - 6.125
-     - 0.34 (7)
-     - 0.49 (7)
-     - 0.99 (7)
+   * - 3.125
+     - 0.85 (7)
+     - 0.59 (7)
+     - 0.82 (7)
      - yes
-   * - 6.25
-     - 0.38 (7)
+   * - 3.5
+     - 0.65 (7)
+     - 0.58 (7)
+     - 0.47 (7)
+     - yes
+   * - 4
+     - 0.39 (7)
+     - 0.56 (7)
+     - 0.07 (7)
+     - yes
+   * - 5
+     - 0.06 (7)
+     - 0.51 (7)
+     - 0.59 (7)
+     - yes
+   * - 5.5
+     - 0.26 (7)
      - 0.48 (7)
-     - 1.04 (7)
+     - 0.86 (7)
+     - yes
+   * - 5.75
+     - 0.35 (7)
+     - 0.47 (7)
+     - 0.97 (7)
+     - yes
+   * - 5.875
+     - 0.40 (7)
+     - 0.46 (7)
+     - 1.03 (7)
+     - no
+   * - 6
+     - 0.44 (7)
+     - 0.45 (7)
+     - 1.09 (7)
+     - no
+   * - 6.25
+     - 0.53 (7)
+     - 0.43 (7)
+     - 1.19 (7)
      - no
    * - 6.5
-     - 0.46 (7)
-     - 0.46 (7)
-     - 1.13 (7)
+     - 0.60 (7)
+     - 0.41 (7)
+     - 1.29 (7)
      - no
    * - 7
-     - 0.60 (7)
-     - 0.43 (7)
-     - 1.30 (7)
+     - 0.75 (7)
+     - 0.38 (7)
+     - 1.46 (7)
      - no
 
-The tail holds at every corner for strips from about 3.1 pF to about
-6.2 pF (3.12 and 6.16 pF by interpolation). tt and ff_hot set the lower edge
-and ff_hot the upper one, while ss_cold stays between 0.43 and 0.68 % over the
-whole sweep. These runs have no mismatch. The sign-off's mismatch row
-(tail_mismatch, 20 samples at tt) reads up to 0.41 % at 5 pF against 0.09 %
-at nominal, so the range with mismatch can be narrower than this table
-shows. The sweep was not run with mismatch.
+The tail holds at every corner for strips from about 2.9 pF to about
+5.8 pF (2.94 and 5.81 pF by interpolation). ff_hot sets both edges, and tt
+crosses 1 % at about 2.86 pF. ss_cold stays between 0.38 and 0.59 % over the
+whole sweep, and code 7 is the worst code everywhere. At the nominal 5 pF
+ff_hot leaves a margin of 0.41 points. These runs have no mismatch. The
+sign-off's mismatch row (tail_mismatch, 20 samples at tt) reads up to 0.35 %
+at 5 pF against 0.06 % at nominal (``signoff run signoff/angcsa.toml``,
+extracted CSA core, schematic shaper), so the range with mismatch can be
+narrower than this table shows. The sweep was not run with mismatch.

@@ -106,12 +106,10 @@ The noise bench splits the ENC by device group in the same run:
 | total | 424 | 353 | 538 |
 
 The tail depends on how well the strip matches the 5 pF dummy on the CSA's
-other input (see the design notes). With the drawn core, no mismatch and the
-strip at 4 pF and 6 pF, the worst of codes 0, 3 and 7 reads 0.20 % and 0.94 %
-at ff_hot and 0.63 % and 0.50 % at ss_cold (`signoff sim
-signoff/angcsa.toml tail --corner ff_hot,ss_cold --at cstrip=4p,6p
---samples 0`), so the tail stays under 1 % with strips of 4, 5 and 6 pF at both
-extremes.
+other input (see the design notes). With the drawn core and no mismatch, the
+worst of codes 0, 3 and 7 stays under 1 % at the three corners for strips of
+2.94 to 5.81 pF, both edges set by ff_hot (`make strip-sweep`, extracted CSA
+core, recorded in the document Transistor records).
 
 ## Ports
 
