@@ -785,6 +785,10 @@ only five copies latched again (``signoff sim signoff/angcsa.toml startup
 --corner ss_cold``). The eight stacks hold OTA1's summing nodes near the CSA
 outputs while the supply ramps, so the feedback resistors no longer lift the
 inputs far enough to cut off the pair. With the reference 50 or 200 µs late
-the patched copy still did not latch at any corner. The devices stay in the
-amplifier as margin, and the fault stands in ``signoff/pending`` as a listed
-miss.
+the patched copy still did not latch at any corner. Nor did it with the
+supply ramped in 1 µs or in 1 ms, with the reference on time or 100 µs late,
+at tt, ss_cold and ff_hot (the startup bench on a patched copy whose fixture
+takes the ramp time as a parameter, ``signoff sim signoff/angcsa.toml startup
+--corner ss_cold,tt,ff_hot --samples 0``; settling 17 to 165 µs, worst 1 µs
+ramp at ff_hot). The devices stay in the amplifier as margin, and the fault
+stands in ``signoff/pending`` as a listed miss.
