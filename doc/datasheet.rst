@@ -33,7 +33,7 @@ Pins
      - single supply
    * - in
      - analog in
-     - near VCM (0.56 to 0.69 V at rest)
+     - near VCM (0.56 to 0.69 V at rest over the three corners, ``signoff sim signoff/angcsa.toml op --corner tt,ss_cold,ff_hot``, extracted)
      - strip, DC-coupled, leakage up to 1 nA into the pin
    * - tp
      - analog in
@@ -334,8 +334,9 @@ Mf carries its saturating current, at the CSA output's resting level, at 280
 to 700 kHz. Above that the CSA's output level shifts further for every hit,
 because Mf's source is the falling CSA output, and the channel keeps working.
 The CSA's differential output stays below half its limit up to 4 MHz in the
-model. At ss_cold the falling output meets its floor, and periodic 20 fC
-peaks fall by up to 5.5 % near 2 MHz before the level shift lifts them again.
+model (``make model-records``). At ss_cold the falling output meets its floor,
+and in the model periodic 20 fC peaks fall by up to 5.5 % near 2 MHz before
+the level shift lifts them again.
 What sets the limit is the overlap of the shaped pulses with the CSA's level
 shift, the floor at ss_cold, and at ff_hot also the input pair's common-mode
 limit, which breaks the CSA loop at DC:
