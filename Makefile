@@ -41,7 +41,7 @@ layout: gds build/extracted/csa_core_merged.spice doc/csa_core_layout.png
 
 gds: build/layout/csa_core.gds build/layout/reset_stack.gds
 
-build/layout/csa_core.gds build/layout/reset_stack.gds &: layout/csa_core.tcl
+build/layout/csa_core.gds build/layout/reset_stack.gds &: layout/csa_core.tcl layout/common.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/csa_core.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@test -s build/layout/csa_core.gds -a -s build/layout/reset_stack.gds || (tail -20 build/layout.log; exit 1)
