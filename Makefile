@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_RUN := build/signoff/angcsa.sim.pulse/spec/pulse/tt
 
-.PHONY: all setup test pytest signoff pulse op crossings trim-sweep model-records two-pulse pulse-corners load-sweep strip-sweep layout gds model clean
+.PHONY: all setup test pytest signoff pulse op crossings trim-sweep model-records two-pulse pulse-corners load-sweep strip-sweep oxide-gain enc-strips layout gds model clean
 
 all: test
 
@@ -141,6 +141,21 @@ strip-sweep: setup
 	$(PYTHON) records/strip_sweep.py --runs $(RECORD_RUNS)/strip=$(STRIPS) --runs $(RECORD_RUNS)/strip_edges=$(EDGE_STRIPS) \
 	  > $(RECORD_RUNS)/strip_sweep.txt || { cat $(RECORD_RUNS)/strip_sweep.txt; exit 1; }
 	@cat $(RECORD_RUNS)/strip_sweep.txt
+
+# ENC by noise group at three strips and the three corners, beside the model's record
+ENC_STRIPS := 2p,5p,10p
+enc-strips: setup
+	$(SIM) noise --corner tt,ss_cold,ff_hot --samples 0 -j 3 --at cstrip=$(ENC_STRIPS) --out $(RECORD_RUNS)/enc_strips \
+	  > $(RECORD_RUNS)/enc_strips.log 2>&1 || { tail -20 $(RECORD_RUNS)/enc_strips.log; exit 1; }
+	$(PYTHON) records/enc_strips.py $(RECORD_RUNS)/enc_strips --strips $(ENC_STRIPS) > $(RECORD_RUNS)/enc_strips.txt \
+	  || { cat $(RECORD_RUNS)/enc_strips.txt; exit 1; }
+	@cat $(RECORD_RUNS)/enc_strips.txt
+
+# charge gain at ss_cold and ff_hot with the oxide spread, which no model applies, on the MOS capacitors
+oxide-gain: setup
+	@mkdir -p $(RECORD_RUNS)
+	$(PYTHON) records/oxide_gain.py $(RECORD_RUNS)/oxide > $(RECORD_RUNS)/oxide_gain.txt || { cat $(RECORD_RUNS)/oxide_gain.txt; exit 1; }
+	@cat $(RECORD_RUNS)/oxide_gain.txt
 
 clean:
 	rm -rf build spec

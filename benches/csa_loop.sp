@@ -1,59 +1,40 @@
-CSA loop gain
-.param cdet=0
+CSA loop gain inside the channel
+.include ../netlist/csa.sp
+.include ../netlist/shaper.sp
+.include ../netlist/angcsa.sp
 .option num_threads=1
+.param cdet=0
+.param code=3
+.param qfc=0
+.param thit=1u
+.param ramp=0
+.param tref=0
+.param vtp=0
+.param ttp=1
+.param cstrip={max(cdet,1f)}
+.param cload=200f
 
-
-* supplies and references, vcm at vdd/3 as the bias block divides it
-Vvdd vdd 0 {vdd}
-Vvcm vcm 0 {vdd/3}
-Vvgf vgf 0 1.4
-Vvz vz 0 {vdd/3}
-Vtp tp 0 0
-Iota ibo 0 10u
-Icmfb ibc 0 10u
-
-* detector
-Cdet in 0 {max(cdet,1f)}
-
-* charge amplifier core with its dummy strip and test-charge capacitor
-Xc in inn outp outn vcm vgf ibo ibc vdd 0 csa_core
-Xcd inn 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-Xci tp in sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+.include fixture.sp
 
 * differential injection across the core's output probes, load side positive
 * The source shorts the 90 ohm probe, whose pole lies above 2 GHz.
-Vip outp xc.dp dc 0 ac 0
-Vin xc.dn outn dc 0 ac 0
-Iip 0 xc.dp dc 0 ac 0
-Iin xc.dn 0 dc 0 ac 0
+Vip xdut.csa_p xdut.xcsa.xcore.dp dc 0 ac 0
+Vin xdut.xcsa.xcore.dn xdut.csa_n dc 0 ac 0
+Iip 0 xdut.xcsa.xcore.dp dc 0 ac 0
+Iin xdut.xcsa.xcore.dn 0 dc 0 ac 0
 
 * common-mode injection across the CMFB probe
-Vic xc.cmfb xc.cmfb_out dc 0 ac 0
-Iic 0 xc.cmfb_out dc 0 ac 0
-
-* output load, pole-zero network per side
-Clp outp 0 200f
-Cln outn 0 200f
-Xpzp outp vz sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-Xpzn outn vz sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-Xmp1 outp vz vgf 0 reset_stack
-Xmp2 outp vz vgf 0 reset_stack
-Xmp3 outp vz vgf 0 reset_stack
-Xmp4 outp vz vgf 0 reset_stack
-Xmp5 outp vz vgf 0 reset_stack
-Xmn1 outn vz vgf 0 reset_stack
-Xmn2 outn vz vgf 0 reset_stack
-Xmn3 outn vz vgf 0 reset_stack
-Xmn4 outn vz vgf 0 reset_stack
-Xmn5 outn vz vgf 0 reset_stack
+Vic xdut.xcsa.xcore.cmfb xdut.xcsa.xcore.cmfb_out dc 0 ac 0
+Iic 0 xdut.xcsa.xcore.cmfb_out dc 0 ac 0
 
 .control
 set noaskquit
+alter @ihit[acmag] = 0
 
 * report the operating point
 op
 echo "csa_loop: operating point"
-print v(xc.dp) v(xc.dn) v(in) v(inn) v(xc.cmfb_out)
+print v(xdut.xcsa.xcore.dp) v(xdut.xcsa.xcore.dn) v(in) v(xdut.csa_ref) v(xdut.xcsa.xcore.cmfb_out)
 
 * differential loop, voltage then current injection
 echo "csa_loop: differential loop"
@@ -67,7 +48,7 @@ alter @iin[acmag] = 1
 ac dec 20 1 10g
 alter @iip[acmag] = 0
 alter @iin[acmag] = 0
-let tv = -(ac1.v(xc.dp) - ac1.v(xc.dn)) / (ac1.v(outp) - ac1.v(outn))
+let tv = -(ac1.v(xdut.xcsa.xcore.dp) - ac1.v(xdut.xcsa.xcore.dn)) / (ac1.v(xdut.csa_p) - ac1.v(xdut.csa_n))
 let ib = -i(vip) - i(vin)
 let ti = (2 - ib) / ib
 let tdm = (tv*ti - 1) / (tv + ti + 2)
@@ -97,7 +78,7 @@ ac dec 20 1 10g
 alter @vic[acmag] = 0
 alter @iic[acmag] = 1
 ac dec 20 1 10g
-let cv = -ac3.v(xc.cmfb_out) / ac3.v(xc.cmfb)
+let cv = -ac3.v(xdut.xcsa.xcore.cmfb_out) / ac3.v(xdut.xcsa.xcore.cmfb)
 let ic = -i(vic)
 let ci = (1 - ic) / ic
 let tcm = (cv*ci - 1) / (cv + ci + 2)

@@ -1,51 +1,41 @@
-shaper loop gain
+shaper loop gain inside the channel
+.include ../netlist/csa.sp
 .include ../netlist/shaper.sp
+.include ../netlist/angcsa.sp
 .option num_threads=1
-
-* supplies and references, vcm at vdd/3 as the bias block divides it
-vdd vdd 0 {vdd}
-vcm vcm 0 {vdd/3}
-vgf vgf 0 1.4
-ib1 ib1 0 10u
-ib2 ib2 0 10u
-
-* mid code through pin resistance
-vt0 t0s 0 {vdd}
-vt1 t1s 0 {vdd}
-vt2 t2s 0 0
-rt0 t0s t0 10k
-rt1 t1s t1 10k
-rt2 t2s t2 10k
-
-* csa outputs at the common mode
-vinp inp 0 {vdd/3}
-vinn inn 0 {vdd/3}
-
-x1 inp inn outp outn t0 t1 t2 vcm vcm vgf ib1 ib2 vdd 0 shaper
+.param code=3
+.param qfc=0
+.param thit=1u
+.param ramp=0
+.param tref=0
+.param vtp=0
+.param ttp=1
+.param cstrip=5p
 .param cload=200f
-cl1 outp 0 {cload}
-cl2 outn 0 {cload}
+
+.include fixture.sp
 
 * injection across each amplifier's output resistor, load side positive
-vi1p x1.o1p x1.xa1.dp dc 0 ac 0
-vi1n x1.o1n x1.xa1.dn dc 0 ac 0
-ii1p 0 x1.o1p dc 0 ac 0
-ii1n 0 x1.o1n dc 0 ac 0
-vi2p x1.o2p x1.xa2.dp dc 0 ac 0
-vi2n x1.o2n x1.xa2.dn dc 0 ac 0
-ii2p 0 x1.o2p dc 0 ac 0
-ii2n 0 x1.o2n dc 0 ac 0
+vi1p xdut.xshaper.o1p xdut.xshaper.xa1.dp dc 0 ac 0
+vi1n xdut.xshaper.o1n xdut.xshaper.xa1.dn dc 0 ac 0
+ii1p 0 xdut.xshaper.o1p dc 0 ac 0
+ii1n 0 xdut.xshaper.o1n dc 0 ac 0
+vi2p xdut.xshaper.o2p xdut.xshaper.xa2.dp dc 0 ac 0
+vi2n xdut.xshaper.o2n xdut.xshaper.xa2.dn dc 0 ac 0
+ii2p 0 xdut.xshaper.o2p dc 0 ac 0
+ii2n 0 xdut.xshaper.o2n dc 0 ac 0
 
 .control
 * Combine voltage and current injection, because the load on each output
 * is finite and voltage injection alone would overstate the loop gain.
 set units = degrees
+alter @ihit[acmag] = 0
 
 * amplifier 1, differential mode
 alter vi1p acmag = 0.5
 alter vi1n acmag = -0.5
 ac dec 40 1k 10g
-let tv = -(v(x1.xa1.dp) - v(x1.xa1.dn))/(v(x1.o1p) - v(x1.o1n))
+let tv = -(v(xdut.xshaper.xa1.dp) - v(xdut.xshaper.xa1.dn))/(v(xdut.xshaper.o1p) - v(xdut.xshaper.o1n))
 alter vi1p acmag = 0
 alter vi1n acmag = 0
 alter ii1p acmag = 0.5
@@ -68,7 +58,7 @@ alter ii1n acmag = 0
 alter vi1p acmag = 0.5
 alter vi1n acmag = 0.5
 ac dec 40 1k 10g
-let tv = -(v(x1.xa1.dp) + v(x1.xa1.dn))/(v(x1.o1p) + v(x1.o1n))
+let tv = -(v(xdut.xshaper.xa1.dp) + v(xdut.xshaper.xa1.dn))/(v(xdut.xshaper.o1p) + v(xdut.xshaper.o1n))
 alter vi1p acmag = 0
 alter vi1n acmag = 0
 alter ii1p acmag = 0.5
@@ -91,7 +81,7 @@ alter ii1n acmag = 0
 alter vi2p acmag = 0.5
 alter vi2n acmag = -0.5
 ac dec 40 1k 10g
-let tv = -(v(x1.xa2.dp) - v(x1.xa2.dn))/(v(x1.o2p) - v(x1.o2n))
+let tv = -(v(xdut.xshaper.xa2.dp) - v(xdut.xshaper.xa2.dn))/(v(xdut.xshaper.o2p) - v(xdut.xshaper.o2n))
 alter vi2p acmag = 0
 alter vi2n acmag = 0
 alter ii2p acmag = 0.5
@@ -114,7 +104,7 @@ alter ii2n acmag = 0
 alter vi2p acmag = 0.5
 alter vi2n acmag = 0.5
 ac dec 40 1k 10g
-let tv = -(v(x1.xa2.dp) + v(x1.xa2.dn))/(v(x1.o2p) + v(x1.o2n))
+let tv = -(v(xdut.xshaper.xa2.dp) + v(xdut.xshaper.xa2.dn))/(v(xdut.xshaper.o2p) + v(xdut.xshaper.o2n))
 alter vi2p acmag = 0
 alter vi2n acmag = 0
 alter ii2p acmag = 0.5
