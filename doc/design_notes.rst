@@ -792,3 +792,91 @@ takes the ramp time as a parameter, ``signoff sim signoff/angcsa.toml startup
 --corner ss_cold,tt,ff_hot --samples 0``; settling 17 to 165 µs, worst 1 µs
 ramp at ff_hot). The devices stay in the amplifier as margin, and the fault
 stands in ``signoff/pending`` as a listed miss.
+
+Common-mode paths
+-----------------
+
+The notes below were met while the common-mode paths were mended and the
+supply bench was added. Every figure comes from ``signoff sim
+signoff/angcsa.toml supply`` (or the bench named) on the extracted CSA core and
+the schematic of every other block, at tt unless the note names a corner. The
+node studies ran on copies of the netlists in which one node at a time was held
+by an ideal 1 µF capacitor behind 1 GΩ, so that its DC level stayed and its
+ripple went.
+
+OTA1's reference filter made the ripple worse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before any repair the channel read 2.7, 95.8 and 107 e per mV of supply
+ripple at 100 kHz, 1 MHz and 10 MHz. Taking OTA1's reference from the dummy
+input through a reset stack onto a MIM capacitor, as planned, raised the
+1 MHz figure to 183 e/mV. The stack's gate sat on ``vgf``, which follows the
+CSA's output common mode through the gate capacitance of every reset stack
+(0.70 V per volt of ripple at 1 MHz), and the stack injected that ripple into
+the dummy input alone, where it reads as charge. Holding the pole-zero
+stacks' gates alone cut ``vgf``'s ripple to 0.023 V/V and the channel to
+5.9 e/mV, and holding the filter stack's gate alone gave 10.3 e/mV. The
+filter stack's gate now takes ``vgf`` through four long pfets onto a 1.5 pF
+MIM capacitor (``vgx``), which gives 11.3 e/mV at 1 MHz and 1.4 e/mV at
+10 MHz with ``vgf`` still rippling.
+
+Filtered bias nodes slowed the start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``vcm`` and ``vgf`` behind filters, the startup bench settled in 434 µs
+at tt against 125 µs before (``signoff sim signoff/angcsa.toml startup
+--corner tt``). The start-up device still lifted the replica's node, whose
+10 nA then had to charge the 2 pF filter capacitor and the reset gates through
+the filter. The start-up now senses and lifts ``vgf`` behind the filter, and
+the bench settles in 232, 204 and 262 µs at tt, ss_cold and ff_hot. Dropping
+the 2 pF capacitor on ``vgf`` gained only 16 µs and raised the ripple at
+ss_cold from 77 to 89 e/mV, so it stays.
+
+C1's well bias on the filtered common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gates of the sixteen well-bias pfets of C1 sat on ``vcm``. Once ``vcm``
+was filtered, their gate capacitance to channels near ``vdd`` carried the
+ripple onto it, so their gates moved to ``vss``. That lowered the stacks
+from 5 to 12 MΩ to 2.0 to 2.5 MΩ (a DC run of one stack at each corner),
+which raised the tail at tt from 0.06 to 0.13 %, so the segments grew from 8
+to 16 µm (4.0 to 5.1 MΩ).
+
+Reference filter noise on the dummy input
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The filter stack adds its segments' channel noise to the dummy input as Mf
+does, about 80 e from its first segment at 5 pF and tt, which raised the
+ENC at tt from 424 to 433 e (``signoff sim signoff/angcsa.toml noise
+--corner tt --at cstrip=5p,10p``). Four stacks in series read the same,
+because the segments next to the dummy input set the noise whatever follows
+them, so one stack stays.
+
+Supply rejection at the slow and fast corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every repair above, the supply row reads 77 e/mV at ss_cold and 23 e/mV
+at ff_hot at 1 MHz, against 20 e/mV. The ripple reaches the CSA's inputs as a
+common mode, and it turns differential by the difference between the strip
+and the 5 pF MIM dummy, which follows the MIM corner (+12.6 % at ss_cold,
+−11.8 % at ff_hot). With ``vgf`` and the CSA's output common mode held
+ideally at ss_cold, the CSA's differential ripple fell only from 0.125 to
+0.072 V/V, and with the strip raised to 5.6 pF, the dummy's value at
+ss_cold, it fell to 0.0074 V/V. The common mode comes from the input pair's
+tail through the pair's 2.6 pF of gate capacitance. At ss_cold the tail sits
+at 1.449 V under a 1.71 V supply, so the 800 µA tail source and the CMFB's
+share of it work in triode with 0.26 V across them, and their current follows
+the supply. Three further attempts were made on copies:
+
+1. The tail source and its mirrors at l = 1 µm instead of 2 µm, for a lower
+   saturation voltage: 74 e/mV at ss_cold.
+2. ``vcm`` lowered from vdd/3 to 0.475 V at ss_cold, for 0.1 V more across the
+   tail source: 59 e/mV, with the charge gain down from 18.1 to 16.6 mV/fC.
+3. A pfet_01v8_lvt input pair for a lower source-gate voltage: the kit's lvt
+   pfet has no model at l = 0.15 µm, and at its least length of 0.35 µm the
+   pair's gate capacitance would double.
+
+The row needs a new input stage in the drawn core (a pair with less
+source-gate voltage at equal capacitance, or a tail with headroom for a
+cascode), so it stands in ``signoff/pending`` as out of reach with its best
+figure. At tt it is met.

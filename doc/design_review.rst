@@ -4,8 +4,9 @@ Design review
 The plan was read against the specification before any circuit was drawn, and
 each fault that could be shown with a concrete case is listed below with its
 fix and the run that covers it. Cases 1 to 9 come from the first review of the
-plan, and cases S1 and S2 from a second reading of the plan and the
-specification. The column *Covered* says whether that run exists in the
+plan, cases S1 and S2 from a second reading of the plan and the
+specification, and cases C1 to C5 from a review of the built channel's
+common-mode paths and loop benches. The column *Covered* says whether that run exists in the
 project today.
 
 .. list-table::
@@ -83,4 +84,34 @@ project today.
      - wrong datasheet rate limit
      - The model must take the CSA's output swing limit from a block sweep, one two-pulse transistor run checks it, and the rate limit comes from both effects
      - The model's output limit comes from a sweep of hits of 10 to 250 fC. The two-pulse transistor run (``make two-pulse``) and the model carries the floor that the falling CSA output meets at ss_cold, fitted from the same sweep. On two 20 fC hits 300 ns apart the model's second peak lies within 1.1 % of the transistors' at each corner (332.2 against 335.8 mV at tt, 345.2 against 348.5 mV at ss_cold, 299.2 against 302.2 mV at ff_hot; ``make model-records`` against ``make two-pulse``, extracted CSA core), and the rate limit takes the pile-up and the floor from the model. Larger hits at ss_cold read low in the model, the second of two 40 fC hits by 19 % (667 against 827 mV), because the transistors' peaks lie above linear there (document Behavioural model, section Limits of the model)
+     - yes
+   * - C1
+     - OTA1's common-mode reference sits on the CSA's dummy input, and the gate capacitance of its reference pair couples its tails, which follow the supply, into that input: 0.249 V/V of differential output per volt of supply ripple at 1 MHz, about 96 e/mV
+     - supply rejection, bias noise at ff_hot
+     - OTA1 takes its reference from the dummy input through a reset stack onto a 0.5 pF MIM capacitor, which passes no signal current and keeps the DC level exact. The stack's gate takes ``vgf`` through long pfets onto its own MIM capacitor, because on ``vgf`` itself it injected the reset gates' ripple into the dummy input (design notes, section Common-mode paths)
+     - supply bench at every corner (row ``supply_rejection``), noise bench
+     - yes
+   * - C2
+     - Common-mode noise and ripple turn differential when the strip differs from the dummy: ``vcm`` passed a third of the supply ripple up to 2 MHz, ``vgf`` 0.70 V/V at 1 MHz, and the noise bench read 817 e at 10 pF, 331 e of it from the bias
+     - ENC away from 5 pF, supply rejection
+     - ``vcm`` behind a reset stack onto 1 pF, ``vgf`` behind long pfets onto 2 pF with the start-up acting behind the filter, C1's well bias off ``vcm``. The CSA's own output common mode, which a CMFB loop of 21 dB at DC sets, still follows the input pair's tail, so the bias group at 10 pF stays near 300 e
+     - ``make enc-strips`` (ENC by group at 2, 5 and 10 pF at the three corners beside the model, recorded in the document Transistor records), supply bench
+     - partly, the tail's path needs a new input stage
+   * - C3
+     - Supply rejection has no bench and no figure
+     - no figure for the datasheet
+     - Supply bench of the whole channel: differential output per volt of ripple at 100 kHz, 1 MHz and 10 MHz, and the same as electrons per mV with the run's own charge gain
+     - row ``supply_rejection`` (≤ 20 e/mV) at every corner. It is met at tt and missed at ss_cold and ff_hot, where it stands in ``signoff/pending`` as out of reach without a new input stage
+     - yes, row open
+   * - C4
+     - The charge gain had 1.9 % of room at ss_cold, and two spreads that no corner simulates push it out: the oxide spread on C1's MOS capacitors (±3.7 %) and the dummy's MIM corner against a fixed strip, which moves the gain as 2/(1 + (Cs + Cf)/(Cd + Cf))
+     - charge_gain at ss_cold
+     - R2 from 58k to 54k units
+     - ``make oxide-gain`` (every MOS capacitor scaled by the oxide spread in its harmful direction at ss_cold and ff_hot), charge_gain row at every corner
+     - yes
+   * - C5
+     - The loop benches load each amplifier with what the channel does not have: ``csa_loop`` gave the CSA one MIM, 200 fF and five stacks into an ideal source (75.1° at tt, 0 pF), where the channel has eight copies into OTA1's summing node (92.4°)
+     - margins printed are not the built circuit's
+     - ``csa_loop`` and ``shaper_loop`` break the loops inside the channel fixture at the same 90 Ω probes, with the strip on ``cstrip`` and csa_pm at 0 and 10 pF, and ``core_pm`` in the core's own configuration uses the same bench
+     - csa_pm, csa_cm_pm, shaper_pm, shaper_cm_pm and core_pm rows at every corner
      - yes

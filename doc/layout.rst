@@ -1,0 +1,32 @@
+Layout
+======
+
+CSA core
+--------
+
+The CSA core is drawn by ``layout/csa_core.tcl``, a Magic script that places the
+kit's device generators, and takes 257 × 317 µm. From the bottom up, the rows
+hold the degeneration resistors with both sides interleaved and the replica
+and bias units in the middle, two rows of folding sinks in common-centroid
+groups around the replica sink, the nfet cascodes in ABBA order around their
+replica, the small bias and common-mode feedback devices with the three loop
+probes, the small pfets, five rows of top-source units with the two output
+mirrors at mirrored places, two rows of pair cascodes and two rows of the
+input pair. Each pair row holds 100 units a side in ABBA order, flipped
+between rows, with two dummy fingers at each end and the well on the tail. The
+two feedback networks sit at the top, mirrored about the centre line, each a
+reset stack beside its Cf. Every net runs on Metal 2 along its row to a Metal 3
+trunk on the left edge, where the ports are labelled. The Cf connections rise
+on Metal 4 with vss lines between them. The same script also writes
+``reset_stack`` alone, which every other copy of the stack in the channel uses.
+
+``make layout`` writes the GDS to ``build/layout``, extracts it with
+``signoff extract`` and merges the parallel fingers of Magic's netlist into
+multiplied devices (``layout/merge_parallel.py``), which the channel's benches
+simulate. ``signoff/csa_core.toml`` runs DRC, LVS and extraction on the drawn
+cells and judges the core's phase margin with its loop broken inside the
+whole channel, and the planted layout fault
+``pair_drains_crossed`` must fail its LVS.
+
+.. image:: csa_core_layout.png
+   :alt: CSA core layout

@@ -145,28 +145,11 @@ reason for each size beside the device.
 
 ## Layout
 
-The CSA core is drawn by `layout/csa_core.tcl`, a Magic script that places the
-kit's device generators, and takes 257 × 317 µm. From the bottom up, the rows
-hold the degeneration resistors with both sides interleaved and the replica
-and bias units in the middle, two rows of folding sinks in common-centroid
-groups around the replica sink, the nfet cascodes in ABBA order around their
-replica, the small bias and common-mode feedback devices with the three loop
-probes, the small pfets, five rows of top-source units with the two output
-mirrors at mirrored places, two rows of pair cascodes and two rows of the
-input pair. Each pair row holds 100 units a side in ABBA order, flipped
-between rows, with two dummy fingers at each end and the well on the tail. The
-two feedback networks sit at the top, mirrored about the centre line, each a
-reset stack beside its Cf. Every net runs on Metal 2 along its row to a Metal 3
-trunk on the left edge, where the ports are labelled. The Cf connections rise
-on Metal 4 with vss lines between them. The same script also writes
-`reset_stack` alone, whose copies load the CSA loop testbench.
-
-`make layout` writes the GDS to `build/layout`, extracts it with
-`signoff extract` and merges the parallel fingers of Magic's netlist into
-multiplied devices (`layout/merge_parallel.py`), which the channel's benches
-simulate. `signoff/csa_core.toml` runs DRC, LVS and extraction on the drawn
-cells and judges the core's phase margin alone, and the planted layout fault
-`pair_drains_crossed` must fail its LVS.
+Every drawn cell is a short Magic script under `layout/` that places the
+kit's device generators. `make layout` builds the GDS, extracts it and draws
+the pictures, and each drawn leaf has its own configuration under `signoff/`
+with DRC, LVS, extraction and one row on the block alone. The document
+Layout (`doc/layout.rst`) describes each cell's floorplan and matching.
 
 ![CSA core layout](doc/csa_core_layout.png)
 
@@ -241,6 +224,7 @@ codes.
 ## Documents
 
 - `doc/datasheet.rst`: the datasheet, with every figure's run and the open items.
+- `doc/layout.rst`: the floorplan and matching of every drawn cell.
 - `doc/model.rst`: the behavioural model, its fit and its agreement with the transistors.
 - `doc/trim_procedure.rst`: the trim command, its steps, log, figures and exit codes.
 - `doc/trim_record.rst`: peaking time against code, the trim at each corner and the drift of a 27 °C trim.
