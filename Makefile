@@ -33,13 +33,14 @@ signoff: model
 	@echo "open rows (signoff/pending):"
 	@cat signoff/pending
 
-# CSA core layout from the kit's generators, and its picture
+# Drawn cells from the kit's generators, their extractions and pictures
 PYTHON_EXE ?= $(PYTHON)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: gds build/extracted/csa_core_merged.spice doc/csa_core_layout.png
+layout: gds build/extracted/csa_core_merged.spice doc/csa_core_layout.png \
+	build/extracted/pz_network.spice doc/pz_network_layout.png
 
-gds: build/layout/csa_core.gds build/layout/reset_stack.gds
+gds: build/layout/csa_core.gds build/layout/reset_stack.gds build/layout/pz_network.gds
 
 build/layout/csa_core.gds build/layout/reset_stack.gds &: layout/csa_core.tcl layout/common.tcl
 	@mkdir -p build/layout
@@ -54,6 +55,20 @@ build/extracted/csa_core_merged.spice: build/layout/csa_core.gds layout/merge_pa
 
 doc/csa_core_layout.png: build/layout/csa_core.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
+
+# Pole-zero network, Cpz units in Cf's cell and surroundings
+build/layout/pz_network.gds: layout/pz_network.tcl layout/common.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pz_network.tcl < /dev/null > build/pz_network.log 2>&1 || (tail -20 build/pz_network.log; exit 1)
+	@test -s $@ || (tail -20 build/pz_network.log; exit 1)
+	@grep "^pz_network:" build/pz_network.log
+
+# Magic's extraction as it stands, because its stacks have no parallel fingers to merge
+build/extracted/pz_network.spice: build/layout/pz_network.gds build/layout/reset_stack.gds netlist/pz_network.sp netlist/reset_stack.sp
+	signoff extract signoff/pz_network.toml pz_network
+
+doc/pz_network_layout.png: build/layout/pz_network.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ 600
 
 # one 10 fC hit through the channel at tt, and its plot
 pulse: setup

@@ -1,0 +1,146 @@
+# Pole-zero network layout
+
+# Sizes, as Cf and Mf in the CSA core
+set rst_w       0.42
+set rst_l       12
+set rst_segs    8
+set cf_side     6.92
+set trim_side   3.7
+set rows        4      ;# two stacks and two units a row
+
+# Keep each row's lines this far from the next row's metal, Magic's coupling halo
+set halo        8.0
+
+source layout/common.tcl
+
+# The vss trunk runs between a and b, because 110 um of neighbouring m3 trunks
+# would add about 5 fF of a to b that Cf does not have
+set trunks {a vss b vgf}
+set ports {a b vgf vss}
+set labelled {}
+
+load pz_network
+units internal
+snap internal
+set x0 [expr {[llength $trunks] * $kpitch + 3.0}]
+set i 0
+foreach net $trunks { set kx($net) [expr {1.0 + $i * $kpitch}]; incr i }
+set vias {}
+set terms {}
+set wells {}
+
+# One row as the CSA core's feedback row: stack, unit, mirrored unit, stack.
+# Every unit then has Cf's neighbours, stack end and m3 lead on one side and
+# the twin's bottom-plate contact on the other, so its plate fringe is Cf's.
+proc unit_row {row cy} {
+    global rst_w rst_l rst_segs cf_side x0 terms vias kx unit_left
+
+    # Stacks run a to b towards the units, so b meets the bottom plates
+    set sn [list a]; set sp [list bp]
+    for {set k 1} {$k < $rst_segs} {incr k} { lappend sn s${row}n$k; lappend sp s${row}p[expr {$rst_segs - $k}] }
+    lappend sn bn; lappend sp ap
+    set g [lrepeat $rst_segs vgf]
+    set x [expr {[mos XS${row}N sky130_fd_pr__nfet_01v8 $rst_w $rst_l $sn $g "" $x0 $cy] + 1.5}]
+    set b [place XC${row}N sky130_fd_pr__cap_mim_m3_1 $x $cy [list w $cf_side l $cf_side]]
+    set unit_left [lindex $b 0]
+    set cn [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
+    set cw [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
+    set x [expr {[lindex $b 2] + 4.0}]
+    set b [place XC${row}P sky130_fd_pr__cap_mim_m3_1 $x $cy [list w $cf_side l $cf_side]]
+    select cell XC${row}P
+    sideways
+    select clear
+    set cp [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
+    set x [expr {[lindex $b 2] + 1.5}]
+    mos XS${row}P sky130_fd_pr__nfet_01v8 $rst_w $rst_l $sp $g "" $x $cy
+
+    # Tie the substrate to vss at the first stack's guard ring
+    via1 $x0 [expr {$cy - 0.75}]
+    track vss [expr {$cy - 0.75}] $x0
+
+    # Send the stack ends beside the units to the bottom plates on m2 and m3
+    set keep {}
+    set ends {}
+    foreach t $terms {
+        lassign $t kind net x lim
+        if {$kind eq "sd" && $net in {bn bp ap}} { lappend ends [list $net $x] } elseif {$kind ne "sd" || $net eq "a"} { lappend keep $t }
+    }
+    set terms $keep
+    route $cy
+    foreach e $ends {
+        lassign $e net x
+        via1 $x $cy
+        switch $net {
+            bn { set to [expr {$cn - $cw - 0.6}]; set plate [expr {$cn - $cw + 0.2}] }
+            bp { set to [expr {$cp + $cw + 0.6}]; set plate [expr {$cp + $cw - 0.2}] }
+            ap { set to [expr {$x + 1.0}]; set plate $to }
+        }
+        rect m2 [expr {min($x, $to) - 0.13}] [expr {$cy - 0.18}] [expr {max($x, $to) + 0.13}] [expr {$cy + 0.18}]
+        via2 $to $cy
+        rect m3 [expr {min($to, $plate) - 0.2}] [expr {$cy - 0.2}] [expr {max($to, $plate) + 0.2}] [expr {$cy + 0.2}]
+        if {$net eq "ap"} { set ax $to }
+    }
+
+    # Bring the plates to the trunks on m4 lines, with a vss line between each pair
+    set top [expr {$cy + $cf_side / 2.0 + 3.0}]
+    set lines [list a [expr {$cn - 0.7}] vss [expr {$cn + 3.1}] \
+                   b [expr {$cn + 4.13}] vss [expr {$cp - 5.1}] \
+                   b [expr {$cp - 4.13}] vss [expr {$cp - 0.3}] \
+                   a [expr {$cp + 0.7}]]
+    set i 0
+    foreach {net x} $lines {
+        set yl [expr {$top + $i * 1.2}]
+        if {$net ne "vss"} { rect m4 [expr {$x - 0.3}] [expr {$cy + 1.0}] [expr {$x + 0.3}] [expr {$yl + 0.3}] }
+        rect m4 [expr {$kx($net) - 0.3}] [expr {$yl - 0.3}] [expr {$x + 0.3}] [expr {$yl + 0.3}]
+        lappend vias [list $net $yl 3]
+        incr i
+    }
+
+    # Join the far end of the second stack to the last a line
+    rect m3 [expr {$ax - 0.25}] [expr {$cy - 0.2}] [expr {$ax + 0.25}] [expr {$cy + 0.6}]
+    via3 $ax [expr {$cy + 0.4}]
+    rect m4 [expr {$ax - 0.3}] [expr {$cy + 0.1}] [expr {$ax + 0.3}] [expr {$yl + 0.3}]
+    rect m4 [expr {$cp + 0.4}] [expr {$yl - 0.3}] [expr {$ax + 0.3}] [expr {$yl + 0.3}]
+    return [expr {$yl + 0.3}]
+}
+
+# Draw the rows, each clear of the one below by the halo
+# Place drops each device at y = 0 before moving it, and a drop point inside an
+# existing instance returns the top cell's box, so the rows start a halo above it.
+set top 0.0
+for {set row 0} {$row < $rows} {incr row} {
+    set cy [expr {$top + $halo + $cf_side / 2.0 + 0.2}]
+    set top [unit_row $row $cy]
+}
+
+# Centring unit above the rows, in the first units' column and orientation, with
+# their leads: b on m3 into the bottom plate's left edge, a, vss and b lines on m4
+set cy [expr {$top + $halo + $trim_side / 2.0 + 0.2}]
+set b [place XCT sky130_fd_pr__cap_mim_m3_1 $unit_left $cy [list w $trim_side l $trim_side]]
+set left [lindex $b 0]
+set plate_x [expr {$left + ([lindex $b 3] - [lindex $b 1]) / 2.0}]
+set contact_x [expr {[lindex $b 2] - 0.26}]
+set to [expr {$left - 0.6}]
+track b $cy $to
+via2 $to $cy
+rect m3 [expr {$to - 0.2}] [expr {$cy - 0.2}] [expr {$left + 0.4}] [expr {$cy + 0.2}]
+set top [expr {$cy + $trim_side / 2.0 + 3.0}]
+set i 0
+foreach {net x} [list a $plate_x vss [expr {$contact_x - 1.03}] b $contact_x] {
+    set yl [expr {$top + $i * 1.2}]
+    if {$net ne "vss"} { rect m4 [expr {$x - 0.3}] [expr {$cy + 1.0}] [expr {$x + 0.3}] [expr {$yl + 0.3}] }
+    rect m4 [expr {$kx($net) - 0.3}] [expr {$yl - 0.3}] [expr {$x + 0.3}] [expr {$yl + 0.3}]
+    lappend vias [list $net $yl 3]
+    incr i
+}
+
+# Trunks, with labels on the ports
+draw_trunks
+
+# Write the GDS
+select top cell
+file mkdir build/layout
+gds write build/layout/pz_network.gds
+units microns
+puts "pz_network: [box values]"
+quit -noprompt
