@@ -5,7 +5,7 @@ set rst_w       0.42
 set rst_l       12
 set rst_segs    8
 set cf_side     6.92
-set trim_side   3.7
+set trim_side   4.53
 set rows        4      ;# two stacks and two units a row
 
 # Keep each row's lines this far from the next row's metal, Magic's coupling halo

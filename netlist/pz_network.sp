@@ -21,17 +21,13 @@ XC8 a b sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 * 100 fF unit
 
 * centring unit
-* The triode law of the stacks leaves a tail that a Cpz slightly above eight Cf
-* cancels in part. About 3 % more Cpz holds the worst end code near its minimum
-* over the corners, where an exact ratio leaves about half as much again.
-XC9 a b sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-* about 27 fF
-
-* plate fringe
-* Magic extracts 4.8 fF between the plates of the kit's 6.92 um MIM cell, which
-* each drawn Cf carries. Carry the same on the Cpz units until this block is drawn.
-Cwf a b 41f
-* eight units and the centring unit, estimate
+* The triode law of the stacks leaves a tail that a Cpz above eight Cf cancels in
+* part. The extracted network reads 8.42 Cf with this unit, where the tail 1 us
+* after a hit is balanced between ff_hot with a 6 pF strip and ss_cold with 4 pF.
+* The eight units carry Cf's plate fringe in the layout, so the ratio holds over
+* the MIM corners.
+XC9 a b sky130_fd_pr__cap_mim_m3_1 w=4.53 l=4.53
+* about 44 fF
 
 * eight copies of the reset stack
 XS1 a b vgf vss reset_stack
