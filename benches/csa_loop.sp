@@ -31,21 +31,11 @@ Iin xc.dn 0 dc 0 ac 0
 Vic xc.cmfb xc.cmfb_out dc 0 ac 0
 Iic 0 xc.cmfb_out dc 0 ac 0
 
-* output load, pole-zero network per side
+* output load, the pole-zero network of each side into OTA1's summing node
 Clp outp 0 200f
 Cln outn 0 200f
-Xpzp outp vz sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-Xpzn outn vz sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-Xmp1 outp vz vgf 0 reset_stack
-Xmp2 outp vz vgf 0 reset_stack
-Xmp3 outp vz vgf 0 reset_stack
-Xmp4 outp vz vgf 0 reset_stack
-Xmp5 outp vz vgf 0 reset_stack
-Xmn1 outn vz vgf 0 reset_stack
-Xmn2 outn vz vgf 0 reset_stack
-Xmn3 outn vz vgf 0 reset_stack
-Xmn4 outn vz vgf 0 reset_stack
-Xmn5 outn vz vgf 0 reset_stack
+Xpzp outp vz vgf 0 pz_network
+Xpzn outn vz vgf 0 pz_network
 
 .control
 set noaskquit
