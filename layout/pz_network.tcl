@@ -30,7 +30,7 @@ set wells {}
 
 # Plate trunks beside the units, so that the plate lines stay short
 # Lines of 110 um to the edge trunks, each between two vss lines, put about 200 fF
-# on a and on b to vss and slowed the shaper's first stage by 3 ns.
+# on a and on b to vss and added 2 ns to the channel's peaking time.
 set plate_trunks {a vss b}
 set plate_vias {}
 
@@ -121,7 +121,7 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 
 # Centring unit above the rows, in the first units' column and orientation, with
-# their leads: b on m3 into the bottom plate's left edge, a, vss and b lines on m4
+# Cf's leads: b on m3 into the bottom plate's left edge, a, vss and b lines on m4
 set cy [expr {$top + $halo + $trim_side / 2.0 + 0.2}]
 set b [place XCT sky130_fd_pr__cap_mim_m3_1 $unit_left $cy [list w $trim_side l $trim_side]]
 set left [lindex $b 0]
