@@ -880,3 +880,48 @@ The row needs a new input stage in the drawn core (a pair with less
 source-gate voltage at equal capacitance, or a tail with headroom for a
 cascode), so it stands in ``signoff/pending`` as out of reach with its best
 figure. At tt it is met.
+
+Drawn pole-zero network
+-----------------------
+
+The notes below were met while ``pz_network`` was drawn
+(``layout/pz_network.tcl``). Every figure comes from the extracted network and
+CSA core with the other blocks as schematics, from ``signoff sim
+signoff/pz_network.toml pz_ratio`` or ``signoff sim signoff/angcsa.toml tail
+--samples 0`` at the corner named.
+
+Ratio window against the bare unit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block's own row first compared Cpz with one bare kit unit. Cf carries a
+fixed 5.3 to 5.4 fF of plate fringe in the extracted core, 4.5 % of the unit
+at ss_cold and 5.9 % at ff_hot, so the window that the tail allows mapped to a
+lower edge (8.90) above its upper edge (8.84). The bench now adds Cf's fringe
+to the reference unit, and the window (8.37 to 8.45) is read from tail runs
+with the centring unit at 3.7, 4.53 and 5 µm.
+
+Plate lines between the a and b trunks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The a and b trunks first ran side by side for 110 µm and added 52.4 fF from a
+to b. A vss trunk between them cut that to 42.7 fF. The plate lines were then
+110 µm long between vss shields and put 217 fF from b and 195 fF from a to
+vss, which lengthened the peaking time at tt by 2 ns. Short trunks beside the
+units cut them to 58 fF and 106 fF.
+
+Tail of the first extracted network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the schematic's 3.7 µm centring unit the extracted Cpz/Cf read 8.27, and
+the tail at ff_hot with a 6 pF strip read 1.124 % at code 7. The centring unit
+is now 4.53 µm (Cpz/Cf 8.42 at tt, 8.43 at ss_cold and 8.41 at ff_hot), where
+the ff_hot 6 pF and ss_cold 4 pF tails are equal, −0.94 % and +0.94 % at code 7
+on the netlists before the common-mode repairs.
+
+Pole-zero fault no longer reached the channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the network was drawn, the planted fault ``pz_copy_dropped`` patched only
+the schematic, and the run failed on an extraction that no longer matched it
+instead of on the tail. The patch now drops the copy in the schematic and the
+layout, so LVS of the patched network matches and the tail reads 1.947 % at tt.

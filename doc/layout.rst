@@ -30,3 +30,21 @@ whole channel, and the planted layout fault
 
 .. image:: csa_core_layout.png
    :alt: CSA core layout
+
+Pole-zero network
+-----------------
+
+``layout/pz_network.tcl`` draws the network in four rows, each a copy of the
+CSA core's feedback row: a reset stack, a Cpz unit, a mirrored unit and a
+second stack. Every unit is the same kit cell as Cf in the same two
+orientations, so each carries Cf's plate fringe and Cpz/Cf holds over the MIM
+corner. The 4.53 µm centring unit sits above the rows in the first units'
+column, with Cf's leads. The plates reach m3 trunks beside the units, with a
+vss trunk between a and b, and the stacks' far ends, gates and substrate ties
+reach the trunks at the left edge, where the ports are labelled. The cell
+takes 26,874 µm². ``signoff/pz_network.toml`` judges Cpz against one unit with
+Cf's extracted fringe, and the planted layout fault ``pz_mirrored_plate_open``
+(the mirrored units' plate line left out) must fail its LVS.
+
+.. image:: pz_network_layout.png
+   :alt: pole-zero network layout
