@@ -37,7 +37,7 @@ XB1P8 b1p7 vcm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd
 * well bias, 5 to 12 Mohm over the corners, in 8 um segments
 Cw1p c1mp vss 40f
 * shared nwell to substrate, estimate
-XR1P s1n o1p trim0 trim1 trim2 vdd vss trim_res rnom=200k
+XR1P s1n o1p trim0 trim1 trim2 vdd vss trim_res_200k
 * tau1 = 40 ns
 XC1NA c1mn s1p c1mn c1mn sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=18 mult=18 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matches xc1pa
@@ -54,7 +54,7 @@ XB1N8 b1n7 vcm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd
 * matches the xb1p stack
 Cw1n c1mn vss 40f
 * matches cw1p
-XR1N s1p o1n trim0 trim1 trim2 vdd vss trim_res rnom=200k
+XR1N s1p o1n trim0 trim1 trim2 vdd vss trim_res_200k
 * tau1 = 40 ns
 
 * first rc pole
@@ -67,21 +67,21 @@ XL o1p o1n l2p l2n trim0 trim1 trim2 vdd vss ladder
 XA2 s2p s2n o2p o2n vcm ib2 vdd vss shaper_ota wcc=9.5
 * Four 80k units in parallel make 20k, because the lsb leg of a single 20k trim_res
 * would be only 1.2 um long and half of its resistance would be contact heads.
-XRIP1 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k
-XRIP2 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k
-XRIP3 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k
-XRIP4 l2p s2n trim0 trim1 trim2 vdd vss trim_res rnom=80k
+XRIP1 l2p s2n trim0 trim1 trim2 vdd vss trim_res_80k
+XRIP2 l2p s2n trim0 trim1 trim2 vdd vss trim_res_80k
+XRIP3 l2p s2n trim0 trim1 trim2 vdd vss trim_res_80k
+XRIP4 l2p s2n trim0 trim1 trim2 vdd vss trim_res_80k
 * ladder load, tau2 with ra
-XR2P s2n o2p trim0 trim1 trim2 vdd vss trim_res rnom=58k
+XR2P s2n o2p trim0 trim1 trim2 vdd vss trim_res_54k
 * gain r2/(ra+rin) near 1.45
 XC2P s2n o2p sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * about 15 fF, lead
-XRIN1 l2n s2p trim0 trim1 trim2 vdd vss trim_res rnom=80k
-XRIN2 l2n s2p trim0 trim1 trim2 vdd vss trim_res rnom=80k
-XRIN3 l2n s2p trim0 trim1 trim2 vdd vss trim_res rnom=80k
-XRIN4 l2n s2p trim0 trim1 trim2 vdd vss trim_res rnom=80k
+XRIN1 l2n s2p trim0 trim1 trim2 vdd vss trim_res_80k
+XRIN2 l2n s2p trim0 trim1 trim2 vdd vss trim_res_80k
+XRIN3 l2n s2p trim0 trim1 trim2 vdd vss trim_res_80k
+XRIN4 l2n s2p trim0 trim1 trim2 vdd vss trim_res_80k
 * ladder load, tau2 with ra
-XR2N s2p o2n trim0 trim1 trim2 vdd vss trim_res rnom=58k
+XR2N s2p o2n trim0 trim1 trim2 vdd vss trim_res_54k
 * gain r2/(ra+rin) near 1.45
 XC2N s2p o2n sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * about 15 fF, lead
@@ -89,17 +89,17 @@ XC2N s2p o2n sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * last rc pole
 * tau3 = r3 c3 sits behind OTA2 on a MOS capacitor, so that it follows the resistors and
 * not the MIM corner. The section also filters the wideband noise of OTA2 and its resistors.
-XR3P1 outp o2p trim0 trim1 trim2 vdd vss trim_res rnom=40k
-XR3P2 outp o2p trim0 trim1 trim2 vdd vss trim_res rnom=40k
-XR3P3 outp o2p trim0 trim1 trim2 vdd vss trim_res rnom=40k
-XR3P4 outp o2p trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XR3P1 outp o2p trim0 trim1 trim2 vdd vss trim_res_40k
+XR3P2 outp o2p trim0 trim1 trim2 vdd vss trim_res_40k
+XR3P3 outp o2p trim0 trim1 trim2 vdd vss trim_res_40k
+XR3P4 outp o2p trim0 trim1 trim2 vdd vss trim_res_40k
 * four 40k units make 10k, switch ends on o2p
 XC3P vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=150 mult=150 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * about 3.4 pF, tau3 = 36 ns with the 200 fF next-stage load
-XR3N1 outn o2n trim0 trim1 trim2 vdd vss trim_res rnom=40k
-XR3N2 outn o2n trim0 trim1 trim2 vdd vss trim_res rnom=40k
-XR3N3 outn o2n trim0 trim1 trim2 vdd vss trim_res rnom=40k
-XR3N4 outn o2n trim0 trim1 trim2 vdd vss trim_res rnom=40k
+XR3N1 outn o2n trim0 trim1 trim2 vdd vss trim_res_40k
+XR3N2 outn o2n trim0 trim1 trim2 vdd vss trim_res_40k
+XR3N3 outn o2n trim0 trim1 trim2 vdd vss trim_res_40k
+XR3N4 outn o2n trim0 trim1 trim2 vdd vss trim_res_40k
 * four 40k units make 10k, switch ends on o2n
 XC3N vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=150 mult=150 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matches xc3p
