@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_RUN := build/signoff/angcsa.sim.pulse/spec/pulse/tt
 
-.PHONY: all setup test pytest signoff pulse op crossings trim-sweep model-records two-pulse pulse-corners load-sweep strip-sweep layout gds model clean
+.PHONY: all setup test pytest signoff pulse op crossings trim-sweep model-records two-pulse pulse-corners load-sweep strip-sweep layout gds trim-layout model clean
 
 all: test
 
@@ -33,13 +33,19 @@ signoff: model
 	@echo "open rows (signoff/pending):"
 	@cat signoff/pending
 
-# CSA core layout from the kit's generators, and its picture
+# CSA core and trim resistor layouts from the kit's generators, and their pictures
 PYTHON_EXE ?= $(PYTHON)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+TRIM_LEAVES := 200k 80k 54k 40k
+TRIM_GDS := $(TRIM_LEAVES:%=build/layout/trim_res_%.gds)
+TRIM_EXTRACTED := $(TRIM_LEAVES:%=build/extracted/trim_res_%.spice)
 
-layout: gds build/extracted/csa_core_merged.spice doc/csa_core_layout.png
+layout: gds build/extracted/csa_core_merged.spice doc/csa_core_layout.png trim-layout doc/trim_res_layout.png
 
-gds: build/layout/csa_core.gds build/layout/reset_stack.gds
+gds: build/layout/csa_core.gds build/layout/reset_stack.gds $(TRIM_GDS)
+
+# every trim resistor leaf and the extracted netlist that the channel benches simulate
+trim-layout: $(TRIM_EXTRACTED)
 
 build/layout/csa_core.gds build/layout/reset_stack.gds &: layout/csa_core.tcl layout/common.tcl
 	@mkdir -p build/layout
@@ -53,6 +59,18 @@ build/extracted/csa_core_merged.spice: build/layout/csa_core.gds layout/merge_pa
 	$(PYTHON) layout/merge_parallel.py build/extracted/csa_core.spice $@
 
 doc/csa_core_layout.png: build/layout/csa_core.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
+
+$(TRIM_GDS) &: layout/trim_res.tcl layout/common.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/trim_res.tcl < /dev/null > build/trim_res_layout.log 2>&1 || (tail -20 build/trim_res_layout.log; exit 1)
+	@for gds in $(TRIM_GDS); do test -s $$gds || { tail -20 build/trim_res_layout.log; exit 1; }; done
+	@grep "^trim_res_" build/trim_res_layout.log
+
+build/extracted/trim_res_%.spice: build/layout/trim_res_%.gds netlist/trim_res_%.sp signoff/trim_res_%.toml
+	signoff extract signoff/trim_res_$*.toml trim_res_$*
+
+doc/trim_res_layout.png: build/layout/trim_res_80k.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
 # one 10 fC hit through the channel at tt, and its plot
