@@ -48,6 +48,12 @@ def noise_patterns(groups):
             for group, devices in groups.items()}
 
 
+def trim_resistors(flat):
+    """Instances of the trim resistor, whose drawn leaves are named by value (trim_res_200k)."""
+    return [instance for instance in flat.instances
+            if instance.cell == TRIM_RESISTOR or instance.cell.startswith(TRIM_RESISTOR + "_")]
+
+
 def only(items, what):
     if len(items) != 1:
         raise NetlistError(f"expected one {what}, found {len(items)}")
@@ -145,7 +151,7 @@ def classify(flat):
     shaper = only(flat.cells(SHAPER), f"instance of {SHAPER}")
     summing = {instance.ports["b"] for instance in flat.cells(PZ_NETWORK)
                if instance.path.startswith(shaper.path + ".")}
-    r1 = [device for instance in flat.cells(TRIM_RESISTOR)
+    r1 = [device for instance in trim_resistors(flat)
           if instance.path.startswith(shaper.path + ".") and instance.ports["a"] in summing
           for device in flat.under(instance)]
     r1_ids = set(map(id, r1))

@@ -21,7 +21,7 @@ from angcsa.trim import CODES, TrimError, check_sweep, choose_code, trim_procedu
 TARGET_NS = 100.0
 WINDOW_NS = (95.0, 105.0)
 
-# Each code adds 5.3 % of the code-0 legs, and trim_res is nominal at code 3
+# Each code adds 5.3 % of code 0, and every trim_res leaf is nominal at code 3
 MID_CODE = 3
 CODE_SCALE = [1 + 0.053 * code for code in range(8)]
 
