@@ -18,8 +18,8 @@ set leaves {
 
 set unit_w 0.7
 set bar_pitch [expr {$unit_w + 0.48}]
-set gap 0.8
-set clear 0.6
+set clear 0.6   ;# device rings to their tracks
+set apart 0.43  ;# least distance between two nets' verticals
 
 source layout/common.tcl
 
@@ -42,78 +42,6 @@ proc place_at {name dev x cy params} {
     return $b
 }
 
-# One nf=1 device: strips down, gate up, ring down to the body net
-proc unit_mos {name dev w l strips gate body x cy} {
-    global terms
-    set b [place_at $name $dev $x $cy [list w $w l $l nf 1 guard 1 topc 1 botc 0 viagl 100]]
-    set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
-    set dx [expr {2 * ceil($l / 2.0 / 0.005 - 1e-6) * 0.005 + 0.29}]
-    set pfet [string match *pfet* $dev]
-    set gtp [expr {$pfet ? 0.32 : 0.275}]
-
-    # Without the bottom gate contact the diffusion sits below the box's centre
-    set yd [expr {$cy - ($pfet ? 0.18 : 0.155)}]
-    lappend terms [list [lindex $strips 0] [expr {$cx - $dx / 2}] $yd down]
-    lappend terms [list [lindex $strips 1] [expr {$cx + $dx / 2}] $yd down]
-    lappend terms [list $gate $cx [expr {$yd + $w / 2.0 + $gtp}] up]
-    lappend terms [list $body [expr {$cx - $dx / 2 - 0.57}] $yd down]
-    return $b
-}
-
-# Draw the terms that meet a row of tracks, base y and nets from the bottom up
-proc tracks {base nets edges} {
-    global terms tpitch theight track_y
-    set lo {}; set hi {}
-    foreach t $terms {
-        lassign $t net x y dir
-        set k [lsearch $nets $net]
-        if {$k < 0} { error "net $net has no track" }
-        set yt [expr {$base + $k * $tpitch}]
-        drop $x $y $yt
-        if {![dict exists $lo $net] || $x < [dict get $lo $net]} { dict set lo $net $x }
-        if {![dict exists $hi $net] || $x > [dict get $hi $net]} { dict set hi $net $x }
-    }
-
-    # Refuse two nets whose verticals would touch
-    foreach t $terms {
-        lassign $t net x y dir
-        set ya [expr {$base + [lsearch $nets $net] * $tpitch}]
-        foreach u $terms {
-            lassign $u other xu yu diru
-            if {$other eq $net || abs($x - $xu) > 0.43} continue
-            set yb [expr {$base + [lsearch $nets $other] * $tpitch}]
-            if {min(max($y, $ya), max($yu, $yb)) + 0.3 > max(min($y, $ya), min($yu, $yb))} {
-                error "verticals of $net and $other meet near x = $x"
-            }
-        }
-    }
-
-    # One m2 track a net, out to the cell's edge for the ports
-    lassign $edges left right
-    set k 0
-    foreach net $nets {
-        set y [expr {$base + $k * $tpitch}]
-        dict set track_y $net $y
-        if {[dict exists $lo $net]} { set xa [dict get $lo $net]; set xb [dict get $hi $net] } else { set xa $right; set xb $left }
-        if {[info exists ::reach($net)]} {
-            if {"left" in $::reach($net)} { set xa $left }
-            if {"right" in $::reach($net)} { set xb $right }
-        }
-        rect m2 [expr {$xa - 0.2}] [expr {$y - $theight / 2}] [expr {$xb + 0.2}] [expr {$y + $theight / 2}]
-        lappend ::track_rows [list $net $y $xa $xb]
-        incr k
-    }
-    set terms {}
-    return [expr {$base + ($k - 1) * $tpitch}]
-}
-
-# Terms that leave their pads in one direction
-proc heading {list dir} {
-    set out {}
-    foreach t $list { if {[lindex $t 3] eq $dir} { lappend out $t } }
-    return $out
-}
-
 # Size of a device, placed and deleted again
 proc measure {dev params} {
     set b [place XPROBE $dev 0 0 $params]
@@ -121,6 +49,82 @@ proc measure {dev params} {
     delete
     select clear
     return [list [expr {[lindex $b 2] - [lindex $b 0]}] [expr {[lindex $b 3] - [lindex $b 1]}]]
+}
+
+proc mos_params {w l} { return [list w $w l $l nf 1 guard 1 topc 1 botc 0 viagl 100] }
+
+# Centres of the strips and the ring of an nf=1 device, which leave downwards
+proc down_x {cx l} {
+    set dx [expr {2 * ceil($l / 2.0 / 0.005 - 1e-6) * 0.005 + 0.29}]
+    return [list [expr {$cx - $dx / 2}] [expr {$cx + $dx / 2}] [expr {$cx - $dx / 2 - 0.57}]]
+}
+
+# One nf=1 device: strips and ring down, gate up
+proc unit_mos {name dev w l strips gate body x cy} {
+    set b [place_at $name $dev $x $cy [mos_params $w $l]]
+    set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
+    set pfet [string match *pfet* $dev]
+
+    # Without the bottom gate contact the diffusion sits below the box's centre
+    set yd [expr {$cy - ($pfet ? 0.18 : 0.155)}]
+    lassign [down_x $cx $l] xs xd xb
+    set terms [list [list [lindex $strips 0] $xs $yd down] [list [lindex $strips 1] $xd $yd down] \
+                   [list $body $xb $yd down] [list $gate $cx [expr {$yd + $w / 2.0 + ($pfet ? 0.32 : 0.275)}] up]]
+    return [list $b $terms]
+}
+
+proc clear_of {xs others} {
+    foreach x $xs { foreach other $others { if {abs($x - $other) < $::apart} { return 0 } } }
+    return 1
+}
+
+proc heading {terms dir} {
+    set out {}
+    foreach t $terms { if {[lindex $t 3] eq $dir} { lappend out $t } }
+    return $out
+}
+
+# Draw the terms that meet a row of tracks, nets from the bottom up; ports reach the cell's edges
+proc tracks {terms base nets edges reach} {
+    global tpitch theight track_rows apart
+    foreach t $terms {
+        lassign $t net x y
+        if {[lsearch $nets $net] < 0} { error "net $net has no track" }
+        set yt($net) [expr {$base + [lsearch $nets $net] * $tpitch}]
+    }
+
+    # Refuse two nets whose verticals would touch
+    foreach t $terms {
+        lassign $t net x y
+        foreach u $terms {
+            lassign $u other xu yu
+            if {$other eq $net || abs($x - $xu) >= $apart - 1e-6} continue
+            if {min(max($y, $yt($net)), max($yu, $yt($other))) + 0.3 > max(min($y, $yt($net)), min($yu, $yt($other)))} {
+                error "verticals of $net and $other meet near x = $x"
+            }
+        }
+    }
+    foreach t $terms {
+        lassign $t net x y
+        drop $x $y $yt($net)
+        lappend xs($net) $x
+    }
+
+    # One m2 track a net
+    lassign $edges left right
+    set k 0
+    foreach net $nets {
+        set y [expr {$base + $k * $tpitch}]
+        set xa [tcl::mathfunc::min {*}$xs($net)]
+        set xb [tcl::mathfunc::max {*}$xs($net)]
+        if {[dict exists $reach $net]} {
+            if {"left" in [dict get $reach $net]} { set xa $left }
+            if {"right" in [dict get $reach $net]} { set xb $right }
+        }
+        rect m2 [expr {$xa - 0.2}] [expr {$y - $theight / 2}] [expr {$xb + 0.2}] [expr {$y + $theight / 2}]
+        lappend track_rows [list $net $y $xa $xb]
+        incr k
+    }
 }
 
 # Join one net's tracks with m3 at x
@@ -134,9 +138,7 @@ proc join_tracks {net x} {
 }
 
 proc draw_leaf {value unit finger_w finger_l} {
-    global base_units legs unit_w bar_pitch gap clear tpitch terms track_rows reach
-    set terms {}
-    set below {}
+    global base_units legs unit_w bar_pitch clear tpitch instgap track_rows
     set track_rows {}
     load trim_res_$value
     units internal
@@ -145,15 +147,16 @@ proc draw_leaf {value unit finger_w finger_l} {
     # Resistor row: a dummy, the base, the legs, a dummy
     set chain $base_units
     set taps [dict create 0 a $base_units [lindex $legs 0 3]]
+    set units_row {}
     foreach leg $legs {
         lassign $leg name units fingers from to gate
         incr chain $units
         dict set taps $chain $to
+        for {set f 0} {$f < $fingers} {incr f} { lappend units_row [list $from $to $gate] }
     }
     set bars [expr {$chain + 2}]
-    set b [place_at XRR sky130_fd_pr__res_high_po_0p69 0 0 \
-        [list w $unit_w wmax $unit_w l $unit nx $bars guard 1 viagl 100 viagr 100]]
-    lassign $b rl rb rr rt
+    lassign [place_at XRR sky130_fd_pr__res_high_po_0p69 0 0 \
+        [list w $unit_w wmax $unit_w l $unit nx $bars guard 1 viagl 100 viagr 100]] rl rb rr rt
     set cx [expr {($rl + $rr) / 2.0}]
     for {set i 0} {$i < $bars} {incr i} { set bx($i) [expr {$cx + ($i - ($bars - 1) / 2.0) * $bar_pitch}] }
     set head [expr {($unit - 0.08) / 2.0 + 1.0775}]
@@ -172,114 +175,97 @@ proc draw_leaf {value unit finger_w finger_l} {
             rect m1 [expr {min($xr, $bx($i)) - 0.1}] [expr {$y - 0.15}] [expr {max($xr, $bx($i)) + 0.1}] [expr {$y + 0.15}]
         }
     }
-    lappend terms [list vss [expr {$cx - $ring}] 0 up]
-    set up_terms $terms
+    set below {}
+    set above [list [list vss [expr {$cx - $ring}] 0 up]]
 
-    # Cell edges
-    set left [expr {$rl - 1.0}]
-    set right [expr {$rr + 1.0}]
-
-    # Switch row above the legs, right-aligned with the resistors, then the tracks below the resistors
-    set terms {}
-    set units_row {}
-    foreach leg $legs {
-        lassign $leg name units fingers from to gate
-        for {set f 0} {$f < $fingers} {incr f} { lappend units_row [list $from $to $gate] }
-    }
+    # Switch row right-aligned over the legs, shifted until each top tap has a clear bar
+    lassign [measure sky130_fd_pr__nfet_01v8_lvt [mos_params $finger_w $finger_l]] sw_w sw_h
     set t1 [expr {$rt + $clear}]
     set t1_nets {vss m2 m1 m0 b}
-    lassign [measure sky130_fd_pr__nfet_01v8_lvt [list w $finger_w l $finger_l nf 1 guard 1 topc 1 botc 0 viagl 100]] dev_w dev_h
-    set sy [expr {$t1 + ([llength $t1_nets] - 1) * $tpitch + $clear + $dev_h / 2.0}]
-
-    # Take each top tap up beside one of its two bars, clear of the switches' verticals
-    set dx [expr {2 * ceil($finger_l / 2.0 / 0.005 - 1e-6) * 0.005 + 0.29}]
-    set found 0
-    for {set shift 0} {$shift < 6 && !$found} {incr shift} {
-        set x0 [expr {$rr - [llength $units_row] * ($dev_w + $gap) + $gap - 0.3 * $shift}]
+    set sy [expr {$t1 + ([llength $t1_nets] - 1) * $tpitch + $clear + $sw_h / 2.0}]
+    set picked {}
+    for {set shift 0} {$shift < 40} {incr shift} {
+        set x0 [expr {$rr - [llength $units_row] * ($sw_w + $instgap) + $instgap - 0.3 * $shift}]
         set busy {}
         for {set i 0} {$i < [llength $units_row]} {incr i} {
-            set c [expr {$x0 + $i * ($dev_w + $gap) + $dev_w / 2.0}]
-            lappend busy [expr {$c - $dx / 2}] [expr {$c + $dx / 2}] [expr {$c - $dx / 2 - 0.57}]
+            lappend busy {*}[down_x [expr {$x0 + $i * ($sw_w + $instgap) + $sw_w / 2.0}] $finger_l]
         }
         set picked {}
-        set found 1
         dict for {k net} $taps {
             if {$k % 2 == 0} continue
-            set ok ""
             foreach j [list $k [expr {$k + 1}]] {
-                set free 1
-                foreach xb $busy { if {abs($bx($j) - $xb) < 0.43} { set free 0 } }
-                if {$free} { set ok $j; break }
+                if {[clear_of [list $bx($j)] $busy]} { dict set picked $k $j; break }
             }
-            if {$ok eq ""} { set found 0; break }
-            dict set picked $k $ok
         }
+        if {[dict size $picked] == [dict size [dict filter $taps script {k net} {expr {$k % 2}}]]} break
     }
-    if {!$found} { error "no clear place for the taps of trim_res_$value" }
+    if {$shift == 40} { error "no clear place for the taps of trim_res_$value" }
     dict for {k net} $taps {
         if {$k % 2} {
-            lappend up_terms [list $net $bx([dict get $picked $k]) $head up]
+            lappend above [list $net $bx([dict get $picked $k]) $head up]
         } else {
             lappend below [list $net $bx([expr {max($k, 1)}]) [expr {-$head}] down]
         }
     }
-    set terms $below
-    set reach(a) left; set reach(b) right
-    tracks [expr {$rb - $clear - $tpitch}] {b a} [list $left $right]
-    set terms {}
     set x $x0
     set i 0
+    set switch_terms {}
     foreach u $units_row {
         lassign $u from to gate
-        set sb [unit_mos XSW$i sky130_fd_pr__nfet_01v8_lvt $finger_w $finger_l [list $from $to] $gate vss $x $sy]
-        set x [expr {[lindex $sb 2] + $gap}]
+        lassign [unit_mos XSW$i sky130_fd_pr__nfet_01v8_lvt $finger_w $finger_l [list $from $to] $gate vss $x $sy] sb terms
+        lappend switch_terms {*}$terms
+        set x [expr {[lindex $sb 2] + $instgap}]
         incr i
     }
-    set sw_terms $terms
-    set sw_top [lindex $sb 3]
-    set sw_bottom [lindex $sb 1]
+    set sw_right [lindex $sb 2]
 
-    # Tracks between the resistors and the switches
-    set terms [concat $up_terms [heading $sw_terms down]]
-    set reach(vss) left
-    tracks $t1 $t1_nets [list $left $right]
-
-    # Inverter row at the left
-    set t2 [expr {$sw_top + $clear}]
+    # Inverter row at the left, moved right until its verticals clear the switch gates
+    set gates {}
+    foreach t [heading $switch_terms up] { lappend gates [lindex $t 1] }
+    lassign [measure sky130_fd_pr__nfet_01v8 [mos_params 0.42 0.15]] n_w n_h
+    lassign [measure sky130_fd_pr__pfet_01v8 [mos_params 0.84 0.15]] p_w p_h
+    set t2 [expr {[lindex $sb 3] + $clear}]
     set t2_nets {trim2b trim1b trim0b vss vdd}
-    lassign [measure sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 nf 1 guard 1 topc 1 botc 0 viagl 100}] dev_w dev_h
-    set iy [expr {$t2 + ([llength $t2_nets] - 1) * $tpitch + $clear + $dev_h / 2.0}]
-    set gate_terms [heading $sw_terms up]
-    set terms {}
-    set x [expr {$rl}]
+    set iy [expr {$t2 + ([llength $t2_nets] - 1) * $tpitch + $clear + max($n_h, $p_h) / 2.0}]
+    for {set shift 0} {$shift < 40} {incr shift} {
+        set xi [expr {$rl + 0.1 * $shift}]
+        set busy {}
+        for {set i 0} {$i < 3} {incr i} {
+            lappend busy {*}[down_x [expr {$xi + $i * ($n_w + $instgap) + $n_w / 2.0}] 0.15]
+            lappend busy {*}[down_x [expr {$xi + 3 * ($n_w + $instgap) + 1.0 + $i * ($p_w + $instgap) + $p_w / 2.0}] 0.15]
+        }
+        if {[clear_of $busy $gates]} break
+    }
+    if {$shift == 40} { error "no clear place for the inverters of trim_res_$value" }
+    set x $xi
+    set inverter_terms {}
     foreach bit {2 1 0} {
-        set nb [unit_mos XIN$bit sky130_fd_pr__nfet_01v8 0.42 0.15 [list vss trim${bit}b] trim$bit vss $x $iy]
-        set x [expr {[lindex $nb 2] + $gap}]
+        lassign [unit_mos XIN$bit sky130_fd_pr__nfet_01v8 0.42 0.15 [list vss trim${bit}b] trim$bit vss $x $iy] nb terms
+        lappend inverter_terms {*}$terms
+        set x [expr {[lindex $nb 2] + $instgap}]
     }
     set x [expr {$x + 1.0}]
     set wells {}
     foreach bit {2 1 0} {
-        set pb [unit_mos XIP$bit sky130_fd_pr__pfet_01v8 0.84 0.15 [list vdd trim${bit}b] trim$bit vdd $x $iy]
+        lassign [unit_mos XIP$bit sky130_fd_pr__pfet_01v8 0.84 0.15 [list vdd trim${bit}b] trim$bit vdd $x $iy] pb terms
+        lappend inverter_terms {*}$terms
         lappend wells $pb
-        set x [expr {[lindex $pb 2] + $gap}]
+        set x [expr {[lindex $pb 2] + $instgap}]
     }
     rect nwell [lindex $wells 0 0] [lindex $wells 0 1] [lindex $wells end 2] [lindex $wells end 3]
-    set inv_terms $terms
     set inv_top [expr {max([lindex $nb 3], [lindex $pb 3])}]
 
-    # Tracks between the switches and the inverters
-    set terms [concat $gate_terms [heading $inv_terms down]]
-    set reach(vdd) left
-    tracks $t2 $t2_nets [list $left $right]
-
-    # Bit tracks above the inverters, across the cell
-    set terms [heading $inv_terms up]
-    foreach bit {0 1 2} { set reach(trim$bit) {left right} }
-    tracks [expr {$inv_top + $clear}] {trim2 trim1 trim0} [list $left $right]
+    # Tracks: a and b below the resistors, the leg nodes, the inverted bits, the bits across the top
+    set edges [list [expr {$rl - 1.0}] [expr {max($rr, $sw_right, [lindex $pb 2]) + 1.0}]]
+    set reach [dict create a left b right vss left vdd left trim0 {left right} trim1 {left right} trim2 {left right}]
+    tracks $below [expr {$rb - $clear - $tpitch}] {b a} $edges $reach
+    tracks [concat $above [heading $switch_terms down]] $t1 $t1_nets $edges $reach
+    tracks [concat [heading $switch_terms up] [heading $inverter_terms down]] $t2 $t2_nets $edges $reach
+    tracks [heading $inverter_terms up] [expr {$inv_top + $clear}] {trim2 trim1 trim0} $edges $reach
 
     # Join the two pieces of b at the right edge and of vss at the left edge
-    join_tracks b [expr {$right - 0.3}]
-    join_tracks vss [expr {$left + 0.3}]
+    join_tracks b [expr {[lindex $edges 1] - 0.3}]
+    join_tracks vss [expr {[lindex $edges 0] + 0.3}]
 
     # Label the ports at the tracks' ends
     foreach net {a b trim0 trim1 trim2 vdd vss} {
@@ -293,7 +279,6 @@ proc draw_leaf {value unit finger_w finger_l} {
             break
         }
     }
-    unset reach
 
     # Write the GDS
     select top cell
