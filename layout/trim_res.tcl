@@ -10,16 +10,20 @@ set legs {
 
 # Leaf value, unit length, switch finger width and length
 set leaves {
-    200k 22.05 0.42  0.41
-    80k  8.15  0.49  0.15
-    54k  5.14  0.68  0.15
-    40k  3.515 0.89  0.15
+    200k 21.93 0.42  0.5
+    80k  8.1   0.6   0.26
+    54k  5.105 0.87  0.26
+    40k  3.492 1.13  0.26
 }
 
 set unit_w 0.7
 set bar_pitch [expr {$unit_w + 0.48}]
 set clear 0.6   ;# device rings to their tracks
 set apart 0.43  ;# least distance between two nets' verticals
+
+# Space the leg nodes' tracks widely, because their capacitance inside R1's chain lengthens
+# the time-constant step of the msb
+set leg_pitch 1.1
 
 source layout/common.tcl
 
@@ -51,25 +55,37 @@ proc measure {dev params} {
     return [list [expr {[lindex $b 2] - [lindex $b 0]}] [expr {[lindex $b 3] - [lindex $b 1]}]]
 }
 
-proc mos_params {w l} { return [list w $w l $l nf 1 guard 1 topc 1 botc 0 viagl 100] }
-
-# Centres of the strips and the ring of an nf=1 device, which leave downwards
-proc down_x {cx l} {
-    set dx [expr {2 * ceil($l / 2.0 / 0.005 - 1e-6) * 0.005 + 0.29}]
-    return [list [expr {$cx - $dx / 2}] [expr {$cx + $dx / 2}] [expr {$cx - $dx / 2 - 0.57}]]
+# Gate contacts on top only, which needs l of 0.26 or more once there are two fingers
+proc mos_params {w l nf} {
+    if {$nf > 1 && $l < 0.26} { error "fingers of l=$l alternate their gate contacts" }
+    return [list w $w l $l nf $nf guard 1 topc 1 botc 0 viagl 100]
 }
 
-# One nf=1 device: strips and ring down, gate up
-proc unit_mos {name dev w l strips gate body x cy} {
-    set b [place_at $name $dev $x $cy [mos_params $w $l]]
+proc strip_pitch {l} { return [expr {2 * ceil($l / 2.0 / 0.005 - 1e-6) * 0.005 + 0.29}] }
+
+# Centres of the strips and the ring of a device, which leave downwards
+proc down_x {cx l nf} {
+    set dx [strip_pitch $l]
+    set xs {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend xs [expr {$cx + ($k - $nf / 2.0) * $dx}] }
+    return [concat $xs [expr {$cx - $nf / 2.0 * $dx - 0.57}]]
+}
+
+# One device: strips and ring down, gates up
+proc row_mos {name dev w l strips gate body x cy} {
+    set nf [expr {[llength $strips] - 1}]
+    set b [place_at $name $dev $x $cy [mos_params $w $l $nf]]
     set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
     set pfet [string match *pfet* $dev]
 
-    # Without the bottom gate contact the diffusion sits below the box's centre
+    # Without the bottom gate contacts the diffusion sits below the box's centre
     set yd [expr {$cy - ($pfet ? 0.18 : 0.155)}]
-    lassign [down_x $cx $l] xs xd xb
-    set terms [list [list [lindex $strips 0] $xs $yd down] [list [lindex $strips 1] $xd $yd down] \
-                   [list $body $xb $yd down] [list $gate $cx [expr {$yd + $w / 2.0 + ($pfet ? 0.32 : 0.275)}] up]]
+    set terms {}
+    foreach net [concat $strips $body] x [down_x $cx $l $nf] { lappend terms [list $net $x $yd down] }
+    set yg [expr {$yd + $w / 2.0 + ($pfet ? 0.32 : 0.275)}]
+    for {set f 0} {$f < $nf} {incr f} {
+        lappend terms [list $gate [expr {$cx + ($f + 0.5 - $nf / 2.0) * [strip_pitch $l]}] $yg up]
+    }
     return [list $b $terms]
 }
 
@@ -85,12 +101,13 @@ proc heading {terms dir} {
 }
 
 # Draw the terms that meet a row of tracks, nets from the bottom up; ports reach the cell's edges
-proc tracks {terms base nets edges reach} {
+proc tracks {terms base nets edges reach {pitch 0}} {
     global tpitch theight track_rows apart
+    if {$pitch == 0} { set pitch $tpitch }
     foreach t $terms {
         lassign $t net x y
         if {[lsearch $nets $net] < 0} { error "net $net has no track" }
-        set yt($net) [expr {$base + [lsearch $nets $net] * $tpitch}]
+        set yt($net) [expr {$base + [lsearch $nets $net] * $pitch}]
     }
 
     # Refuse two nets whose verticals would touch
@@ -114,7 +131,7 @@ proc tracks {terms base nets edges reach} {
     lassign $edges left right
     set k 0
     foreach net $nets {
-        set y [expr {$base + $k * $tpitch}]
+        set y [expr {$base + $k * $pitch}]
         set xa [tcl::mathfunc::min {*}$xs($net)]
         set xb [tcl::mathfunc::max {*}$xs($net)]
         if {[dict exists $reach $net]} {
@@ -138,7 +155,7 @@ proc join_tracks {net x} {
 }
 
 proc draw_leaf {value unit finger_w finger_l} {
-    global base_units legs unit_w bar_pitch clear tpitch instgap track_rows
+    global base_units legs unit_w bar_pitch clear tpitch instgap track_rows leg_pitch
     set track_rows {}
     load trim_res_$value
     units internal
@@ -147,12 +164,16 @@ proc draw_leaf {value unit finger_w finger_l} {
     # Resistor row: a dummy, the base, the legs, a dummy
     set chain $base_units
     set taps [dict create 0 a $base_units [lindex $legs 0 3]]
-    set units_row {}
+    set switches {}
     foreach leg $legs {
         lassign $leg name units fingers from to gate
         incr chain $units
         dict set taps $chain $to
-        for {set f 0} {$f < $fingers} {incr f} { lappend units_row [list $from $to $gate] }
+
+        # Strips alternate from the far end, which the fingers then share
+        set strips {}
+        for {set k 0} {$k <= $fingers} {incr k} { lappend strips [expr {$k % 2 ? $from : $to}] }
+        lappend switches [list $strips $gate]
     }
     set bars [expr {$chain + 2}]
     lassign [place_at XRR sky130_fd_pr__res_high_po_0p69 0 0 \
@@ -179,16 +200,24 @@ proc draw_leaf {value unit finger_w finger_l} {
     set above [list [list vss [expr {$cx - $ring}] 0 up]]
 
     # Switch row right-aligned over the legs, shifted until each top tap has a clear bar
-    lassign [measure sky130_fd_pr__nfet_01v8_lvt [mos_params $finger_w $finger_l]] sw_w sw_h
+    set widths {}
+    set sw_h 0
+    foreach sw $switches {
+        lassign [measure sky130_fd_pr__nfet_01v8_lvt [mos_params $finger_w $finger_l [expr {[llength [lindex $sw 0]] - 1}]]] w h
+        lappend widths $w
+        set sw_h [expr {max($sw_h, $h)}]
+    }
     set t1 [expr {$rt + $clear}]
     set t1_nets {vss m2 m1 m0 b}
-    set sy [expr {$t1 + ([llength $t1_nets] - 1) * $tpitch + $clear + $sw_h / 2.0}]
+    set sy [expr {$t1 + ([llength $t1_nets] - 1) * $leg_pitch + $clear + $sw_h / 2.0}]
     set picked {}
     for {set shift 0} {$shift < 40} {incr shift} {
-        set x0 [expr {$rr - [llength $units_row] * ($sw_w + $instgap) + $instgap - 0.3 * $shift}]
+        set x0 [expr {$rr - [tcl::mathop::+ {*}$widths] - ([llength $widths] - 1) * $instgap - 0.3 * $shift}]
         set busy {}
-        for {set i 0} {$i < [llength $units_row]} {incr i} {
-            lappend busy {*}[down_x [expr {$x0 + $i * ($sw_w + $instgap) + $sw_w / 2.0}] $finger_l]
+        set x $x0
+        foreach sw $switches w $widths {
+            lappend busy {*}[down_x [expr {$x + $w / 2.0}] $finger_l [expr {[llength [lindex $sw 0]] - 1}]]
+            set x [expr {$x + $w + $instgap}]
         }
         set picked {}
         dict for {k net} $taps {
@@ -208,46 +237,44 @@ proc draw_leaf {value unit finger_w finger_l} {
         }
     }
     set x $x0
-    set i 0
     set switch_terms {}
-    foreach u $units_row {
-        lassign $u from to gate
-        lassign [unit_mos XSW$i sky130_fd_pr__nfet_01v8_lvt $finger_w $finger_l [list $from $to] $gate vss $x $sy] sb terms
+    foreach sw $switches {
+        lassign $sw strips gate
+        lassign [row_mos XS$gate sky130_fd_pr__nfet_01v8_lvt $finger_w $finger_l $strips $gate vss $x $sy] sb terms
         lappend switch_terms {*}$terms
         set x [expr {[lindex $sb 2] + $instgap}]
-        incr i
     }
     set sw_right [lindex $sb 2]
 
-    # Inverter row at the left, moved right until its verticals clear the switch gates
+    # Inverter row at the left, moved further left until its verticals clear the switch gates
     set gates {}
     foreach t [heading $switch_terms up] { lappend gates [lindex $t 1] }
-    lassign [measure sky130_fd_pr__nfet_01v8 [mos_params 0.42 0.15]] n_w n_h
-    lassign [measure sky130_fd_pr__pfet_01v8 [mos_params 0.84 0.15]] p_w p_h
+    lassign [measure sky130_fd_pr__nfet_01v8 [mos_params 0.42 0.15 1]] n_w n_h
+    lassign [measure sky130_fd_pr__pfet_01v8 [mos_params 0.84 0.15 1]] p_w p_h
     set t2 [expr {[lindex $sb 3] + $clear}]
     set t2_nets {trim2b trim1b trim0b vss vdd}
     set iy [expr {$t2 + ([llength $t2_nets] - 1) * $tpitch + $clear + max($n_h, $p_h) / 2.0}]
-    for {set shift 0} {$shift < 40} {incr shift} {
-        set xi [expr {$rl + 0.1 * $shift}]
+    for {set shift 0} {$shift < 200} {incr shift} {
+        set xi [expr {$rl - 0.1 * $shift}]
         set busy {}
         for {set i 0} {$i < 3} {incr i} {
-            lappend busy {*}[down_x [expr {$xi + $i * ($n_w + $instgap) + $n_w / 2.0}] 0.15]
-            lappend busy {*}[down_x [expr {$xi + 3 * ($n_w + $instgap) + 1.0 + $i * ($p_w + $instgap) + $p_w / 2.0}] 0.15]
+            lappend busy {*}[down_x [expr {$xi + $i * ($n_w + $instgap) + $n_w / 2.0}] 0.15 1]
+            lappend busy {*}[down_x [expr {$xi + 3 * ($n_w + $instgap) + 1.0 + $i * ($p_w + $instgap) + $p_w / 2.0}] 0.15 1]
         }
         if {[clear_of $busy $gates]} break
     }
-    if {$shift == 40} { error "no clear place for the inverters of trim_res_$value" }
+    if {$shift == 200} { error "no clear place for the inverters of trim_res_$value" }
     set x $xi
     set inverter_terms {}
     foreach bit {2 1 0} {
-        lassign [unit_mos XIN$bit sky130_fd_pr__nfet_01v8 0.42 0.15 [list vss trim${bit}b] trim$bit vss $x $iy] nb terms
+        lassign [row_mos XIN$bit sky130_fd_pr__nfet_01v8 0.42 0.15 [list vss trim${bit}b] trim$bit vss $x $iy] nb terms
         lappend inverter_terms {*}$terms
         set x [expr {[lindex $nb 2] + $instgap}]
     }
     set x [expr {$x + 1.0}]
     set wells {}
     foreach bit {2 1 0} {
-        lassign [unit_mos XIP$bit sky130_fd_pr__pfet_01v8 0.84 0.15 [list vdd trim${bit}b] trim$bit vdd $x $iy] pb terms
+        lassign [row_mos XIP$bit sky130_fd_pr__pfet_01v8 0.84 0.15 [list vdd trim${bit}b] trim$bit vdd $x $iy] pb terms
         lappend inverter_terms {*}$terms
         lappend wells $pb
         set x [expr {[lindex $pb 2] + $instgap}]
@@ -256,10 +283,10 @@ proc draw_leaf {value unit finger_w finger_l} {
     set inv_top [expr {max([lindex $nb 3], [lindex $pb 3])}]
 
     # Tracks: a and b below the resistors, the leg nodes, the inverted bits, the bits across the top
-    set edges [list [expr {$rl - 1.0}] [expr {max($rr, $sw_right, [lindex $pb 2]) + 1.0}]]
+    set edges [list [expr {min($rl, $xi) - 1.0}] [expr {max($rr, $sw_right, [lindex $pb 2]) + 1.0}]]
     set reach [dict create a left b right vss left vdd left trim0 {left right} trim1 {left right} trim2 {left right}]
     tracks $below [expr {$rb - $clear - $tpitch}] {b a} $edges $reach
-    tracks [concat $above [heading $switch_terms down]] $t1 $t1_nets $edges $reach
+    tracks [concat $above [heading $switch_terms down]] $t1 $t1_nets $edges $reach $leg_pitch
     tracks [concat [heading $switch_terms up] [heading $inverter_terms down]] $t2 $t2_nets $edges $reach
     tracks [heading $inverter_terms up] [expr {$inv_top + $clear}] {trim2 trim1 trim0} $edges $reach
 
