@@ -21,9 +21,9 @@ from angcsa.trim import CODES, TrimError, check_sweep, choose_code, trim_procedu
 TARGET_NS = 100.0
 WINDOW_NS = (95.0, 105.0)
 
-# Each code adds 5.1 % of code 0, and every trim_res leaf is nominal at code 3
+# Each code adds 5.0 % of code 0, and every trim_res leaf is nominal at code 3
 MID_CODE = 3
-CODE_SCALE = [1 + 0.051 * code for code in range(8)]
+CODE_SCALE = [1 + 0.050 * code for code in range(8)]
 
 # Peaking time of the CSA pole and the shaper stages' bandwidth, which no code scales
 UNSCALED_NS = 20.0

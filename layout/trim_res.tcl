@@ -10,10 +10,10 @@ set legs {
 
 # Leaf value, unit length, switch finger width and length
 set leaves {
-    200k 21.93 0.42  0.5
-    80k  8.1   0.6   0.26
-    54k  5.105 0.87  0.26
-    40k  3.492 1.13  0.26
+    200k 21.87 0.42  0.55
+    80k  8.08  0.55  0.26
+    54k  5.09  0.8   0.26
+    40k  3.48  1.05  0.26
 }
 
 set unit_w 0.7

@@ -1,51 +1,52 @@
 * Trimmed poly resistor, 200k at mid code
 .subckt trim_res_200k a b trim0 trim1 trim2 vdd vss
-* Code 0 gives 173.4k, code 3 gives 200k, and each lsb adds 5.1 % of code 0.
+* Code 0 gives 173.9k, code 3 gives 200k, and each lsb adds 5.0 % of code 0.
 * Every leg is a chain of one poly unit, drawn as one array with a dummy at each end: a base
 * of 15 units, then the msb, 2-lsb and lsb legs of 4, 2 and 1 units, switch end towards b.
 * The switch of a leg of k units has 4/k equal fingers, so that its on resistance is the same
-* share of every leg and the steps stay binary at every corner. An on switch leaves 17 % of a
-* unit in its leg at tt, so an lsb is 0.83 of a unit against 16.2 units at code 0.
+* share of every leg and the steps stay binary at every corner. An on switch leaves 18.5 % of
+* a unit in its leg at tt, so an lsb is 0.815 of a unit against 16.3 units at code 0.
 * The capacitance of the switches, heads and wires inside the chain charges through the legs
 * that a code switches in, so a time constant steps by more than its resistor, most of all
-* R1's at the msb (about 1.3 points on the drawn leaf). An lsb of 5.1 % keeps that step under 6 %.
+* R1's at the msb, by 1.4 points on the drawn leaf at an lsb of 5.1 %. An lsb of 5.0 % leaves
+* room for the corners under the 6 % that each step may take.
 * The units are 0.7 um wide, because the kit moves the poly width by 11 nm with the fet
 * corner, which moves a 0.7 um resistor by 1.6 %.
 
 * base
-XR1 a n1 vss sky130_fd_pr__res_high_po w=0.7 l=21.93 $ 464 ohm/um with 519 ohm of heads, 10.70k
-XR2 n1 n2 vss sky130_fd_pr__res_high_po w=0.7 l=21.93
-XR3 n2 n3 vss sky130_fd_pr__res_high_po w=0.7 l=21.93
-XR4 n3 n4 vss sky130_fd_pr__res_high_po w=0.7 l=21.93
-XR5 n4 n5 vss sky130_fd_pr__res_high_po w=0.7 l=21.93
-XR6 n5 n6 vss sky130_fd_pr__res_high_po w=0.7 l=21.93
-XR7 n6 n7 vss sky130_fd_pr__res_high_po w=0.7 l=21.93
-XR8 n7 n8 vss sky130_fd_pr__res_high_po w=0.7 l=21.93
-XR9 n8 n9 vss sky130_fd_pr__res_high_po w=0.7 l=21.93
-XR10 n9 n10 vss sky130_fd_pr__res_high_po w=0.7 l=21.93
-XR11 n10 n11 vss sky130_fd_pr__res_high_po w=0.7 l=21.93
-XR12 n11 n12 vss sky130_fd_pr__res_high_po w=0.7 l=21.93
-XR13 n12 n13 vss sky130_fd_pr__res_high_po w=0.7 l=21.93
-XR14 n13 n14 vss sky130_fd_pr__res_high_po w=0.7 l=21.93
-XR15 n14 m2 vss sky130_fd_pr__res_high_po w=0.7 l=21.93
+XR1 a n1 vss sky130_fd_pr__res_high_po w=0.7 l=21.87 $ 464 ohm/um with 519 ohm of heads, 10.67k
+XR2 n1 n2 vss sky130_fd_pr__res_high_po w=0.7 l=21.87
+XR3 n2 n3 vss sky130_fd_pr__res_high_po w=0.7 l=21.87
+XR4 n3 n4 vss sky130_fd_pr__res_high_po w=0.7 l=21.87
+XR5 n4 n5 vss sky130_fd_pr__res_high_po w=0.7 l=21.87
+XR6 n5 n6 vss sky130_fd_pr__res_high_po w=0.7 l=21.87
+XR7 n6 n7 vss sky130_fd_pr__res_high_po w=0.7 l=21.87
+XR8 n7 n8 vss sky130_fd_pr__res_high_po w=0.7 l=21.87
+XR9 n8 n9 vss sky130_fd_pr__res_high_po w=0.7 l=21.87
+XR10 n9 n10 vss sky130_fd_pr__res_high_po w=0.7 l=21.87
+XR11 n10 n11 vss sky130_fd_pr__res_high_po w=0.7 l=21.87
+XR12 n11 n12 vss sky130_fd_pr__res_high_po w=0.7 l=21.87
+XR13 n12 n13 vss sky130_fd_pr__res_high_po w=0.7 l=21.87
+XR14 n13 n14 vss sky130_fd_pr__res_high_po w=0.7 l=21.87
+XR15 n14 m2 vss sky130_fd_pr__res_high_po w=0.7 l=21.87
 
 * legs
-XR16 m2 n15 vss sky130_fd_pr__res_high_po w=0.7 l=21.93 $ msb leg
-XR17 n15 n16 vss sky130_fd_pr__res_high_po w=0.7 l=21.93
-XR18 n16 n17 vss sky130_fd_pr__res_high_po w=0.7 l=21.93
-XR19 n17 m1 vss sky130_fd_pr__res_high_po w=0.7 l=21.93
-XR20 m1 n18 vss sky130_fd_pr__res_high_po w=0.7 l=21.93 $ 2-lsb leg
-XR21 n18 m0 vss sky130_fd_pr__res_high_po w=0.7 l=21.93
-XR22 m0 b vss sky130_fd_pr__res_high_po w=0.7 l=21.93 $ lsb leg
+XR16 m2 n15 vss sky130_fd_pr__res_high_po w=0.7 l=21.87 $ msb leg
+XR17 n15 n16 vss sky130_fd_pr__res_high_po w=0.7 l=21.87
+XR18 n16 n17 vss sky130_fd_pr__res_high_po w=0.7 l=21.87
+XR19 n17 m1 vss sky130_fd_pr__res_high_po w=0.7 l=21.87
+XR20 m1 n18 vss sky130_fd_pr__res_high_po w=0.7 l=21.87 $ 2-lsb leg
+XR21 n18 m0 vss sky130_fd_pr__res_high_po w=0.7 l=21.87
+XR22 m0 b vss sky130_fd_pr__res_high_po w=0.7 l=21.87 $ lsb leg
 
 * leg shorts, on at bit low
-XN2 m2 trim2b m1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt finger, l=0.5 for 17 % of four units at the least width
-XN1A m1 trim1b m0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two fingers for two units
-XN1B m1 trim1b m0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0A m0 trim0b b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four fingers for one unit
-XN0B m0 trim0b b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0C m0 trim0b b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0D m0 trim0b b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 m2 trim2b m1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt finger, l=0.55 for 18.5 % of four units at the least width
+XN1A m1 trim1b m0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two fingers for two units
+XN1B m1 trim1b m0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN0A m0 trim0b b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four fingers for one unit
+XN0B m0 trim0b b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN0C m0 trim0b b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN0D m0 trim0b b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit inverters
 XI2P trim2b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum size
