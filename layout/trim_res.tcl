@@ -89,11 +89,13 @@ proc row_mos {name dev w l strips gate body x cy} {
     return [list $b $terms]
 }
 
+# Keep every x apart from the others' verticals
 proc clear_of {xs others} {
     foreach x $xs { foreach other $others { if {abs($x - $other) < $::apart} { return 0 } } }
     return 1
 }
 
+# Terms that leave their pads in one direction
 proc heading {terms dir} {
     set out {}
     foreach t $terms { if {[lindex $t 3] eq $dir} { lappend out $t } }
@@ -180,6 +182,7 @@ proc draw_leaf {value unit finger_w finger_l} {
         [list w $unit_w wmax $unit_w l $unit nx $bars guard 1 viagl 100 viagr 100]] rl rb rr rt
     set cx [expr {($rl + $rr) / 2.0}]
     for {set i 0} {$i < $bars} {incr i} { set bx($i) [expr {$cx + ($i - ($bars - 1) / 2.0) * $bar_pitch}] }
+    # Centre of the head contacts, which the generator draws 1.08 um beyond the body
     set head [expr {($unit - 0.08) / 2.0 + 1.0775}]
     set ring [expr {($bars - 1) / 2.0 * $bar_pitch + 0.915}]
 
