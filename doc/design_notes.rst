@@ -925,3 +925,88 @@ Once the network was drawn, the planted fault ``pz_copy_dropped`` patched only
 the schematic, and the run failed on an extraction that no longer matched it
 instead of on the tail. The patch now drops the copy in the schematic and the
 layout, so LVS of the patched network matches and the tail reads 1.947 % at tt.
+
+Tail across the strip window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the pole-zero network as drawn and centred (Cpz/Cf 8.42), the tail at
+code 7 read +0.944 % at ff_hot with a 6 pF strip and −0.941 % at ss_cold with
+4 pF, before the common-mode repairs. With the repairs and the drawn trim
+leaves it reads 1.156 % and 0.955 % (``signoff sim signoff/angcsa.toml tail
+--corner ss_cold,ff_hot --at cstrip=4p,6p --samples 0``). Cpz moves both edges
+the same way by about 1.2 to 1.8 % per unit of Cpz/Cf, so a spread of 2.11 %
+between them leaves no ratio at which both hold. The corner offset is the
+dummy's MIM corner against the fixed strip (at ss_cold the 5 pF dummy acts as
+a strip 0.6 pF too small, at ff_hot as one 0.6 pF too large), and a strip of
+4 to 6 pF adds its own ±1 pF. Copies of the channel located the added spread
+at code 7, ff_hot with 6 pF:
+
+1. The C1 well bias back on ``vcm`` with 8 µm segments: 1.216 %, so the new
+   well bias helps.
+2. The reference filter left out of OTA1's reference, with everything else
+   kept: 1.110 %. The filter stack also loads the dummy input as a second Mf
+   would, which moves the two CSA halves apart in time.
+3. The dummy MIM at 49.0 and 49.4 µm instead of 49.85 µm: 1.226 and 1.188 %
+   at ff_hot with 6 pF, 0.913 and 0.926 % at ss_cold with 4 pF, so a smaller
+   dummy trades one edge for the other at a worse rate.
+4. No reference filter and OTA1's common-mode pairs shrunk from 2 × 1 µm to
+   0.5 × 0.5 µm, which takes most of the ripple off the dummy input another
+   way: 0.920 % at ff_hot with 6 pF but 1.134 % at ss_cold with 4 pF, and the
+   supply row at tt then reads 20.4 e/mV at 10 MHz.
+
+The centring stays at 8.42, where the tail holds at every corner and code for
+the 5 pF strip of the specification and for strips of 4 pF up to about
+5.7 pF. The 6 pF edge at ff_hot stands in ``signoff/pending``.
+
+Drawn trim resistors
+--------------------
+
+The notes below were met while the trim resistor leaves were drawn
+(``layout/trim_res.tcl``). Every figure comes from the extracted leaves in the
+channel, from the model bench's shaper ac deck at tt unless the note names
+another run.
+
+Msb step of R1 over 6 %
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With one poly unit per leaf at the schematic's lsb of 5.3 %, the extracted
+leaves gave a largest time-constant step of 6.09 % (τ1, code 3 to 4), while R1
+itself stepped 4.57 %. The capacitance inside R1's chain (switch diffusion,
+unit heads, the m1 straps and the leg nodes' tracks) is charged through the
+legs that a code switches in, and it weighs most against C1, which is only
+0.15 pF. Four attempts showed where it sat:
+
+1. The extracted 200k leaf without its wiring capacitance: 5.60 %, so the
+   wiring added 0.5 points.
+2. A base of 17 units with wider switches: 5.69 %, and narrower switches at an
+   lsb of 5.22 %: 5.52 %. The switch size is a weak lever.
+3. The legs in reverse order, lsb next to the base: 6.27 % from code 0 to 1.
+4. Without m1's wiring alone (about 4.6 fF) the msb step fell by 0.17 points,
+   without m0's (about 5.1 fF) by 0.06, so m1 weighs about three times m0.
+
+Each leg's switch is now one device whose fingers share strips, the leg
+nodes' tracks are 1.1 µm apart, and the lsb is 5.0 %. The largest step reads
+5.68, 5.92 and 5.46 % at tt, ss_cold and ff_hot (``signoff sim
+signoff/angcsa.toml model``), and the range from code 0 to code 7 is 1.34 in
+resistance against 1.37 before.
+
+Short msb leg stopped at LVS
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A short msb leg drawn in the layout script alone fails LVS of the leaf,
+because netgen compares the merged length of a series chain, so the channel
+never simulated the planted fault ``trim_msb_leg_short``. That fault now puts
+the slip in the leg table and the leaf netlists alike, and the trim_monotonic
+row catches it (−5.62 % from code 3 to 4, ``signoff sim`` on a patched copy
+at tt). The same slip in the layout alone is the fault
+``trim_msb_leg_drawn_short`` of the 200k leaf, which its LVS catches.
+
+Generator details met on the leaves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 0.485 µm finger is drawn 0.49 µm wide, so LVS failed until the netlist used
+0.49 µm. Without its bottom gate contact the generator places the diffusion
+0.155 µm (nfet) or 0.18 µm (pfet) below the device box's centre, and strips
+dropped from the box's centre broke met1.2. Below l = 0.26 µm the fingers
+alternate their gate contacts top and bottom, so multi-finger switches use
+l ≥ 0.26 µm.

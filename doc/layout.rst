@@ -48,3 +48,51 @@ Cf's extracted fringe, and the planted layout fault ``pz_mirrored_plate_open``
 
 .. image:: pz_network_layout.png
    :alt: pole-zero network layout
+
+Trim resistors
+--------------
+
+``layout/trim_res.tcl`` draws one leaf for each value that the shaper uses
+(``trim_res_200k``, ``trim_res_80k``, ``trim_res_54k`` and ``trim_res_40k``)
+from one table of leg unit counts, unit lengths and switch fingers. Each leaf
+is one array of identical res_high_po units, 0.7 µm wide: 15 base units, then
+the msb, 2-lsb and lsb legs of 4, 2 and 1 units, with a dummy unit at each end
+of the array. The switch of a leg of k units has 4/k equal lvt fingers, so an
+on switch leaves the same share of a unit in every leg and the steps stay
+binary at every corner. The switches sit above their legs and the three bit
+inverters inside each leaf. Metal runs m1 vertical, m2 along the tracks and m3
+across, and the ports are labelled on m2. Each leaf has its own configuration,
+``signoff/trim_res_<value>.toml``, whose row judges the largest resistance step
+between codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Unit length (µm)
+     - Unit (kΩ)
+     - Switch finger w / l (µm)
+     - Area (µm²)
+   * - 200k
+     - 21.87
+     - 10.67
+     - 0.42 / 0.55
+     - 1456
+   * - 80k
+     - 8.08
+     - 4.27
+     - 0.55 / 0.26
+     - 1047
+   * - 54k
+     - 5.09
+     - 2.88
+     - 0.80 / 0.26
+     - 955
+   * - 40k
+     - 3.48
+     - 2.13
+     - 1.05 / 0.26
+     - 909
+
+.. image:: trim_res_layout.png
+   :alt: 80k trim resistor leaf

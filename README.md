@@ -11,7 +11,7 @@ trim resistor has its nominal value. The channel runs from one 1.71 to
 with up to 1 nA of leakage.
 
 The reset of the CSA is a gate-biased nfet stack (Mf) in triode, and the
-shaper's pole-zero cancellation uses five copies of that same stack on the
+shaper's pole-zero cancellation uses eight copies of that same stack on the
 same gate voltage (Mpz), so the cancellation holds at large charge and with
 leakage.
 
@@ -22,7 +22,7 @@ leakage.
   5 pF ┴  dummy 5 pF ─┤ csa_feedback: Cf 100 fF || Mf, 8-segment nfet stack on VGF
                       │ csa_cmfb: difference pairs
                       ▼
-         pz_network: Cpz = 5 Cf || 5 copies of the Mf stack on the same VGF
+         pz_network: Cpz = 8.42 Cf || 8 copies of the Mf stack on the same VGF
                       ▼
    OTA1 (R1 || MOS C1) ──► ladder (R, MOS C) ──► OTA2 (Rin, R2) ──► R3, MOS C3 ──► outp, outn
                       ▲
@@ -135,10 +135,10 @@ reason for each size beside the device.
 | `csa_feedback` | Cf = 100 fF MIM in parallel with one reset stack |
 | `csa_core` | drawn leaf: OTA, CMFB, both feedback networks and three loop probes of about 90 Ω |
 | `csa` | parent: `csa_core`, 5 pF dummy MIM and Cinj, schematic |
-| `pz_network` | Cpz = five Cf cells and a 17 fF centring MIM in parallel with five reset stacks |
+| `pz_network` | drawn leaf: Cpz = eight Cf cells and a 4.53 µm centring MIM in parallel with eight reset stacks |
 | `shaper_ota` | Miller two-stage OTA with its own CMFB, start-up and anti-latch devices |
-| `trim_res` | res_high_po with binary-weighted legs, switches and their inverters |
-| `ladder` | one RC section of trim_res and pfet_01v8_lvt MOS capacitors |
+| `trim_res_200k`, `trim_res_80k`, `trim_res_54k`, `trim_res_40k` | drawn leaves: a chain of identical res_high_po units with binary legs of 4, 2 and 1 units, their switches and inverters |
+| `ladder` | one RC section of four 80k trim resistors and pfet_01v8_lvt MOS capacitors |
 | `shaper` | parent: PZ networks, OTA1 (τ1 on a series pair of MOS capacitors), ladder (τ2), OTA2 (gain), R3 and a MOS capacitor (τ3) |
 | `bias` | reference mirrors, VCM divider, VGF replica with start-up |
 | `angcsa` | top: bias, csa and shaper |
@@ -168,7 +168,7 @@ limits, and `make model-records` makes the ENC, gain and peaking time against
 strip capacitance and the pile-up against rate that the datasheet shows.
 
 The channel has no clocked logic. The trim pins are static and their
-inverters are transistors inside `trim_res`, so there is no logic bench and
+inverters are transistors inside the trim resistor leaves, so there is no logic bench and
 no OpenROAD flow.
 
 ## Tools
