@@ -209,3 +209,66 @@ proc draw_trunks {} {
         }
     }
 }
+
+# Feedback row wiring, shared by Cf in the core and the Cpz units
+# Take the stack ends beside the plates out of the routed terminals, route the
+# rest, and bring those ends to the bottom plates on m2 and m3. near_n and
+# near_p meet the plates of the units centred at cn and cp (half width cw),
+# and far meets a lead beside the second stack. Returns the lead's x.
+proc plate_ends {cy cn cw cp near_n near_p far keep_far} {
+    global terms
+    set keep {}
+    set ends {}
+    foreach t $terms {
+        lassign $t kind net x lim
+        if {$kind eq "sd" && $net in [list $near_n $near_p $far]} {
+            lappend ends [list $net $x]
+        } elseif {$kind ne "sd" || $net eq $keep_far} {
+            lappend keep $t
+        }
+    }
+    set terms $keep
+    route $cy
+    set lead 0
+    foreach e $ends {
+        lassign $e net x
+        via1 $x $cy
+        if {$net eq $near_n} {
+            set to [expr {$cn - $cw - 0.6}]; set plate [expr {$cn - $cw + 0.2}]
+        } elseif {$net eq $near_p} {
+            set to [expr {$cp + $cw + 0.6}]; set plate [expr {$cp + $cw - 0.2}]
+        } else {
+            set to [expr {$x + 1.0}]; set plate $to; set lead $to
+        }
+        rect m2 [expr {min($x, $to) - 0.13}] [expr {$cy - 0.18}] [expr {max($x, $to) + 0.13}] [expr {$cy + 0.18}]
+        via2 $to $cy
+        rect m3 [expr {min($to, $plate) - 0.2}] [expr {$cy - 0.2}] [expr {max($to, $plate) + 0.2}] [expr {$cy + 0.2}]
+    }
+    return $lead
+}
+
+# Bring the plates to their trunks on m4 lines above the row, a vss line
+# between each pair, then join the lead to the last line. lines holds the four
+# plate nets in order, trunk_x names the array of trunk positions and via_list
+# the list that collects the trunk vias. Returns the top of the lines.
+proc plate_lines {cy cn cp side lead lines trunk_x via_list} {
+    upvar #0 $trunk_x kx $via_list vias
+    lassign $lines n1 n2 n3 n4
+    set top [expr {$cy + $side / 2.0 + 3.0}]
+    set i 0
+    foreach {net x} [list $n1 [expr {$cn - 0.7}] vss [expr {$cn + 3.1}] \
+                         $n2 [expr {$cn + 4.13}] vss [expr {$cp - 5.1}] \
+                         $n3 [expr {$cp - 4.13}] vss [expr {$cp - 0.3}] \
+                         $n4 [expr {$cp + 0.7}]] {
+        set yl [expr {$top + $i * 1.2}]
+        if {$net ne "vss"} { rect m4 [expr {$x - 0.3}] [expr {$cy + 1.0}] [expr {$x + 0.3}] [expr {$yl + 0.3}] }
+        rect m4 [expr {$kx($net) - 0.3}] [expr {$yl - 0.3}] [expr {$x + 0.3}] [expr {$yl + 0.3}]
+        lappend vias [list $net $yl 3]
+        incr i
+    }
+    rect m3 [expr {$lead - 0.25}] [expr {$cy - 0.2}] [expr {$lead + 0.25}] [expr {$cy + 0.6}]
+    via3 $lead [expr {$cy + 0.4}]
+    rect m4 [expr {$lead - 0.3}] [expr {$cy + 0.1}] [expr {$lead + 0.3}] [expr {$yl + 0.3}]
+    rect m4 [expr {$cp + 0.4}] [expr {$yl - 0.3}] [expr {$lead + 0.3}] [expr {$yl + 0.3}]
+    return [expr {$yl + 0.3}]
+}

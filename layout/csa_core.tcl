@@ -225,48 +225,12 @@ set x [expr {[lindex $b 2] + 1.5}]
 mos XFP sky130_fd_pr__nfet_01v8 $rst_w $rst_l $sp $g "" $x $cy
 
 # Stack ends next to Cf go to its bottom plate on m2, the far ends stay on tracks
-set keep {}
-set ends {}
-foreach t $terms {
-    lassign $t kind net x lim
-    if {$kind eq "sd" && $net in {outn outp cmref}} { lappend ends [list $net $x] } elseif {$kind ne "sd" || $net eq "in"} { lappend keep $t }
-}
-set terms $keep
-route $cy
-foreach e $ends {
-    lassign $e net x
-    via1 $x $cy
-    switch $net {
-        outn  { set to [expr {$cfn - $cfw - 0.6}]; set plate [expr {$cfn - $cfw + 0.2}] }
-        outp  { set to [expr {$cfp + $cfw + 0.6}]; set plate [expr {$cfp + $cfw - 0.2}] }
-        cmref { set to [expr {$x + 1.0}]; set plate $to }
-    }
-    rect m2 [expr {min($x, $to) - 0.13}] [expr {$cy - 0.18}] [expr {max($x, $to) + 0.13}] [expr {$cy + 0.18}]
-    via2 $to $cy
-    rect m3 [expr {min($to, $plate) - 0.2}] [expr {$cy - 0.2}] [expr {max($to, $plate) + 0.2}] [expr {$cy + 0.2}]
-    if {$net eq "cmref"} { set cmx $to }
-}
+set cmx [plate_ends $cy $cfn $cfw $cfp outn outp cmref in]
 
 # Cf plates and the stack's far end reach their trunks on m4 above the row
 # A vss line runs between each pair of lines, because 120 um of in beside outn
 # added 15 fF to Cf and cut the charge gain by 13 %.
-set top [expr {$cy + $cf_side / 2.0 + 3.0}]
-set lines [list in [expr {$cfn - 0.7}] vss [expr {$cfn + 3.1}] \
-               outn [expr {$cfn + 4.13}] vss [expr {$cfp - 5.1}] \
-               outp [expr {$cfp - 4.13}] vss [expr {$cfp - 0.3}] \
-               cmref [expr {$cfp + 0.7}]]
-set i 0
-foreach {net x} $lines {
-    set yl [expr {$top + $i * 1.2}]
-    if {$net ne "vss"} { rect m4 [expr {$x - 0.3}] [expr {$cy + 1.0}] [expr {$x + 0.3}] [expr {$yl + 0.3}] }
-    rect m4 [expr {$kx($net) - 0.3}] [expr {$yl - 0.3}] [expr {$x + 0.3}] [expr {$yl + 0.3}]
-    lappend vias [list $net $yl 3]
-    incr i
-}
-rect m3 [expr {$cmx - 0.25}] [expr {$cy - 0.2}] [expr {$cmx + 0.25}] [expr {$cy + 0.6}]
-via3 $cmx [expr {$cy + 0.4}]
-rect m4 [expr {$cmx - 0.3}] [expr {$cy + 0.1}] [expr {$cmx + 0.3}] [expr {$yl + 0.3}]
-rect m4 [expr {$cfp + 0.4}] [expr {$yl - 0.3}] [expr {$cmx + 0.3}] [expr {$yl + 0.3}]
+plate_lines $cy $cfn $cfp $cf_side $cmx {in outn outp cmref} kx vias
 
 # Trunks, with labels on the ports and probed nets
 draw_trunks

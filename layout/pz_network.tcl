@@ -65,50 +65,9 @@ proc unit_row {row cy} {
     via1 $x0 [expr {$cy - 0.75}]
     track vss [expr {$cy - 0.75}] $x0
 
-    # Send the stack ends beside the units to the bottom plates on m2 and m3
-    set keep {}
-    set ends {}
-    foreach t $terms {
-        lassign $t kind net x lim
-        if {$kind eq "sd" && $net in {bn bp ap}} { lappend ends [list $net $x] } elseif {$kind ne "sd" || $net eq "a"} { lappend keep $t }
-    }
-    set terms $keep
-    route $cy
-    foreach e $ends {
-        lassign $e net x
-        via1 $x $cy
-        switch $net {
-            bn { set to [expr {$cn - $cw - 0.6}]; set plate [expr {$cn - $cw + 0.2}] }
-            bp { set to [expr {$cp + $cw + 0.6}]; set plate [expr {$cp + $cw - 0.2}] }
-            ap { set to [expr {$x + 1.0}]; set plate $to }
-        }
-        rect m2 [expr {min($x, $to) - 0.13}] [expr {$cy - 0.18}] [expr {max($x, $to) + 0.13}] [expr {$cy + 0.18}]
-        via2 $to $cy
-        rect m3 [expr {min($to, $plate) - 0.2}] [expr {$cy - 0.2}] [expr {max($to, $plate) + 0.2}] [expr {$cy + 0.2}]
-        if {$net eq "ap"} { set ax $to }
-    }
-
-    # Bring the plates to the trunks on m4 lines, with a vss line between each pair
-    set top [expr {$cy + $cf_side / 2.0 + 3.0}]
-    set lines [list a [expr {$cn - 0.7}] vss [expr {$cn + 3.1}] \
-                   b [expr {$cn + 4.13}] vss [expr {$cp - 5.1}] \
-                   b [expr {$cp - 4.13}] vss [expr {$cp - 0.3}] \
-                   a [expr {$cp + 0.7}]]
-    set i 0
-    foreach {net x} $lines {
-        set yl [expr {$top + $i * 1.2}]
-        if {$net ne "vss"} { rect m4 [expr {$x - 0.3}] [expr {$cy + 1.0}] [expr {$x + 0.3}] [expr {$yl + 0.3}] }
-        rect m4 [expr {$mx($net) - 0.3}] [expr {$yl - 0.3}] [expr {$x + 0.3}] [expr {$yl + 0.3}]
-        lappend plate_vias [list $net $yl 3]
-        incr i
-    }
-
-    # Join the far end of the second stack to the last a line
-    rect m3 [expr {$ax - 0.25}] [expr {$cy - 0.2}] [expr {$ax + 0.25}] [expr {$cy + 0.6}]
-    via3 $ax [expr {$cy + 0.4}]
-    rect m4 [expr {$ax - 0.3}] [expr {$cy + 0.1}] [expr {$ax + 0.3}] [expr {$yl + 0.3}]
-    rect m4 [expr {$cp + 0.4}] [expr {$yl - 0.3}] [expr {$ax + 0.3}] [expr {$yl + 0.3}]
-    return [expr {$yl + 0.3}]
+    # Send the stack ends beside the units to the bottom plates, then the plates to their trunks
+    set ax [plate_ends $cy $cn $cw $cp bn bp ap a]
+    return [plate_lines $cy $cn $cp $cf_side $ax {a b b a} mx plate_vias]
 }
 
 # Draw the rows, each clear of the one below by the halo
