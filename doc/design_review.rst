@@ -112,6 +112,6 @@ project today.
    * - C5
      - The loop benches load each amplifier with what the channel does not have: ``csa_loop`` gave the CSA one MIM, 200 fF and five stacks into an ideal source (75.1° at tt, 0 pF), where the channel has eight copies into OTA1's summing node (92.4°)
      - margins printed are not the built circuit's
-     - ``csa_loop`` and ``shaper_loop`` break the loops inside the channel fixture at the same 90 Ω probes, with the strip on ``cstrip`` and csa_pm at 0 and 10 pF, and ``core_pm`` in the core's own configuration uses the same bench
+     - ``csa_loop`` and ``shaper_loop`` break the loops inside the channel fixture at the same 90 Ω probes, with the strip on ``cstrip`` and csa_pm at 0 and 10 pF. ``core_pm`` in the core's own configuration loads the core with the drawn pole-zero networks (``benches/core_loop.sp``), because a row of a drawn block's configuration needs every device in its deck laid out, and the shaper and the bias are not drawn yet
      - csa_pm, csa_cm_pm, shaper_pm, shaper_cm_pm and core_pm rows at every corner
      - yes

@@ -24,8 +24,8 @@ on Metal 4 with vss lines between them. The same script also writes
 ``signoff extract`` and merges the parallel fingers of Magic's netlist into
 multiplied devices (``layout/merge_parallel.py``), which the channel's benches
 simulate. ``signoff/csa_core.toml`` runs DRC, LVS and extraction on the drawn
-cells and judges the core's phase margin with its loop broken inside the
-whole channel, and the planted layout fault
+cells and judges the core's phase margin with the drawn pole-zero networks as
+its load, and the planted layout fault
 ``pair_drains_crossed`` must fail its LVS.
 
 .. image:: csa_core_layout.png
