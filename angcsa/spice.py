@@ -21,7 +21,9 @@ FAILURE_PATTERNS = (
     re.compile(r"iteration limit reached", re.IGNORECASE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"singular matrix", re.IGNORECASE),
-    re.compile(r"gmin stepping failed", re.IGNORECASE),
+    # ngspice follows a failed dynamic gmin stepping with true gmin stepping, whose
+    # own failure line voids the run; the dynamic one alone leaves a converged point.
+    re.compile(r"(?<!dynamic )gmin stepping failed", re.IGNORECASE),
     re.compile(r"source stepping failed", re.IGNORECASE),
     re.compile(r"unknown (subckt|model|device)", re.IGNORECASE),
     re.compile(r"could not find", re.IGNORECASE),
@@ -69,10 +71,18 @@ def run_ngspice(deck, log=None):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
+    line = voiding_line(text)
+    if line is not None:
+        raise SpiceError(f"ngspice reported '{line}' on {deck}, see {log}")
+    return text
+
+
+def voiding_line(text):
+    """First log line that voids a run, or None."""
     for line in text.splitlines():
         if any(pattern.search(line) for pattern in FAILURE_PATTERNS):
-            raise SpiceError(f"ngspice reported '{line.strip()}' on {deck}, see {log}")
-    return text
+            return line.strip()
+    return None
 
 
 @dataclass

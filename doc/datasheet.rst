@@ -11,9 +11,10 @@ test-charge input lets you calibrate every channel. The channel runs from one
 
 Every figure on this sheet names the run that made it and says whether it
 comes from the extracted CSA core (Magic, capacitance only) with the other
-blocks as schematic, or from the behavioural model. The shaper and the bias
-are not drawn yet, so no figure includes their layout parasitics beyond the
-wire estimates in their netlists. The corners are those of the specification:
+blocks as schematic, or from the behavioural model. The pole-zero networks
+and the trim resistors are drawn and extracted too. The shaper amplifiers, the
+ladder and the bias are not drawn yet, so no figure includes their layout
+parasitics beyond the wire estimates in their netlists. The corners are those of the specification:
 tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, res and cap high) and ff_hot
 (ff, 1.89 V, 85 °C, res and cap low).
 
@@ -75,8 +76,8 @@ Operating conditions
      - 10 µA into ``ibias``
      - specification
    * - Strip capacitance
-     - 2.9 to 5.8 pF for a tail under 1 % at every corner, no mismatch
-     - ``make strip-sweep``, extracted
+     - 4 pF to about 5.7 pF for a tail under 1 % at every corner and code, no mismatch (6 pF misses at ff_hot, see Open items)
+     - ``signoff sim signoff/angcsa.toml tail --at cstrip=4p,6p``, extracted
    * - Strip leakage
      - up to 1 nA
      - specification
@@ -88,8 +89,8 @@ Operating conditions
      - ``make model-records``, model
 
 The tail rests on how well the strip matches the 5 pF dummy on the CSA's
-other input, and the strip range above has no mismatch in it, so keep your
-strip near 5 pF. A load of 2 pF takes tt and ss_cold to code 0, which leaves
+other input, whose MIM corner moves it against your strip, and the strip
+range above has no mismatch in it, so keep your strip near 5 pF. A load of 2 pF takes tt and ss_cold to code 0, which leaves
 the trim no room against other slow spreads, so keep the load under 1 pF
 where you can: there the trim keeps at least one code of room at every
 corner.
@@ -213,6 +214,14 @@ Main curves
 
    The drawn CSA core, 257 × 317 µm, from ``make layout``.
 
+.. figure:: pz_network_layout.png
+
+   One drawn pole-zero network, 26,874 µm², from ``make layout``.
+
+.. figure:: trim_res_layout.png
+
+   The drawn 80k trim resistor leaf, 1047 µm², from ``make layout``.
+
 ENC against strip capacitance
 -----------------------------
 
@@ -250,6 +259,53 @@ In the model the ENC stays under 750 e up to about 9.9 pF at tt, 12.6 pF at
 ss_cold and 7.2 pF at ff_hot, at mid code and without a new trim. The gain falls with a strip larger than the 5 pF dummy, because the
 dummy input's feedback shares the charge, and the peaking time rises with the
 CSA's rise.
+
+Charge gain and the strip
+-------------------------
+
+The CSA integrates the strip's charge against its dummy input, whose 5 pF MIM
+capacitor follows the MIM corner while your strip does not. The charge gain
+therefore moves with the strip capacitance Cs against the dummy Cd as
+
+.. math::
+
+   G(C_s) = G_0 \cdot \frac{2}{1 + (C_s + C_f)/(C_d + C_f)}
+
+where G0 is the gain with a strip equal to the dummy and Cf is the 100 fF
+feedback capacitor. At ss_cold the dummy reads about 5.6 pF, which alone
+raises the gain by about 5 % against a 5 pF strip, and at ff_hot it reads
+about 4.4 pF and lowers it by about 6 %. The gate-oxide spread (±3.7 %), which
+the kit declares but no model applies, moves the MOS capacitors of C1 and the
+ladder and with them the gain. With every MOS capacitor scaled by that spread
+in the direction that brings the gain nearer its limit, 10 fC at mid code
+gives GAIN_SS_OX mV/fC at ss_cold and GAIN_FF_OX mV/fC at ff_hot (``make
+oxide-gain``, extracted CSA core, pole-zero network and trim leaves), inside
+the 12 to 18 mV/fC of the specification.
+
+The test charge enters the same input node through Cinj, so it sees the same
+gain. A per-channel calibration with ``tp`` (see Test-charge calibration)
+therefore takes out both the strip's and the dummy's share of the spread.
+
+Supply rejection
+----------------
+
+Ripple on ``vdd`` reaches the output mostly as a common mode of the CSA's two
+inputs, which the difference between your strip and the dummy turns into a
+differential signal. The supply bench applies 1 V of ripple in an ac run
+and divides the differential output by the same run's charge gain, so the
+figure reads as the charge that 1 mV of ripple imitates (``signoff sim
+signoff/angcsa.toml supply``, extracted CSA core, pole-zero network and trim
+leaves, 5 pF strip, mid code):
+
+SUPPLY_TABLE
+
+The project's own row asks for at most 20 e per mV at every frequency and
+corner. It is met at tt and missed at 1 MHz at ss_cold and ff_hot, where the
+dummy's MIM corner parts it from the strip and the input pair's tail source
+works with little headroom. The row stands in ``signoff/pending`` as out of
+reach without a new input stage. Keep the supply ripple of the channels under
+about 0.2 mV in the band from 0.3 to 3 MHz to hold its share of the ENC under
+a tenth of the total.
 
 Test-charge calibration
 -----------------------
@@ -385,8 +441,10 @@ Power and area
 
 The channel draws 2.66 mW at tt from the supply and the reference, taken from
 a transient (``pulse.power_mw``, sign-off run). The drawn CSA core takes
-257 × 317 µm. The shaper and the bias are schematic, so the macro's area is
-not known yet.
+257 × 317 µm, each of the two pole-zero networks 26,874 µm² and the twenty
+trim resistor leaves 909 to 1456 µm² each (document Layout). The shaper
+amplifiers, the ladder capacitors and the bias are schematic, so the macro's
+area is not known yet.
 
 Open items
 ----------
@@ -402,6 +460,12 @@ Every item below stands in ``signoff/pending``, which CI prints.
    * - ``crossings``
      - 108.4 ns at code 0 at ff, 1.89 V, 85 °C, res and cap high, 105.2 ns at code 0 at ss, 1.71 V, 85 °C, res and cap high, and 92.1 ns at code 7 at ss, 1.71 V, −20 °C, res and cap low
      - eight codes with steps under 6 % cannot span the passives crossed against process and temperature; three attempts and the arithmetic are recorded in the documents Design notes and Crossings
+   * - ``supply_rejection`` (the project's own row)
+     - SUPPLY_OPEN
+     - out of reach without a new CSA input stage: the input pair's tail source works in triode at ss_cold, and the dummy's MIM corner turns the common-mode ripple at the inputs differential; three attempts are recorded in the design notes
+   * - ``tail_strip_window``
+     - TAIL_OPEN
+     - the dummy's MIM corner adds to the strip's own difference from 5 pF, and the spread between the ff_hot 6 pF and ss_cold 4 pF edges exceeds what one Cpz/Cf can centre; the attempts are recorded in the design notes
    * - ``shaper_start_up_removed`` (planted fault)
      - the startup bench reads no latch with the fault applied
      - since the pole-zero network has eight copies, the shaper no longer latches without its anti-latch devices at any corner; the devices stay as margin, and the fault is a listed miss

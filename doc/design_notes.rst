@@ -852,6 +852,17 @@ ENC at tt from 424 to 433 e (``signoff sim signoff/angcsa.toml noise
 because the segments next to the dummy input set the noise whatever follows
 them, so one stack stays.
 
+Converged operating points voided by the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the filtered bias nodes, the model bench's sweep of the leakage current
+(``csa_input_limit``) needed true gmin stepping at 20 nA at tt and ss_cold.
+ngspice logged that its dynamic gmin stepping had failed and that true gmin
+stepping then completed, and the bench voided the run on the first line
+(``signoff sim signoff/angcsa.toml model --corner tt,ss_cold,ff_hot``). The
+runner now voids a run on a failed true gmin or source stepping, and no longer
+on the dynamic stepping that ngspice follows with them (``tests/test_spice_log.py``).
+
 Supply rejection at the slow and fast corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

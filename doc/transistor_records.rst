@@ -3,9 +3,9 @@ Transistor records
 
 The records below are transistor runs of the whole channel for the
 datasheet. Each run simulates the extracted CSA core (Magic, capacitance
-only, parallel fingers merged, as in the sign-off) with the schematic
-netlists of the bias, the pole-zero networks, the shaper amplifiers, the trim
-resistors and the ladder. They run outside CI and outside the sign-off, with
+only, parallel fingers merged, as in the sign-off), the extracted pole-zero
+networks and trim resistor leaves, and the schematic netlists of the bias,
+the shaper amplifiers and the ladder. They run outside CI and outside the sign-off, with
 ``signoff sim records/records.toml BENCH``, whose configuration holds the
 specification's three corners, the drawn core and the record benches:
 
@@ -53,13 +53,13 @@ corners, prints the table below and draws the differential output. The
 peaking time is taken from the middle of the hit's 1 ns rise and found in the
 bench's waveform with the trim bench's own peak search, which fits a parabola
 between the simulator's time points. (The pulse bench's ``tpeak_ns`` reads
-the nearest time point, about 1 ns apart, and gives 99.7, 103.7 and
-94.7 ns.) The test charge is 0.2 V on the 50 fF Cinj, 1.2 µs after the hit.
+the nearest time point, about 1 ns apart, and gives 101.7, 105.7 and
+97.7 ns.) The test charge is 0.2 V on the 50 fF Cinj, 1.2 µs after the hit.
 The trim is not run here, so the three peaking times show the spread that the
 trim takes out. The codes that the trim chooses are in the trim table under
 Output load (200 fF row).
 
-.. list-table:: 10 fC at mid code (``make pulse-corners``, extracted CSA core, schematic shaper)
+.. list-table:: 10 fC at mid code (``make pulse-corners``, extracted CSA core, pole-zero network and trim leaves)
    :header-rows: 1
 
    * - Corner
@@ -68,27 +68,27 @@ Output load (200 fF row).
      - CSA 10 to 90 % rise (ns)
      - Test-charge peak (mV)
    * - tt
-     - 162.5
-     - 99.4
-     - 41.6
-     - 162.0
+     - 156.7
+     - 101.6
+     - 46.6
+     - 156.3
    * - ss_cold
-     - 176.6
-     - 103.9
-     - 36.0
-     - 204.1
+     - 171.6
+     - 105.9
+     - 40.0
+     - 198.2
    * - ff_hot
-     - 145.4
-     - 94.7
-     - 49.2
-     - 124.2
+     - 139.0
+     - 97.3
+     - 55.0
+     - 118.7
 
 .. figure:: pulse_corners.png
 
    Differential output for a 10 fC hit at mid code at tt, ss_cold and ff_hot,
    from ``make pulse-corners`` (``signoff sim records/records.toml pulse
-   --corner tt,ss_cold,ff_hot --samples 0``) on the extracted CSA core with the
-   schematic shaper. Each trace is taken from its level before the hit.
+   --corner tt,ss_cold,ff_hot --samples 0``) on the extracted CSA core,
+   pole-zero network and trim leaves. Each trace is taken from its level before the hit.
 
 Two hits 300 ns apart
 ---------------------

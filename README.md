@@ -34,9 +34,10 @@ leakage.
 ## Results
 
 Every figure below comes from one `signoff run signoff/angcsa.toml` of the
-committed sources, the run that the CI's `make test` makes. The CSA core is
-the extracted layout (Magic, capacitance only, parallel fingers merged) and
-every other block is the schematic. The corners are those of the
+committed sources, the run that the CI's `make test` makes. The CSA core, the
+pole-zero networks and the trim resistor leaves are the extracted layout
+(Magic, capacitance only, the core's parallel fingers merged), and the shaper
+amplifiers, the ladder and the bias are the schematic. The corners are those of the
 specification: tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, res and cap
 high) and ff_hot (ff, 1.89 V, 85 °C, res and cap low).
 
