@@ -278,7 +278,7 @@ about 4.4 pF and lowers it by about 6 %. The gate-oxide spread (±3.7 %), which
 the kit declares but no model applies, moves the MOS capacitors of C1 and the
 ladder and with them the gain. With every MOS capacitor scaled by that spread
 in the direction that brings the gain nearer its limit, 10 fC at mid code
-gives GAIN_SS_OX mV/fC at ss_cold and GAIN_FF_OX mV/fC at ff_hot (``make
+gives 17.77 mV/fC at ss_cold and 13.45 mV/fC at ff_hot (``make
 oxide-gain``, extracted CSA core, pole-zero network and trim leaves), inside
 the 12 to 18 mV/fC of the specification.
 

@@ -473,3 +473,34 @@ sign-off's mismatch row (tail_mismatch, 20 samples at tt) reads up to 0.35 %
 at 5 pF against 0.06 % at nominal (``signoff run signoff/angcsa.toml``,
 extracted CSA core, schematic shaper), so the range with mismatch can be
 narrower than this table shows. The sweep was not run with mismatch.
+
+Charge gain with the oxide spread
+---------------------------------
+
+You get the charge gain with the gate-oxide spread on the MOS capacitors
+with::
+
+    make oxide-gain
+
+The kit declares a thin-oxide spread of +3.7 % at ss and −3.6 % at ff, but no
+model applies it. The target copies the netlists and the pulse bench under
+``build/records/oxide``, scales the width of every MOS capacitor of the shaper
+and the ladder (C1, the ladder's capacitors and C3) by 1/1.037 at ss_cold and
+1/0.964 at ff_hot, which moves each gain towards the limit that it nears at
+that corner, and runs the pulse bench there.
+
+.. list-table:: 10 fC at mid code with the oxide spread (``make oxide-gain``, extracted CSA core, pole-zero network and trim leaves)
+   :header-rows: 1
+
+   * - Corner
+     - MOS capacitance scale
+     - Charge gain (mV/fC)
+     - Peaking time (ns)
+   * - ss_cold
+     - 0.9643
+     - 17.77
+     - 102.7
+   * - ff_hot
+     - 1.0373
+     - 13.45
+     - 99.7

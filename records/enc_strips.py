@@ -36,7 +36,8 @@ def main(argv):
         for corner in CORNERS:
             for strip in arguments.strips.split(","):
                 progress(f"reading noise at {corner}, {strip}")
-                figures = read_figures(run_folder(arguments.out, "noise", corner, "cstrip", strip), names)
+                figures = read_figures(run_folder(arguments.out, "noise", corner, "cstrip", strip), names,
+                                       log="command.log")
                 strip_pf = spice_value(strip) * 1e12
                 key = (corner, strip_pf)
                 if key not in model:
