@@ -76,7 +76,7 @@ Operating conditions
      - 10 µA into ``ibias``
      - specification
    * - Strip capacitance
-     - 4 pF to about 5.7 pF for a tail under 1 % at every corner and code, no mismatch (6 pF misses at ff_hot, see Open items)
+     - 4 pF to about 5.6 pF for a tail under 1 % at every corner and code, no mismatch (6 pF misses at ff_hot, see Open items)
      - ``signoff sim signoff/angcsa.toml tail --at cstrip=4p,6p``, extracted
    * - Strip leakage
      - up to 1 nA

@@ -835,12 +835,16 @@ ss_cold from 77 to 89 e/mV, so it stays.
 C1's well bias on the filtered common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The gates of the sixteen well-bias pfets of C1 sat on ``vcm``. Once ``vcm``
-was filtered, their gate capacitance to channels near ``vdd`` carried the
-ripple onto it, so their gates moved to ``vss``. That lowered the stacks
-from 5 to 12 MΩ to 2.0 to 2.5 MΩ (a DC run of one stack at each corner),
-which raised the tail at tt from 0.06 to 0.13 %, so the segments grew from 8
-to 16 µm (4.0 to 5.1 MΩ).
+The gates of the sixteen well-bias pfets of C1 sit on ``vcm``, and once
+``vcm`` was filtered their gate capacitance to channels near ``vdd`` carries
+some ripple onto it. Moving the gates to ``vss`` lowered the stacks from 5 to
+12 MΩ to 2.0 to 2.5 MΩ (a DC run of one stack at each corner), which raised
+the tail at tt from 0.06 to 0.13 %. With 16 µm segments (4.0 to 5.1 MΩ) the
+stacks carried twice the gate capacitance on C1's middle node, and the
+largest time-constant step at ss_cold rose from 5.92 to 6.29 % on the drawn
+trim leaves, over the 6 % of the trim_step row (``signoff sim
+signoff/angcsa.toml model --corner tt,ss_cold,ff_hot``). The well bias stays
+on ``vcm`` in 8 µm segments.
 
 Reference filter noise on the dummy input
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -866,8 +870,10 @@ on the dynamic stepping that ngspice follows with them (``tests/test_spice_log.p
 Supply rejection at the slow and fast corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With every repair above, the supply row reads 77 e/mV at ss_cold and 23 e/mV
-at ff_hot at 1 MHz, against 20 e/mV. The ripple reaches the CSA's inputs as a
+With the repairs above and C1's well bias on ``vss``, the supply row read
+77 e/mV at ss_cold and 23 e/mV at ff_hot at 1 MHz, against 20 e/mV. With the
+well bias back on ``vcm`` it reads 14.1, 90.5 and 35.5 e/mV at tt, ss_cold and
+ff_hot (``signoff sim signoff/angcsa.toml supply --corner tt,ss_cold,ff_hot``). The ripple reaches the CSA's inputs as a
 common mode, and it turns differential by the difference between the strip
 and the 5 pF MIM dummy, which follows the MIM corner (+12.6 % at ss_cold,
 −11.8 % at ff_hot). With ``vgf`` and the CSA's output common mode held
@@ -943,31 +949,33 @@ Tail across the strip window
 On the pole-zero network as drawn and centred (Cpz/Cf 8.42), the tail at
 code 7 read +0.944 % at ff_hot with a 6 pF strip and −0.941 % at ss_cold with
 4 pF, before the common-mode repairs. With the repairs and the drawn trim
-leaves it reads 1.156 % and 0.955 % (``signoff sim signoff/angcsa.toml tail
---corner ss_cold,ff_hot --at cstrip=4p,6p --samples 0``). Cpz moves both edges
-the same way by about 1.2 to 1.8 % per unit of Cpz/Cf, so a spread of 2.11 %
+leaves it reads 1.203 % and 0.916 % (``signoff sim signoff/angcsa.toml tail
+--corner ss_cold,ff_hot --at cstrip=4p,6p --samples 0``), and 0.632 % at
+ff_hot with 5 pF. Cpz moves both edges
+the same way by about 1.2 to 1.8 % per unit of Cpz/Cf, so a spread of 2.12 %
 between them leaves no ratio at which both hold. The corner offset is the
 dummy's MIM corner against the fixed strip (at ss_cold the 5 pF dummy acts as
 a strip 0.6 pF too small, at ff_hot as one 0.6 pF too large), and a strip of
 4 to 6 pF adds its own ±1 pF. Copies of the channel located the added spread
 at code 7, ff_hot with 6 pF:
 
-1. The C1 well bias back on ``vcm`` with 8 µm segments: 1.216 %, so the new
-   well bias helps.
-2. The reference filter left out of OTA1's reference, with everything else
-   kept: 1.110 %. The filter stack also loads the dummy input as a second Mf
+1. The C1 well bias on ``vss`` with 16 µm segments: 1.156 %, but that raised
+   the trim step over 6 % (section C1's well bias on the filtered common mode).
+2. The reference filter left out of OTA1's reference, with the well bias on
+   ``vss``: 1.110 %. The filter stack also loads the dummy input as a second Mf
    would, which moves the two CSA halves apart in time.
-3. The dummy MIM at 49.0 and 49.4 µm instead of 49.85 µm: 1.226 and 1.188 %
+3. The dummy MIM at 49.0 and 49.4 µm instead of 49.85 µm, with the well bias
+   on ``vss``: 1.226 and 1.188 %
    at ff_hot with 6 pF, 0.913 and 0.926 % at ss_cold with 4 pF, so a smaller
    dummy trades one edge for the other at a worse rate.
 4. No reference filter and OTA1's common-mode pairs shrunk from 2 × 1 µm to
-   0.5 × 0.5 µm, which takes most of the ripple off the dummy input another
+   0.5 × 0.5 µm, with the well bias on ``vss``, which takes most of the ripple off the dummy input another
    way: 0.920 % at ff_hot with 6 pF but 1.134 % at ss_cold with 4 pF, and the
    supply row at tt then reads 20.4 e/mV at 10 MHz.
 
 The centring stays at 8.42, where the tail holds at every corner and code for
 the 5 pF strip of the specification and for strips of 4 pF up to about
-5.7 pF. The 6 pF edge at ff_hot stands in ``signoff/pending``.
+5.6 pF. The 6 pF edge at ff_hot stands in ``signoff/pending``.
 
 Drawn trim resistors
 --------------------

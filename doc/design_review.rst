@@ -94,7 +94,7 @@ project today.
    * - C2
      - Common-mode noise and ripple turn differential when the strip differs from the dummy: ``vcm`` passed a third of the supply ripple up to 2 MHz, ``vgf`` 0.70 V/V at 1 MHz, and the noise bench read 817 e at 10 pF, 331 e of it from the bias
      - ENC away from 5 pF, supply rejection
-     - ``vcm`` behind a reset stack onto 1 pF, ``vgf`` behind long pfets onto 2 pF with the start-up acting behind the filter, C1's well bias off ``vcm``. The CSA's own output common mode, which a CMFB loop of 21 dB at DC sets, still follows the input pair's tail, so the bias group at 10 pF stays near 300 e
+     - ``vcm`` behind a reset stack onto 1 pF, ``vgf`` behind long pfets onto 2 pF with the start-up acting behind the filter. The CSA's own output common mode, which a CMFB loop of 21 dB at DC sets, still follows the input pair's tail, so the bias group at 10 pF stays near 300 e
      - ``make enc-strips`` (ENC by group at 2, 5 and 10 pF at the three corners beside the model, recorded in the document Transistor records), supply bench
      - partly, the tail's path needs a new input stage
    * - C3

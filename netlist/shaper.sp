@@ -42,23 +42,22 @@ XCRG vgx vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * C1 is a pair of pfet_01v8_lvt capacitors, gate to gate through their common channel and well
 * (c1mp), so that tau1 follows the resistors and not the MIM corner. A long pfet in triode
 * holds c1mp at vdd, which keeps both channels inverted over the whole swing of o1.
-* Its 4 to 5 Mohm put the high-pass corner of the pair near 40 kHz, so the pole-zero
+* Its 5 Mohm or more put the high-pass corner of the pair near 40 kHz, so the pole-zero
 * doublet it adds leaves under 0.05 % of the peak at 1 us. The well junction is a capacitor
 * estimate.
 XC1PA c1mp s1n c1mp c1mp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=18 mult=18 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * about 400 fF
 XC1PB c1mp o1p c1mp c1mp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=18 mult=18 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * about 400 fF, 200 fF in series
-XB1P1 c1mp vss b1p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB1P2 b1p1 vss b1p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB1P3 b1p2 vss b1p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB1P4 b1p3 vss b1p4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB1P5 b1p4 vss b1p5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB1P6 b1p5 vss b1p6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB1P7 b1p6 vss b1p7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB1P8 b1p7 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* well bias, 4.0 to 5.1 Mohm over the corners in 16 um segments, gates on vss so that
-* they load neither vcm nor its filter
+XB1P1 c1mp vcm b1p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1P2 b1p1 vcm b1p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1P3 b1p2 vcm b1p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1P4 b1p3 vcm b1p4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1P5 b1p4 vcm b1p5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1P6 b1p5 vcm b1p6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1P7 b1p6 vcm b1p7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1P8 b1p7 vcm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* well bias, 5 to 12 Mohm over the corners, in 8 um segments
 Cw1p c1mp vss 40f
 * shared nwell to substrate, estimate
 XR1P s1n o1p trim0 trim1 trim2 vdd vss trim_res_200k
@@ -67,14 +66,14 @@ XC1NA c1mn s1p c1mn c1mn sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=18 mult=18 ad=
 * matches xc1pa
 XC1NB c1mn o1n c1mn c1mn sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=18 mult=18 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matches xc1pb
-XB1N1 c1mn vss b1n1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB1N2 b1n1 vss b1n2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB1N3 b1n2 vss b1n3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB1N4 b1n3 vss b1n4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB1N5 b1n4 vss b1n5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB1N6 b1n5 vss b1n6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB1N7 b1n6 vss b1n7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB1N8 b1n7 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1N1 c1mn vcm b1n1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1N2 b1n1 vcm b1n2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1N3 b1n2 vcm b1n3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1N4 b1n3 vcm b1n4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1N5 b1n4 vcm b1n5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1N6 b1n5 vcm b1n6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1N7 b1n6 vcm b1n7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1N8 b1n7 vcm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matches the xb1p stack
 Cw1n c1mn vss 40f
 * matches cw1p
