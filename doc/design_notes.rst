@@ -1009,6 +1009,20 @@ nodes' tracks are 1.1 µm apart, and the lsb is 5.0 %. The largest step reads
 signoff/angcsa.toml model``), and the range from code 0 to code 7 is 1.34 in
 resistance against 1.37 before.
 
+Trim step over 6 % with the drawn pole-zero network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the trim leaves with the schematic pole-zero network the largest
+time-constant step read 5.92 % at ss_cold. With the drawn network and the
+common-mode repairs it reads 6.05 % (τ1, code 3 to 4), and the three corners
+read 5.56 to 6.05 % (``signoff sim signoff/angcsa.toml model --corner
+tt,ss_cold,ff_hot``). The drawn network adds about 55 fF of plate lines to
+each of OTA1's summing nodes, and OTA1's amplifier pole moves from 6.94 to
+6.43 ns over the codes at ss_cold, which the τ1 fit takes up. C1's well bias
+in 4 µm segments read the same 6.05 %. The row stands in ``signoff/pending``
+as not met yet. The remedy lies in the charge that R1's inner nodes carry
+(the m1 node weighs most, see Msb step of R1 over 6 %) or in OTA1's speed.
+
 Short msb leg stopped at LVS
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
