@@ -1023,6 +1023,17 @@ in 4 µm segments read the same 6.05 %. The row stands in ``signoff/pending``
 as not met yet. The remedy lies in the charge that R1's inner nodes carry
 (the m1 node weighs most, see Msb step of R1 over 6 %) or in OTA1's speed.
 
+OTA2's margin with the drawn leaves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the drawn trim leaves, whose switch ends and wiring sit on OTA2's summing
+nodes, the sign-off run read OTA2's differential phase margin at 58.2, 59.6
+and 58.8° at tt, ss_cold and ff_hot against 60° (``make test``, bench
+``shaper_loop``). The lead capacitor across R2 grew from 2.5 to 4 µm (about
+15 to 36 fF), which cancels the summing nodes' extra pole again: 71.8° at tt
+(``signoff sim`` of the loop bench on a copy with 2.5, 4, 5 and 6 µm, which
+read 58.2, 71.8, 80.6 and 85.8°).
+
 Short msb leg stopped at LVS
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

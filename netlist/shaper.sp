@@ -97,8 +97,8 @@ XRIP4 l2p s2n trim0 trim1 trim2 vdd vss trim_res_80k
 * ladder load, tau2 with ra
 XR2P s2n o2p trim0 trim1 trim2 vdd vss trim_res_54k
 * gain r2/(ra+rin) near 1.35
-XC2P s2n o2p sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-* about 15 fF, lead
+XC2P s2n o2p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* about 36 fF, lead; the drawn trim leaves put their switch ends on s2n
 XRIN1 l2n s2p trim0 trim1 trim2 vdd vss trim_res_80k
 XRIN2 l2n s2p trim0 trim1 trim2 vdd vss trim_res_80k
 XRIN3 l2n s2p trim0 trim1 trim2 vdd vss trim_res_80k
@@ -106,8 +106,8 @@ XRIN4 l2n s2p trim0 trim1 trim2 vdd vss trim_res_80k
 * ladder load, tau2 with ra
 XR2N s2p o2n trim0 trim1 trim2 vdd vss trim_res_54k
 * gain r2/(ra+rin) near 1.35
-XC2N s2p o2n sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-* about 15 fF, lead
+XC2N s2p o2n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* matches xc2p
 
 * last rc pole
 * tau3 = r3 c3 sits behind OTA2 on a MOS capacitor, so that it follows the resistors and
