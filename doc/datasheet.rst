@@ -112,59 +112,59 @@ are the specification's.
      - ff_hot
    * - ENC, 5 pF, 1 nA, trimmed code (e rms)
      - ≤ 750 (stretch ≤ 550)
-     - 424
-     - 353
-     - 538
+     - 435
+     - 367
+     - 548
    * - peaking time after trim (ns), code
      - 95 to 105
-     - 99.4, 3
-     - 100.3, 2
-     - 101.0, 5
+     - 99.7, 2
+     - 100.4, 1
+     - 101.5, 4
    * - peaking time at mid code, before trim (ns)
      - none
-     - 99.4
-     - 103.9
-     - 94.7
+     - 102.8
+     - 107.5
+     - 98.3
    * - charge gain, mid code (mV/fC)
      - 12 to 18
-     - 16.25
-     - 17.66
-     - 14.54
+     - 15.36
+     - 16.75
+     - 13.68
    * - 10 fC peak, mid code (mV)
      - 120 to 180, tt
-     - 162.5
+     - 153.6
      -
      -
    * - integral nonlinearity, 0.5 to 20 fC (% of full scale)
      - ≤ 1, tt
-     - 0.11
+     - 0.09
      -
      -
    * - tail 1 µs after 20 fC, worst of codes 0, 3, 7 (% of peak)
      - ≤ 1
-     - 0.06
-     - 0.51
-     - 0.59
+     - 0.08
+     - 0.72
+     - 0.63
    * - tail with mismatch, 20 samples (% of peak)
      - ≤ 1, tt
-     - 0.35 worst
+     - 0.71 worst
      -
      -
-   * - CSA phase margin, 0 / 10 pF on its input (deg)
+   * - CSA phase margin, 0 / 10 pF of strip, loop broken inside the channel (deg)
      - ≥ 60
-     - 75.1 / 90.2
-     - 72.6 / 89.4
-     - 78.4 / 91.4
+     - 92.3 / 97.3
+     - 93.0 / 98.2
+     - 91.4 / 96.8
    * - shaper amplifiers' phase margin, differential / common mode (deg)
      - ≥ 60 / ≥ 55
-     - 70.6 / 60.0
-     - 72.2 / 61.4
-     - 71.2 / 58.3
+     - 71.8 / 59.5
+     - 75.7 / 61.0
+     - 69.7 / 57.6
    * - start-up after the supply ramp (µs)
      - ≤ 500
-     - 125
-     - 95
-     - 177
+     - 234
+     - 205
+     - 263
    * - idle power (mW)
      - ≤ 3, tt
      - 2.66
@@ -172,18 +172,25 @@ are the specification's.
      -
    * - model's 10 fC peak against the transistors (%)
      - ≤ 3, tt
-     - 0.02
-     - 0.18
-     - 0.36
+     - 0.35
+     - 0.56
+     - 0.61
    * - largest step of a shaping time constant between codes (%)
      - ≤ 6
-     - 5.57
-     - 5.55
-     - 5.54
+     - 5.78
+     - 6.05 (open)
+     - 5.56
+   * - supply ripple as charge, worst of 100 kHz, 1 and 10 MHz (e/mV)
+     - ≤ 20, the project's own
+     - 14.1
+     - 90.6 (open)
+     - 35.5 (open)
 
-The CSA's phase margins are those of the extracted core. The ENC meets the
-stretch target of 550 e at every corner. The charge gain at ss_cold lies
-0.34 mV/fC under its upper limit.
+The CSA's phase margins are those of the extracted core with the loop broken
+inside the whole channel. The ENC meets the stretch target of 550 e at every
+corner, by 2 e at ff_hot. The charge gain at ss_cold lies 1.25 mV/fC under its
+upper limit, and 0.23 mV/fC with the oxide spread (see Charge gain and the
+strip).
 
 Main curves
 -----------
@@ -254,6 +261,11 @@ ENC against strip capacitance
      - 1817 / 5.6 / 100.5
 
 ``doc/model_strip.csv`` holds every point (1, 2, 3, 5, 7, 10, 15 and 20 pF).
+The model record, the pile-up record and the rate limit below were made
+before the pole-zero networks and the trim resistors were drawn and the
+common-mode paths were filtered, and were not run again. The transistor ENC
+by noise group at 2, 5 and 10 pF on the drawn blocks is in the document
+Transistor records (``make enc-strips``): 333, 437 and 830 e at tt.
 
 In the model the ENC stays under 750 e up to about 9.9 pF at tt, 12.6 pF at
 ss_cold and 7.2 pF at ff_hot, at mid code and without a new trim. The gain falls with a strip larger than the 5 pF dummy, because the
@@ -293,11 +305,29 @@ Ripple on ``vdd`` reaches the output mostly as a common mode of the CSA's two
 inputs, which the difference between your strip and the dummy turns into a
 differential signal. The supply bench applies 1 V of ripple in an ac run
 and divides the differential output by the same run's charge gain, so the
-figure reads as the charge that 1 mV of ripple imitates (``signoff sim
-signoff/angcsa.toml supply``, extracted CSA core, pole-zero network and trim
-leaves, 5 pF strip, mid code):
+figure reads as the charge that 1 mV of ripple imitates (``benches/supply.sp``
+in the sign-off run, extracted CSA core, pole-zero network and trim leaves,
+5 pF strip, mid code):
 
-SUPPLY_TABLE
+.. list-table:: Supply ripple as equivalent charge (e/mV), 5 pF, mid code, sign-off run
+   :header-rows: 1
+
+   * - Frequency
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 100 kHz
+     - 2.2
+     - 2.8
+     - 4.6
+   * - 1 MHz
+     - 14.1
+     - 90.6
+     - 35.5
+   * - 10 MHz
+     - 1.7
+     - 36.4
+     - 19.6
 
 The project's own row asks for at most 20 e per mV at every frequency and
 corner. It is met at tt and missed at 1 MHz at ss_cold and ff_hot, where the
@@ -313,8 +343,9 @@ Test-charge calibration
 A step of 0.2 V on ``tp`` puts about 10 fC onto ``in`` through Cinj, a MIM
 capacitor, so the charge follows the MIM corner. Compare the test pulse with
 a known charge once per corner, or calibrate Cinj on a reference channel. From
-``make pulse-corners`` (extracted CSA core), 10 fC from the detector model
-against 0.2 V on ``tp`` in the same run:
+the pulse bench of the sign-off run (extracted CSA core, pole-zero network and
+trim leaves), 10 fC from the detector model against 0.2 V on ``tp`` in the
+same run:
 
 .. list-table::
    :header-rows: 1
@@ -325,31 +356,31 @@ against 0.2 V on ``tp`` in the same run:
      - Charge of 0.2 V (fC)
      - Cinj (fF)
    * - tt
-     - 162.5
-     - 162.0
-     - 9.96
-     - 49.8
+     - 153.6
+     - 153.2
+     - 9.97
+     - 49.9
    * - ss_cold
-     - 176.6
-     - 204.1
-     - 11.55
+     - 167.5
+     - 193.6
+     - 11.56
      - 57.8
    * - ff_hot
-     - 145.4
-     - 124.2
+     - 136.8
+     - 116.8
      - 8.54
      - 42.7
 
 Trimming
 --------
 
-Trim each channel once with ``benches/trim.py`` (see the README, section Trim
+Trim each channel once with ``benches/trim.py`` (see the document Trim
 procedure). It injects 10 fC at mid code 3, predicts a code from the
 peaking time, and confirms it on the neighbouring codes. Each code adds
-5.3 % of the code-0 resistance to every shaping resistor, so the three
-shaping time constants step by at most 5.6 % from one code to the next (row
-``trim_step`` of the sign-off run). From the sign-off run (extracted CSA
-core):
+5.0 % of the code-0 resistance to every shaping resistor, so the three
+shaping time constants step by 5.56 to 6.05 % at most from one code to the
+next (row ``trim_step`` of the sign-off run, open at ss_cold). From the
+sign-off run (extracted CSA core, pole-zero network and trim leaves):
 
 .. list-table::
    :header-rows: 1
@@ -359,26 +390,25 @@ core):
      - Chosen code, peaking time (ns)
      - Code of a 27 °C trim, its peaking time at the corner (ns)
    * - tt
-     - 89.2 / 112.9
-     - 3, 99.4
-     - 3, 99.4
+     - 93.1 / 116.1
+     - 2, 99.7
+     - 2, 99.7
    * - ss_cold
-     - 93.2 / 118.4
-     - 2, 100.3
-     - 0, 93.2
+     - 97.0 / 121.7
+     - 1, 100.4
+     - 0, 97.0
    * - ff_hot
-     - 85.4 / 107.1
-     - 5, 101.0
-     - 7, 107.1
+     - 89.4 / 110.3
+     - 4, 101.5
+     - 6, 107.4
 
 The 27 °C trim in this table runs with the corner's own process, supply and
 passives, and its code is then simulated at the corner's temperature.
 
-A trim made at 27 °C drifts by about +0.1 %/K: −4.5 to −5.1 ns from 27 °C to
-−20 °C and +5.9 to +6.2 ns from 27 °C to 85 °C (``make trim-sweep``,
-document Trim record). A channel trimmed at room temperature therefore leaves
-the window at both ends of the temperature range, up to 107.1 ns when hot and
-down to 93.2 ns when cold. Trim the chip at the temperature at which you run
+A trim made at 27 °C drifts by about +0.1 %/K: −5.5 ns from 27 °C to −20 °C
+and +5.9 ns from 27 °C to 85 °C (trim bench of the sign-off run).
+A channel trimmed at room temperature therefore leaves the window when hot,
+at 107.4 ns, and reads 97.0 ns when cold. Trim the chip at the temperature at which you run
 it.
 
 Rate limit
@@ -461,10 +491,13 @@ Every item below stands in ``signoff/pending``, which CI prints.
      - 108.4 ns at code 0 at ff, 1.89 V, 85 °C, res and cap high, 105.2 ns at code 0 at ss, 1.71 V, 85 °C, res and cap high, and 92.1 ns at code 7 at ss, 1.71 V, −20 °C, res and cap low
      - eight codes with steps under 6 % cannot span the passives crossed against process and temperature; three attempts and the arithmetic are recorded in the documents Design notes and Crossings
    * - ``supply_rejection`` (the project's own row)
-     - SUPPLY_OPEN
+     - 90.6 e/mV at ss_cold and 35.5 e/mV at ff_hot, 1 MHz (14.1 e/mV at tt)
      - out of reach without a new CSA input stage: the input pair's tail source works in triode at ss_cold, and the dummy's MIM corner turns the common-mode ripple at the inputs differential; three attempts are recorded in the design notes
+   * - ``trim_step``
+     - 6.05 % at ss_cold (τ1, code 3 to 4) against 6 %
+     - the drawn pole-zero network loads OTA1's summing nodes, whose amplifier pole moves with the code; not met yet, no attempt on the remedy made
    * - ``tail_strip_window``
-     - TAIL_OPEN
+     - 1.2 % at code 7 with a 6 pF strip at ff_hot; 4 pF to about 5.6 pF hold at every corner
      - the dummy's MIM corner adds to the strip's own difference from 5 pF, and the spread between the ff_hot 6 pF and ss_cold 4 pF edges exceeds what one Cpz/Cf can centre; the attempts are recorded in the design notes
    * - ``shaper_start_up_removed`` (planted fault)
      - the startup bench reads no latch with the fault applied

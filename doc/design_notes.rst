@@ -943,6 +943,17 @@ the schematic, and the run failed on an extraction that no longer matched it
 instead of on the tail. The patch now drops the copy in the schematic and the
 layout, so LVS of the patched network matches and the tail reads 1.947 % at tt.
 
+Pole-zero fault patch on the shared plate wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the feedback row's plate wiring moved into ``layout/common.tcl``, the
+planted fault ``pz_copy_dropped`` no longer applied: its second hunk guarded the
+lead of the missing stack in code that had moved (``make test`` on a fresh
+clone, fault check of ``signoff/angcsa.toml``). ``plate_ends`` now returns an
+empty lead for a row without its second stack and ``plate_lines`` then draws
+none, so the patch drops the stack alone. The drawn core and network are
+unchanged (KLayout XOR against the previous GDS).
+
 Tail across the strip window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -33,6 +33,15 @@ specification's three corners, the drawn core and the record benches:
      - 85
      - low
 
+The pulse, noise, trim and oxide records ran on the sources of commit
+552d35f, where C1's well bias sat on ``vss`` in 16 µm segments and OTA2's
+lead capacitors were 2.5 µm wide. The committed netlists have the well bias
+back on ``vcm`` in 8 µm segments and 4 µm lead capacitors, which the sign-off
+run of the README covers. The two-pulse, output-load and strip records ran
+before the pole-zero networks and the trim resistors were drawn and the
+common-mode paths were filtered, on the schematic of those blocks, and were
+not run again.
+
 Every run is at nominal, without mismatch (``--samples 0``). Unless a record
 says otherwise, the channel sits at mid code 3 on a 5 pF strip with 1 nA of
 leakage and 200 fF on each output, as in the sign-off benches
@@ -504,3 +513,148 @@ that corner, and runs the pulse bench there.
      - 1.0373
      - 13.45
      - 99.7
+
+ENC by noise group against the strip
+------------------------------------
+
+You get the ENC by noise group at 2, 5 and 10 pF with::
+
+    make enc-strips
+
+It runs the sign-off's noise bench (``benches/noise.py``, trim then
+``.noise`` at the chosen code) at the three corners with ``--at
+cstrip=2p,5p,10p``, and ``records/enc_strips.py`` prints the table below
+beside the behavioural model's ENC at the same strip and corner from
+``doc/model_strip.csv``. The model's column comes from the model record in
+that file, whose run the document Behavioural model names.
+
+.. list-table:: ENC (e rms) by noise group at the trimmed code, 1 nA, ``make enc-strips``, extracted CSA core, pole-zero network and trim leaves, beside the model
+   :header-rows: 1
+
+   * - Corner
+     - Strip (pF)
+     - Code
+     - ENC
+     - Model ENC
+     - Pair
+     - Sinks
+     - Reset
+     - R1
+     - Shaper
+     - Rest
+     - Bias
+   * - tt
+     - 2
+     - 4
+     - 333
+     - 259
+     - 144
+     - 111
+     - 118
+     - 50
+     - 103
+     - 225
+     - 187
+   * - tt
+     - 5
+     - 2
+     - 437
+     - 442
+     - 273
+     - 210
+     - 151
+     - 73
+     - 166
+     - 128
+     - 4
+   * - tt
+     - 10
+     - 1
+     - 830
+     - 757
+     - 487
+     - 373
+     - 228
+     - 111
+     - 277
+     - 414
+     - 299
+   * - ss_cold
+     - 2
+     - 3
+     - 348
+     - 228
+     - 123
+     - 84
+     - 124
+     - 45
+     - 97
+     - 269
+     - 226
+   * - ss_cold
+     - 5
+     - 1
+     - 368
+     - 370
+     - 226
+     - 153
+     - 149
+     - 62
+     - 151
+     - 110
+     - 39
+   * - ss_cold
+     - 10
+     - 0
+     - 682
+     - 620
+     - 397
+     - 269
+     - 216
+     - 91
+     - 248
+     - 344
+     - 255
+   * - ff_hot
+     - 2
+     - 5
+     - 360
+     - 321
+     - 180
+     - 156
+     - 114
+     - 58
+     - 113
+     - 208
+     - 159
+   * - ff_hot
+     - 5
+     - 4
+     - 550
+     - 567
+     - 340
+     - 296
+     - 157
+     - 88
+     - 190
+     - 174
+     - 34
+   * - ff_hot
+     - 10
+     - 3
+     - 1053
+     - 983
+     - 609
+     - 528
+     - 246
+     - 137
+     - 317
+     - 527
+     - 362
+
+Away from 5 pF the bias group grows from a few electrons to 160 to 360 e. Its
+noise reaches the CSA's inputs as a common mode, through the current of the
+input pair's tail, and the difference between the strip and the 5 pF dummy
+turns it differential, as it does the supply ripple (document Design notes,
+section Common-mode paths). The filters on ``vcm`` and ``vgf`` do not reach
+that path, which runs inside the drawn core.

@@ -214,7 +214,8 @@ proc draw_trunks {} {
 # Take the stack ends beside the plates out of the routed terminals, route the
 # rest, and bring those ends to the bottom plates on m2 and m3. near_n and
 # near_p meet the plates of the units centred at cn and cp (half width cw),
-# and far meets a lead beside the second stack. Returns the lead's x.
+# and far meets a lead beside the second stack. Returns the lead's x, or an
+# empty string for a row without that stack.
 proc plate_ends {cy cn cw cp near_n near_p far keep_far} {
     global terms
     set keep {}
@@ -229,7 +230,7 @@ proc plate_ends {cy cn cw cp near_n near_p far keep_far} {
     }
     set terms $keep
     route $cy
-    set lead 0
+    set lead ""
     foreach e $ends {
         lassign $e net x
         via1 $x $cy
@@ -266,9 +267,11 @@ proc plate_lines {cy cn cp side lead lines trunk_x via_list} {
         lappend vias [list $net $yl 3]
         incr i
     }
-    rect m3 [expr {$lead - 0.25}] [expr {$cy - 0.2}] [expr {$lead + 0.25}] [expr {$cy + 0.6}]
-    via3 $lead [expr {$cy + 0.4}]
-    rect m4 [expr {$lead - 0.3}] [expr {$cy + 0.1}] [expr {$lead + 0.3}] [expr {$yl + 0.3}]
-    rect m4 [expr {$cp + 0.4}] [expr {$yl - 0.3}] [expr {$lead + 0.3}] [expr {$yl + 0.3}]
+    if {$lead ne ""} {
+        rect m3 [expr {$lead - 0.25}] [expr {$cy - 0.2}] [expr {$lead + 0.25}] [expr {$cy + 0.6}]
+        via3 $lead [expr {$cy + 0.4}]
+        rect m4 [expr {$lead - 0.3}] [expr {$cy + 0.1}] [expr {$lead + 0.3}] [expr {$yl + 0.3}]
+        rect m4 [expr {$cp + 0.4}] [expr {$yl - 0.3}] [expr {$lead + 0.3}] [expr {$yl + 0.3}]
+    }
     return [expr {$yl + 0.3}]
 }

@@ -43,74 +43,66 @@ high) and ff_hot (ff, 1.89 V, 85 °C, res and cap low).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| enc (e rms, 5 pF, 1 nA, trimmed code) | ≤ 750 | 424 | 353 | 538 | met |
-| enc_stretch (e rms) | ≤ 550, stretch | 424 | 353 | 538 | met |
-| enc_working (formula over ngspice, own row) | 0.5 to 2 | 0.92 | 0.94 | 0.91 | met |
-| peaking_time after trim (ns) | 95 to 105 | 99.4 (code 3) | 100.3 (code 2) | 101.0 (code 5) | met |
-| charge_gain (mV/fC, mid code) | 12 to 18 | 16.25 | 17.66 | 14.54 | met |
-| channel_peak (mV, 10 fC, mid code) | 120 to 180, tt | 162.5 | | | met |
-| inl (% of full scale, 0.5 to 20 fC) | ≤ 1, tt | 0.11 | | | met |
-| csa_pm (deg), cdet 0 / 10 pF | ≥ 60 | 75.1 / 90.2 | 72.6 / 89.4 | 78.4 / 91.4 | met |
-| csa_cm_pm (deg) | ≥ 55 | 85.0 | 92.7 | 81.7 | met |
-| shaper_pm (deg) | ≥ 60 | 70.6 | 72.2 | 71.2 | met |
-| shaper_cm_pm (deg) | ≥ 55 | 60.0 | 61.4 | 58.3 | met |
-| startup (µs after the ramp) | ≤ 500 | 125 | 95 | 177 | met |
+| enc (e rms, 5 pF, 1 nA, trimmed code) | ≤ 750 | 435 | 367 | 548 | met |
+| enc_stretch (e rms) | ≤ 550, stretch | 435 | 367 | 548 | met |
+| enc_working (formula over ngspice, own row) | 0.5 to 2 | 0.91 | 0.93 | 0.90 | met |
+| peaking_time after trim (ns) | 95 to 105 | 99.7 (code 2) | 100.4 (code 1) | 101.5 (code 4) | met |
+| charge_gain (mV/fC, mid code) | 12 to 18 | 15.36 | 16.75 | 13.68 | met |
+| channel_peak (mV, 10 fC, mid code) | 120 to 180, tt | 153.6 | | | met |
+| inl (% of full scale, 0.5 to 20 fC) | ≤ 1, tt | 0.09 | | | met |
+| csa_pm (deg), cdet 0 / 10 pF, loop broken inside the channel | ≥ 60 | 92.3 / 97.3 | 93.0 / 98.2 | 91.4 / 96.8 | met |
+| csa_cm_pm (deg) | ≥ 55 | 88.7 | 97.1 | 85.0 | met |
+| shaper_pm (deg) | ≥ 60 | 71.8 | 75.7 | 69.7 | met |
+| shaper_cm_pm (deg) | ≥ 55 | 59.5 | 61.0 | 57.6 | met |
+| startup (µs after the ramp) | ≤ 500 | 234 | 205 | 263 | met |
 | startup_latch (flag, own row) | 0 | 0 | 0 | 0 | met |
-| tail (% of peak, 1 µs after 20 fC, worst of codes 0, 3, 7) | ≤ 1 | 0.06 | 0.51 | 0.59 | met |
-| tail_mismatch (% of peak, 20 samples) | ≤ 1, tt | 0.35 worst | | | met |
+| tail (% of peak, 1 µs after 20 fC, worst of codes 0, 3, 7) | ≤ 1 | 0.08 | 0.72 | 0.63 | met |
+| tail_mismatch (% of peak, 20 samples) | ≤ 1, tt | 0.71 worst | | | met |
 | power (mW, idle) | ≤ 3, tt | 2.66 | | | met |
-| 10 fC from tp, 0.2 V on Cinj (mV, pulse bench) | none | 162.0 | 204.1 | 124.2 | printed, no row, follows the MIM corner |
-| CSA 10 to 90 % rise (ns, pulse bench) | target 25, no row | 41.6 | 36.0 | 49.2 | printed, above target at every corner |
-| model_agreement (%, model's 10 fC peak against the transistors) | ≤ 3, tt | 0.02 | 0.18 | 0.36 | met |
-| trim_monotonic (%, least step of the time constants between codes, model bench, own row) | ≥ 1 | 4.08 | 3.99 | 4.11 | met |
-| trim_step (%, largest step of τ1, τ2 or τ3 between codes, model bench, own row) | ≤ 6 | 5.57 | 5.55 | 5.54 | met |
+| supply_rejection (e per mV of supply ripple, worst of 100 kHz, 1 and 10 MHz, own row) | ≤ 20 | 14.1 | 90.6 | 35.5 | open, out of reach |
+| 10 fC from tp, 0.2 V on Cinj (mV, pulse bench) | none | 153.2 | 193.6 | 116.8 | printed, no row, follows the MIM corner |
+| CSA 10 to 90 % rise (ns, pulse bench) | target 25, no row | 46.5 | 39.8 | 54.9 | printed, above target at every corner |
+| model_agreement (%, model's 10 fC peak against the transistors) | ≤ 3, tt | 0.35 | 0.56 | 0.61 | met |
+| trim_monotonic (%, least step of the time constants between codes, model bench, own row) | ≥ 1 | 3.72 | 3.71 | 3.71 | met |
+| trim_step (%, largest step of τ1, τ2 or τ3 between codes, model bench, own row) | ≤ 6 | 5.78 | 6.05 | 5.56 | open, missed at ss_cold |
 
-The verdict of that run is `SIGNOFF OPEN`: every row above is met, and the
-one item that fails is on the pending list. The planted faults
-`pz_copy_dropped` (caught by tail) and `trim_msb_leg_short` (the msb leg of
-the trim resistor given the 2-lsb length, caught by trim_monotonic at
-−4.5 to −4.7 %) were caught. The third circuit fault,
-`shaper_start_up_removed`, was not: since the pole-zero network has eight
-copies the shaper no longer latches without its anti-latch devices, and the
-fault stands in `signoff/pending` as a listed miss beside the trim miss at
-three crossings (see the datasheet's open items). `signoff run
-signoff/csa_core.toml` passes DRC, LVS and extraction of the drawn core and
-of `reset_stack`, its own phase-margin row (the csa_pm figures above) and the
-planted layout fault `pair_drains_crossed`. The core takes 257 × 317 µm.
+The drawn leaves have their own configurations, whose one row each judges the
+block alone in the same CI run:
 
-The same mismatch run (tt, 20 samples, fixed seeds) prints the DC offsets
-that take output swing and pile-up headroom. The CSA's differential output
-offset lies between 5.7 and 12.5 mV and the shaper's between −21.4 and
-+25.4 mV. At nominal the shaper output offset is 2.0 to 2.5 mV and the CSA's
-5.5 to 11.3 mV over the three corners.
+| Configuration | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+BLOCK_ROWS
+
+VERDICT_PARAGRAPH
 
 The trim bench also reports the spread before trim and the drift from a trim
 made at 27 °C:
 
 | Trim, same run (ns) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| peaking time at mid code 3 | 99.4 | 103.9 | 94.7 |
-| code 0 / code 7 | 89.2 / 112.9 | 93.2 / 118.4 | 85.4 / 107.1 |
-| chosen code, peaking time | 3, 99.4 | 2, 100.3 | 5, 101.0 |
-| code of a 27 °C trim, peaking time at the corner | 3, 99.4 | 0, 93.2 | 7, 107.1 |
+| peaking time at mid code 3 | 102.8 | 107.5 | 98.3 |
+| code 0 / code 7 | 93.1 / 116.1 | 97.0 / 121.7 | 89.4 / 110.3 |
+| chosen code, peaking time | 2, 99.7 | 1, 100.4 | 4, 101.5 |
+| code of a 27 °C trim, peaking time at the corner | 2, 99.7 | 0, 97.0 | 6, 107.4 |
 
 The noise bench splits the ENC by device group in the same run:
 
 | ENC by group (e rms) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| input pair | 269 | 222 | 336 |
-| folding sinks with their degeneration | 207 | 150 | 292 |
-| reset stacks and leakage shot noise | 153 | 151 | 158 |
-| R1 | 74 | 63 | 88 |
-| rest of the shaper | 132 | 117 | 155 |
-| rest of the CSA and the bias | 135 | 113 | 186 |
-| total | 424 | 353 | 538 |
+| input pair | 272 | 224 | 339 |
+| folding sinks with their degeneration | 209 | 152 | 295 |
+| reset stacks and leakage shot noise | 151 | 149 | 157 |
+| R1 | 73 | 62 | 88 |
+| rest of the shaper | 166 | 151 | 189 |
+| rest of the CSA and the bias | 127 | 110 | 174 |
+| total | 435 | 367 | 548 |
 
 The tail depends on how well the strip matches the 5 pF dummy on the CSA's
-other input (see the design notes). With the drawn core and no mismatch, the
+other input (see the design notes). With the drawn blocks and no mismatch, the
 worst of codes 0, 3 and 7 stays under 1 % at the three corners for strips of
-2.94 to 5.81 pF, both edges set by ff_hot (`make strip-sweep`, extracted CSA
-core, recorded in the document Transistor records).
+4 pF up to about 5.6 pF, set by ff_hot (`signoff sim signoff/angcsa.toml tail
+--at cstrip=4p,5p,6p --samples 0`). A 6 pF strip reads 1.2 % at ff_hot, which
+stands in `signoff/pending`.
 
 ## Ports
 
@@ -194,8 +186,10 @@ what `.ci/run` calls):
 
     make test
 
+CI_TIME_SENTENCE
+
 Both commands install the Python packages they import first. `make model`
-compiles the behavioural model, `make layout` builds the drawn core, `make op` prints the operating point at ss_cold, and
+compiles the behavioural model, `make layout` builds the drawn cells, `make op` prints the operating point at ss_cold, and
 `make crossings` runs every bench at the crossings of process, supply,
 temperature and passives outside CI. The trim and noise benches can also run
 outside the sign-off on the kit's models, for example
@@ -204,7 +198,9 @@ outside the sign-off on the kit's models, for example
 The transistor records for the datasheet run outside CI on the extracted CSA
 core: `make pulse-corners` (10 fC at the three corners), `make two-pulse`
 (pile-up and clipping), `make load-sweep` (output load) and `make
-strip-sweep` (strip capacitance for the tail). Each prints its table, and
+strip-sweep` (strip capacitance for the tail), `make enc-strips` (ENC by
+noise group at 2, 5 and 10 pF) and `make oxide-gain` (charge gain with the
+oxide spread on the MOS capacitors). Each prints its table, and
 `doc/transistor_records.rst` holds the results. `make trim-sweep` records the
 peaking time of every code (`doc/trim_record.rst`) and `make model-records`
 the model's records (`doc/model.rst`, `doc/datasheet.rst`).
