@@ -250,17 +250,22 @@ proc plate_ends {cy cn cw cp near_n near_p far keep_far} {
 
 # Bring the plates to their trunks on m4 lines above the row, a vss line
 # between each pair, then join the lead to the last line. lines holds the four
-# plate nets in order, trunk_x names the array of trunk positions and via_list
+# plate nets in order (a missing one draws no line), trunk_x names the array
+# of trunk positions and via_list
 # the list that collects the trunk vias. Returns the top of the lines.
 proc plate_lines {cy cn cp side lead lines trunk_x via_list} {
     upvar #0 $trunk_x kx $via_list vias
     lassign $lines n1 n2 n3 n4
     set top [expr {$cy + $side / 2.0 + 3.0}]
-    set i 0
+    set drawn {}
     foreach {net x} [list $n1 [expr {$cn - 0.7}] vss [expr {$cn + 3.1}] \
                          $n2 [expr {$cn + 4.13}] vss [expr {$cp - 5.1}] \
                          $n3 [expr {$cp - 4.13}] vss [expr {$cp - 0.3}] \
                          $n4 [expr {$cp + 0.7}]] {
+        if {$net ne ""} { lappend drawn $net $x }
+    }
+    set i 0
+    foreach {net x} $drawn {
         set yl [expr {$top + $i * 1.2}]
         if {$net ne "vss"} { rect m4 [expr {$x - 0.3}] [expr {$cy + 1.0}] [expr {$x + 0.3}] [expr {$yl + 0.3}] }
         rect m4 [expr {$kx($net) - 0.3}] [expr {$yl - 0.3}] [expr {$x + 0.3}] [expr {$yl + 0.3}]

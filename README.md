@@ -71,9 +71,29 @@ block alone in the same CI run:
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-BLOCK_ROWS
+| `csa_core.toml` | core_pm (deg), 0 / 10 pF, drawn pole-zero networks as load | ≥ 60 | 81.8 / 93.2 | 80.0 / 92.7 | 84.2 / 94.3 |
+| `pz_network.toml` | pz_cratio (Cpz over Cf with Cf's extracted fringe) | 8.37 to 8.45 | 8.418 | 8.427 | 8.410 |
+| `trim_res_200k.toml` | res_step (%, largest resistance step between codes) | ≤ 6 | 4.95 | 4.92 | 4.88 |
+| `trim_res_80k.toml` | res_step (%) | ≤ 6 | 4.92 | 4.84 | 4.89 |
+| `trim_res_54k.toml` | res_step (%) | ≤ 6 | 4.94 | 4.91 | 4.88 |
+| `trim_res_40k.toml` | res_step (%) | ≤ 6 | 4.93 | 4.92 | 4.85 |
 
-VERDICT_PARAGRAPH
+These figures come from `.ci/run` on a fresh clone of commit d195b50, which
+stopped after `signoff run signoff/angcsa.toml` with `SIGNOFF FAIL`: its rows
+were `OPEN` (every failing row is on the pending list), but the planted fault
+`pz_copy_dropped` no longer applied to the layout script, whose plate wiring
+had moved into `layout/common.tcl`. The block rows above come from `signoff
+run` of each leaf's configuration on the same clone, run after it: the core
+and every trim leaf passed DRC, LVS, extraction, their row and their planted
+faults, and `pz_network.toml` passed all but its planted fault, whose patch
+failed to apply for the same reason. Both patches were mended afterwards and
+checked on copies (the open-plate fault fails the network's LVS, and the
+dropped copy reads a tail of 1.81 % at tt), but the whole CI has not run again
+on the present commit. The trim leaf fault `trim_msb_leg_short` was caught by
+trim_monotonic. The third circuit fault, `shaper_start_up_removed`, was not
+caught and stands in `signoff/pending` as a listed miss, beside the trim miss
+at three crossings, the supply row, the trim step at ss_cold and the 6 pF tail
+edge (see the datasheet's open items).
 
 The trim bench also reports the spread before trim and the drift from a trim
 made at 27 °C:
@@ -186,7 +206,12 @@ what `.ci/run` calls):
 
     make test
 
-CI_TIME_SENTENCE
+On this 8-core machine `.ci/run` took 50 min (3002 s) on a fresh clone up to
+the end of the channel's configuration, and the six leaf configurations took
+about 5 min more, so CI takes about 55 min, over the 30 minutes that it
+should. The model bench and its fault at three corners, the noise and trim
+benches and the startup fault set that time. On a 2-core machine it may come
+near the CI limit of 120 minutes.
 
 Both commands install the Python packages they import first. `make model`
 compiles the behavioural model, `make layout` builds the drawn cells, `make op` prints the operating point at ss_cold, and
