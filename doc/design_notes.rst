@@ -951,8 +951,14 @@ planted fault ``pz_copy_dropped`` no longer applied: its second hunk guarded the
 lead of the missing stack in code that had moved (``make test`` on a fresh
 clone, fault check of ``signoff/angcsa.toml``). ``plate_ends`` now returns an
 empty lead for a row without its second stack and ``plate_lines`` then draws
-none, so the patch drops the stack alone. The drawn core and network are
-unchanged (KLayout XOR against the previous GDS).
+none, so the patch drops the stack alone. The open-plate fault
+``pz_mirrored_plate_open`` failed to apply for the same reason, and a plate
+list with a missing net now draws no line for it, so that patch leaves the
+last a line out of the list as before. The drawn core and network are
+unchanged (KLayout XOR against the previous GDS). On copies, the open-plate
+fault fails the network's LVS (``signoff run signoff/pz_network.toml --only
+faults``) and the dropped copy reads a tail of 1.81 % at tt (``signoff sim
+signoff/angcsa.toml tail --corner tt``).
 
 Tail across the strip window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
