@@ -5,10 +5,15 @@ The specification's corners move process, supply, temperature and the passives
 together. The crossings move them against each other. They are run outside CI
 with ``signoff sim crossings/crossings.toml BENCH --corner NAME``, whose
 configuration holds the five crossings below and the channel's benches, with
-the extracted CSA core (merged fingers, as in the sign-off) and the schematic
-netlists of the other blocks. ``make crossings`` runs every bench at every
-crossing and writes the logs to ``build/crossings``. The limits quoted are the
+the extracted CSA core (merged fingers, as in the sign-off), pole-zero networks
+and trim resistor leaves, and the schematic netlists of the shaper amplifiers,
+the ladder and the bias. ``make crossings`` runs every bench at every crossing
+and writes the logs to ``build/crossings``. The limits quoted are the
 specification's rows, which the sign-off judges at tt, ss_cold and ff_hot only.
+
+The figures in this document were recorded before the pole-zero network and
+the trim resistor leaves were drawn, and were not run again, except the two
+runs under Present circuit.
 
 .. list-table::
    :header-rows: 1
@@ -44,13 +49,33 @@ specification's rows, which the sign-off judges at tt, ss_cold and ff_hot only.
      - −20
      - low
 
+Present circuit
+---------------
+
+Two benches have been run at the crossings on the present circuit, on the
+sources of commit 1036b86 with ``--samples 0``. No other bench has been run
+there since the leaves were drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - Before the leaves were drawn
+   * - ``signoff sim crossings/crossings.toml trim --corner ss_hot_rc_high``
+     - code 0 at 109.95 ns, 4.95 ns above the window (mid code 3 at 120.26 ns, code 7 at 134.20 ns)
+     - code 0 at 105.2 ns
+   * - ``signoff sim crossings/crossings.toml shaper_loop --corner ss_cold_rc_low``
+     - OTA1's common-mode phase margin 55.02° against 55°
+     - 55.4°
+
 Benches
 -------
 
-Every figure below is from one ``make crossings`` run on the committed
-netlists (extracted CSA core, schematic shaper), which calls ``signoff sim
-crossings/crossings.toml`` for each bench at all five crossings with
-``--samples 0``, and the CSA loop bench with ``--at cdet=0,10p``.
+Every figure below is from one ``make crossings`` run on the netlists of that
+time (extracted CSA core, schematic pole-zero network and shaper), which calls
+``signoff sim crossings/crossings.toml`` for each bench at all five crossings
+with ``--samples 0``, and the CSA loop bench with ``--at cdet=0,10p``.
 
 .. list-table::
    :header-rows: 1
@@ -128,11 +153,10 @@ crossings/crossings.toml`` for each bench at all five crossings with
      - 0.90
      - 0.94
 
-Every bench keeps working at every crossing, and every figure with a row in
-the specification stays inside that row's limit. The closest are the common-mode
-phase margin of OTA1's loop at ss_cold_rc_low, 55.4° against 55°, and the
-charge gain with the passives high, 17.32 mV/fC at ss_hot_rc_high and
-17.09 mV/fC at ff_hot_rc_high against 18 mV/fC. The CSA rise
+Every bench kept working at every crossing in that run. The figures closest
+to their rows' limits were the common-mode phase margin of OTA1's loop at
+ss_cold_rc_low and the charge gain with the passives high, 17.32 mV/fC at
+ss_hot_rc_high and 17.09 mV/fC at ff_hot_rc_high against 18 mV/fC. The CSA rise
 is longer than the 25 ns target at every crossing, and longest when hot
 (52.4 ns), which is part of the unscaled delay that the trim below must absorb.
 The rise includes the load of the pole-zero network (eight copies of Mf and
@@ -172,30 +196,29 @@ The trim bench in the same run picks the code whose peaking time lies in the
      - 116.0
      - 105.2 / 130.8
      - 0, 105.2
-     - missed by 0.2 ns
+     - missed (by 4.95 ns on the present circuit)
    * - ff_cold_rc_low
      - 85.1
      - 75.9 / 97.0
      - 7, 97.0
      - met, 2.0 ns inside
 
-Three crossings miss the window. The two with the passives high and the
-temperature at 85 °C miss above it at code 0, the fastest code, and
-ss_cold_rc_low misses below it at code 7, the slowest code. At ss_hot_rc_high
-the miss is only 0.19 ns. The range is centred on 100 ns at tt (mid code 3 at
-99.4 ns in the document Trim record), so it lies between the two passive
-crossings and reaches neither. The code range is 1.24 to 1.28 (code 7 over
-code 0) across the crossings, while the mid-code peaking time spreads by
-121.1/81.4 = 1.49 between the two passive crossings. Landing both in the
-window needs a code range of at least 1.49/(105/95) = 1.35.
+Three crossings missed the window in that run. The two with the passives high
+and the temperature at 85 °C missed above it at code 0, the fastest code, and
+ss_cold_rc_low missed below it at code 7, the slowest code. The code range was
+1.24 to 1.28 (code 7 over code 0) across the crossings, while the mid-code
+peaking time spread by 121.1/81.4 = 1.49 between the two passive crossings.
+Landing both in the window needs a code range of at least 1.49/(105/95) =
+1.35.
 Eight codes with steps of at most 6 % reach at most 1.06⁷ = 1.50 (1.42 with
-equal binary steps of 6 % of code 0), so the bound allows it. The present
-binary legs of 5.3 % give 1.37 in resistance and 1.24 to 1.28 in peaking time,
-because part of the delay (the CSA rise and the amplifiers' bandwidth) is not
-scaled by the code. The lsb is 5.3 % and not 6 %, because a time constant steps
-by up to 0.6 % more than its resistor, and at 5.3 % the largest step of τ1, τ2
-or τ3 already reads 5.77 % at ff_hot (design notes, section "Time-constant
-steps above 6 %").
+equal binary steps of 6 % of code 0), so the bound allows it. The schematic
+trim legs of that run, with an lsb of 5.3 %, gave 1.37 in resistance and 1.24
+to 1.28 in peaking time, because part of the delay (the CSA rise and the
+amplifiers' bandwidth) is not scaled by the code. The lsb stays under 6 %,
+because a time constant steps by up to 0.6 % more than its resistor (design
+notes, section "Time-constant steps above 6 %"). The drawn trim resistor
+leaves have an lsb of 5.0 % and span 1.34 in resistance (design notes, section
+"Msb step of R1 over 6 %").
 
 The spread was 1.71 before τ1 and τ3 moved off the MIM capacitors. The three
 attempts and their figures are in the design notes (section "Trim range at
@@ -229,9 +252,8 @@ not run again for this record. The trim_res row comes from a DC run of its
 own deck (not committed) at tt that holds each trim_res size of the shaper
 (40k, 58k, 80k and 200k units) at 0.6 V with 10 mV across it, at code 0 and at
 code 7. It reads 1.366 for the 200k unit and 1.374 for the 40k unit. That run
-was made on the sources of commit 3fcde84, whose trim legs the present shaper
-keeps unchanged, and the capacitors do not enter it, so it was not repeated
-for the present capacitors.
+was made on the schematic trim legs of commit 3fcde84 and was not repeated on
+the drawn leaves, whose smaller range of 1.34 only raises the bounds below.
 
 .. list-table::
    :header-rows: 1
@@ -296,14 +318,15 @@ own trim table at ff_hot_rc_high.
 In those copies the charge amplifier's delay added about 3 % to X and the
 shaper amplifiers' about 4 %, and neither a faster charge amplifier nor ideal
 shaper amplifiers brought X to 1.105 once the oxide spread was counted. The
-present shaper reads X = 1.176 without the oxide spread, and its CSA rise at
-ff_hot_rc_high is 52.1 ns against 36.8 ns then, so the shares of the two
-delays in the present X are not known from these runs. The element
-arithmetic above does not depend on them: with the present range of 1.37 and
+shaper of the ``make crossings`` run read X = 1.176 without the oxide spread,
+and its CSA rise at ff_hot_rc_high was 52.1 ns against 36.8 ns then, so the
+shares of the two delays in that X are not known from these runs. The
+element arithmetic above does not depend on them: with a range of 1.37 and
 the oxide spread, X cannot come below 1.174 even with no delay outside the
-code. ff_hot_rc_high and ss_cold_rc_low therefore cannot both land in the
-window with the kit's passives and the present codes, and, if every code moves
-by the same factor, neither can ss_hot_rc_high and ss_cold_rc_low. The three
-crossings stay listed with their best figures, code 0 at 108.4 ns
-(ff_hot_rc_high) and 105.2 ns (ss_hot_rc_high), and code 7 at 92.1 ns
-(ss_cold_rc_low).
+code, and the drawn leaves' 1.34 raises that bound to 1.20.
+ff_hot_rc_high and ss_cold_rc_low therefore cannot both land in the window
+with the kit's passives and eight codes of this range. The three crossings
+stay listed in ``signoff/pending``: ss_hot_rc_high with code 0 at 109.95 ns
+on the present circuit, and ff_hot_rc_high (code 0 at 108.4 ns) and
+ss_cold_rc_low (code 7 at 92.1 ns) with their figures from before the leaves
+were drawn.

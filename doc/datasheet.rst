@@ -82,18 +82,17 @@ Operating conditions
      - up to 1 nA
      - specification
    * - Load on each output
-     - up to 2 pF for the charge gain and the trim at every corner (the trim misses the window at ss_cold from about 2.35 pF)
-     - ``make load-sweep``, extracted
+     - 200 fF, the load of every bench. With 2 pF the trim misses the window at ss_cold and the charge gain falls under 12 mV/fC at ff_hot
+     - ``signoff sim records/records.toml trim --corner ss_cold,ff_hot --at cload=2p``, extracted (document Transistor records, section Output load)
    * - Mean rate of 20 fC hits
      - up to 1.0 MHz at every corner (see Rate limit)
      - ``make model-records``, model
 
 The tail rests on how well the strip matches the 5 pF dummy on the CSA's
 other input, whose MIM corner moves it against your strip, and the strip
-range above has no mismatch in it, so keep your strip near 5 pF. A load of 2 pF takes tt and ss_cold to code 0, which leaves
-the trim no room against other slow spreads, so keep the load under 1 pF
-where you can: there the trim keeps at least one code of room at every
-corner.
+range above has no mismatch in it, so keep your strip near 5 pF. A load on
+an output adds to the last shaping pole, which slows the pulse and lowers its
+peak, so keep the load on each output near 200 fF.
 
 Performance
 -----------
@@ -488,7 +487,7 @@ Every item below stands in ``signoff/pending``, which CI prints.
      - Figure
      - Reason
    * - ``crossings``
-     - 108.4 ns at code 0 at ff, 1.89 V, 85 °C, res and cap high, 105.2 ns at code 0 at ss, 1.71 V, 85 °C, res and cap high, and 92.1 ns at code 7 at ss, 1.71 V, −20 °C, res and cap low
+     - 109.95 ns at code 0 at ss, 1.71 V, 85 °C, res and cap high, 4.95 ns above the window (``signoff sim crossings/crossings.toml trim --corner ss_hot_rc_high --samples 0``, extracted). 108.4 ns at code 0 at ff, 1.89 V, 85 °C, res and cap high, and 92.1 ns at code 7 at ss, 1.71 V, −20 °C, res and cap low, both recorded before the pole-zero network and trim leaves were drawn
      - eight codes with steps under 6 % cannot span the passives crossed against process and temperature; three attempts and the arithmetic are recorded in the documents Design notes and Crossings
    * - ``supply_rejection`` (the project's own row)
      - 90.6 e/mV at ss_cold and 35.5 e/mV at ff_hot, 1 MHz (14.1 e/mV at tt)

@@ -65,8 +65,8 @@ between the simulator's time points. (The pulse bench's ``tpeak_ns`` reads
 the nearest time point, about 1 ns apart, and gives 101.7, 105.7 and
 97.7 ns.) The test charge is 0.2 V on the 50 fF Cinj, 1.2 µs after the hit.
 The trim is not run here, so the three peaking times show the spread that the
-trim takes out. The codes that the trim chooses are in the trim table under
-Output load (200 fF row).
+trim takes out. The codes that the trim chooses are in the document Trim
+record, section Chosen code at each corner.
 
 .. list-table:: 10 fC at mid code (``make pulse-corners``, extracted CSA core, pole-zero network and trim leaves)
    :header-rows: 1
@@ -291,6 +291,31 @@ bench (``signoff sim records/records.toml trim --at cload=...``) at the same
 loads and at 2.5 and 3 pF. The peaking time in the first table is found in
 the pulse bench's waveform as in the pulse record above.
 
+On the present circuit, with 2 pF on each output, the trim misses the window
+at ss_cold even at code 0, the fastest, and the charge gain falls under
+12 mV/fC at ff_hot (``signoff sim records/records.toml trim --corner
+ss_cold,ff_hot --at cload=2p --samples 0`` on the sources of commit 1036b86,
+extracted CSA core, pole-zero network and trim leaves):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 2 pF on each output
+     - Chosen code, peaking time (ns)
+     - Charge gain at the chosen code / mid code 3 (mV/fC)
+   * - ss_cold
+     - 0, 107.18, outside 95 to 105 ns
+     - 14.22 / 14.45
+   * - ff_hot
+     - 0, 98.41
+     - 11.60 / 11.93
+
+The two tables below were made with ``make load-sweep`` before the pole-zero
+network and the trim resistor leaves were drawn (and before the 5.0 % lsb and
+the later shaper changes), and were not run again. At 200 fF they read mid
+code 3 at tt as 99.4 ns and choose codes 3, 2 and 5, where the present circuit
+reads 101.58 ns and chooses codes 2, 1 and 4 (document Trim record).
+
 .. list-table:: Peaking time and peak for 10 fC at mid code against the load on each output (``make load-sweep``, extracted CSA core, schematic shaper)
    :header-rows: 1
 
@@ -319,11 +344,8 @@ the pulse bench's waveform as in the pulse record above.
      - 115.5 / 152.3
      - 104.7 / 126.5
 
-Each picofarad adds about 5 to 7 ns of peaking time at mid code and takes
-about 7 to 8 % off the peak. At 2 pF the peak at ff_hot is 126.5 mV, which is
-12.65 mV/fC against the specification's lower limit of 12 mV/fC at mid code,
-and ss_cold reads 17.82 mV/fC at 0.1 pF against the upper limit of 18 mV/fC,
-so the charge gain holds at every corner from 0.1 to 2 pF, the range run.
+In that run each picofarad added about 5 to 7 ns of peaking time at mid code
+and took about 7 to 8 % off the peak.
 
 .. list-table:: Trim against the load on each output, chosen code and its peaking time, with codes 0 and 7 (``make load-sweep``, extracted CSA core, schematic shaper)
    :header-rows: 1
@@ -369,15 +391,8 @@ so the charge gain holds at every corner from 0.1 to 2 pF, the range run.
      - 0, 98.2 (98.2 to 123.8)
      - no
 
-The trim lands in the window at every corner up to 2 pF, the largest load
-run that passes. At 2 pF tt and ss_cold are at code 0, the fastest, and
-ss_cold reads 103.3 ns. Interpolated between the 2 and 2.5 pF runs, ss_cold
-leaves the window at about 2.35 pF, and tt, at code 0 from 2 pF up, reads
-102.9 ns at 3 pF, still inside. ff_hot stays in the window up to 3 pF. At
-the nominal 200 fF the trim chooses codes 2 to 5, so it keeps at least two
-codes of room at each of the three corners. The document Crossings records
-the misses where the passives' spread is crossed against process and
-temperature.
+The document Crossings records the misses where the passives' spread is
+crossed against process and temperature.
 
 Strip capacitance for the tail
 ------------------------------
