@@ -83,7 +83,7 @@ Operating conditions
      - specification
    * - Load on each output
      - 200 fF, the load of every bench. With 2 pF the trim misses the window at ss_cold and the charge gain falls under 12 mV/fC at ff_hot
-     - ``signoff sim records/records.toml trim --corner ss_cold,ff_hot --at cload=2p``, extracted (document Transistor records, section Output load)
+     - ``signoff sim records/records.toml trim --corner ss_cold,ff_hot --at cload=2p --samples 0``, extracted (document Transistor records, section Output load)
    * - Mean rate of 20 fC hits
      - up to 1.0 MHz at every corner (see Rate limit)
      - ``make model-records``, model

@@ -78,22 +78,15 @@ block alone in the same CI run:
 | `trim_res_54k.toml` | res_step (%) | ≤ 6 | 4.94 | 4.91 | 4.88 |
 | `trim_res_40k.toml` | res_step (%) | ≤ 6 | 4.93 | 4.92 | 4.85 |
 
-These figures come from `.ci/run` on a fresh clone of commit d195b50, which
-stopped after `signoff run signoff/angcsa.toml` with `SIGNOFF FAIL`: its rows
-were `OPEN` (every failing row is on the pending list), but the planted fault
-`pz_copy_dropped` no longer applied to the layout script, whose plate wiring
-had moved into `layout/common.tcl`. The block rows above come from `signoff
-run` of each leaf's configuration on the same clone, run after it: the core
-and every trim leaf passed DRC, LVS, extraction, their row and their planted
-faults, and `pz_network.toml` passed all but its planted fault, whose patch
-failed to apply for the same reason. Both patches were mended afterwards and
-checked on copies (the open-plate fault fails the network's LVS, and the
-dropped copy reads a tail of 1.81 % at tt), but the whole CI has not run again
-on the present commit. The trim leaf fault `trim_msb_leg_short` was caught by
-trim_monotonic. The third circuit fault, `shaper_start_up_removed`, was not
-caught and stands in `signoff/pending` as a listed miss, beside the trim miss
-at three crossings, the supply row, the trim step at ss_cold and the 6 pF tail
-edge (see the datasheet's open items).
+These figures come from `.ci/run` on a fresh clone of commit 6774d77, which
+passed: the channel's configuration ended `SIGNOFF OPEN` (every failing item
+is on the pending list), and the core, the pole-zero network and every trim
+leaf ended `SIGNOFF PASS` with DRC, LVS, extraction, their row and, where
+they have one, their planted fault. The circuit faults `pz_copy_dropped` and `trim_msb_leg_short`
+were caught by the tail and trim_monotonic rows. The third circuit fault,
+`shaper_start_up_removed`, was not caught and stands in `signoff/pending` as a
+listed miss, beside the trim miss at the passive crossings, the supply row, the
+trim step at ss_cold and the 6 pF tail edge (see the datasheet's open items).
 
 The trim bench also reports the spread before trim and the drift from a trim
 made at 27 °C:
@@ -206,11 +199,10 @@ what `.ci/run` calls):
 
     make test
 
-On this 8-core machine `.ci/run` took 50 min (3002 s) on a fresh clone up to
-the end of the channel's configuration, and the six leaf configurations took
-about 5 min more, so CI takes about 55 min, over the 30 minutes that it
-should. The model bench and its fault at three corners, the noise and trim
-benches and the startup fault set that time. On a 2-core machine it may come
+On this 8-core machine `.ci/run` took 46 min (2785 s) on a fresh clone with an
+empty HOME, over the 30 minutes that it should. The model bench and its fault
+at three corners, the noise and trim benches and the startup fault set that
+time. On a 2-core machine it may come
 near the CI limit of 120 minutes.
 
 Both commands install the Python packages they import first. `make model`
