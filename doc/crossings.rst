@@ -61,13 +61,10 @@ there since the leaves were drawn.
 
    * - Run
      - Figure
-     - Before the leaves were drawn
    * - ``signoff sim crossings/crossings.toml trim --corner ss_hot_rc_high``
      - code 0 at 109.95 ns, 4.95 ns above the window (mid code 3 at 120.26 ns, code 7 at 134.20 ns)
-     - code 0 at 105.2 ns
    * - ``signoff sim crossings/crossings.toml shaper_loop --corner ss_cold_rc_low``
      - OTA1's common-mode phase margin 55.02° against 55°
-     - 55.4°
 
 Benches
 -------
@@ -196,7 +193,7 @@ The trim bench in the same run picks the code whose peaking time lies in the
      - 116.0
      - 105.2 / 130.8
      - 0, 105.2
-     - missed (by 4.95 ns on the present circuit)
+     - missed (see Present circuit)
    * - ff_cold_rc_low
      - 85.1
      - 75.9 / 97.0
@@ -326,7 +323,4 @@ the oxide spread, X cannot come below 1.174 even with no delay outside the
 code, and the drawn leaves' 1.34 raises that bound to 1.20.
 ff_hot_rc_high and ss_cold_rc_low therefore cannot both land in the window
 with the kit's passives and eight codes of this range. The three crossings
-stay listed in ``signoff/pending``: ss_hot_rc_high with code 0 at 109.95 ns
-on the present circuit, and ff_hot_rc_high (code 0 at 108.4 ns) and
-ss_cold_rc_low (code 7 at 92.1 ns) with their figures from before the leaves
-were drawn.
+stay listed in ``signoff/pending``.

@@ -487,7 +487,7 @@ Every item below stands in ``signoff/pending``, which CI prints.
      - Figure
      - Reason
    * - ``crossings``
-     - 109.95 ns at code 0 at ss, 1.71 V, 85 °C, res and cap high, 4.95 ns above the window (``signoff sim crossings/crossings.toml trim --corner ss_hot_rc_high --samples 0``, extracted). 108.4 ns at code 0 at ff, 1.89 V, 85 °C, res and cap high, and 92.1 ns at code 7 at ss, 1.71 V, −20 °C, res and cap low, both recorded before the pole-zero network and trim leaves were drawn
+     - 109.95 ns at code 0 at ss, 1.71 V, 85 °C, res and cap high, 4.95 ns above the window (``signoff sim crossings/crossings.toml trim --corner ss_hot_rc_high --samples 0``, extracted). 108.4 ns at code 0 at ff, 1.89 V, 85 °C, res and cap high, and 92.1 ns at code 7 at ss, 1.71 V, −20 °C, res and cap low, both from ``make crossings`` (extracted CSA core, schematic shaper) before the pole-zero network and trim leaves were drawn
      - eight codes with steps under 6 % cannot span the passives crossed against process and temperature; three attempts and the arithmetic are recorded in the documents Design notes and Crossings
    * - ``supply_rejection`` (the project's own row)
      - 90.6 e/mV at ss_cold and 35.5 e/mV at ff_hot, 1 MHz (14.1 e/mV at tt)
