@@ -53,8 +53,7 @@ Present circuit
 ---------------
 
 Two benches have been run at the crossings on the present circuit, on the
-sources of commit 1036b86 with ``--samples 0``. No other bench has been run
-there since the leaves were drawn.
+sources of commit 1036b86 with ``--samples 0``.
 
 .. list-table::
    :header-rows: 1
